@@ -4,7 +4,9 @@ CAURB operating point in both ranges
 .include $ROOT/benches/load.sp
 
 vsup vdd 0 {vdd}
-vpa vpa 0 {vdd}
+* dvpa moves the PA supply that feeds the choke away from vdd
+.param dvpa=0
+vpa vpa 0 {vdd+dvpa}
 vrng rng_src 0 {vdd}
 rrng rng_src rng 1k
 vs s 0 0

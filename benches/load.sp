@@ -1,5 +1,6 @@
 * Coils are L with series R for Q = 10 at 2.4 GHz (R = 2 pi 2.4 GHz L / 10). The kit
 * has no inductor model, and the coils sit outside the drawn core.
+.param rchoke=2.47
 .subckt caurb_load rfin rfout g d vpa vss
 
 * INPUT MATCH
@@ -16,9 +17,9 @@ xrpad rfin vss vss rppd w=2u l=2.1u b=0
 xrser rfin in_r vss rppd w=30u l=0.3u b=0
 
 * RF CHOKE
-* 2.47 ohm in series drops 59 mV at 24 mA and 15 mV at 6 mA
+* rchoke defaults to the choke's Q = 10 series resistance
 lch vpa lch_r 1.64n
-rch lch_r d 2.47
+rch lch_r d {rchoke}
 
 * OUTPUT MATCH
 * 3.6 pF and 4.21 nH give S22 under -20 dB at tt, high range
