@@ -2,8 +2,10 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/caurb.toml
 CORNERS := tt slow fast
+MISMATCH_SAMPLES ?= 500
+BREAKDOWN_SAMPLES ?= 200
 
-.PHONY: all test pytest signoff unit ref clean
+.PHONY: all test pytest signoff unit ref mismatch breakdown clean
 
 all:
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 0
@@ -23,6 +25,23 @@ unit:
 # reference current, divider, start-up and offset sink
 ref:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ref --corner $$corner; done
+
+# Longer fixed-seed mismatch runs of the dc bench than CI makes, written into
+# doc/mismatch.md. signoff sim exits 1 when a row misses at a corner where it
+# is not locked (idrv_typ away from tt), so only other codes stop the target.
+mismatch:
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	    --out build/mismatch/$$corner || [ $$? -eq 1 ] || exit 1; \
+	done
+	$(PYTHON) -m caurb.mismatch table $(MISMATCH_SAMPLES) doc/mismatch.md \
+	  $(addprefix build/mismatch/,$(CORNERS))
+
+# low-range sigma at slow split into its sources, in scratch copies under build/
+breakdown:
+	$(PYTHON) -m caurb.mismatch sensitivity doc/mismatch.md build/breakdown/sensitivity slow 0
+	$(PYTHON) -m caurb.mismatch breakdown doc/mismatch.md build/breakdown/groups slow \
+	  $(BREAKDOWN_SAMPLES) 0
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,0 +1,124 @@
+import pytest
+
+from caurb import mismatch
+
+CASES = mismatch.ROOT / "tests" / "cases"
+
+
+# SPREAD OF A 3SIGMA ROW
+
+def test_spread_known_answer():
+    mean, sigma, low, high, netlist = mismatch.spread(CASES / "values_3sigma.csv", "track_hi", 500)
+    assert (mean, sigma, low, high, netlist) == pytest.approx((-1.0, 2.0, -7.0, 5.0, "schematic"))
+
+
+def test_spread_takes_either_order():
+    # track_lo lists its upper bound first
+    mean, sigma, low, high, _ = mismatch.spread(CASES / "values_3sigma.csv", "track_lo", 500)
+    assert (mean, sigma, low, high) == pytest.approx((-2.0, 2.0, -8.0, 4.0))
+
+
+def test_spread_wrong_sample_count_fails():
+    with pytest.raises(mismatch.MismatchError, match="of 50 samples"):
+        mismatch.spread(CASES / "values_3sigma.csv", "track_hi", 50)
+
+
+def test_spread_single_value_row_fails():
+    with pytest.raises(mismatch.MismatchError, match="1 values"):
+        mismatch.spread(CASES / "values_3sigma.csv", "idrv_typ", 500)
+
+
+def test_spread_garbled_value_fails():
+    with pytest.raises(mismatch.MismatchError, match="not a number"):
+        mismatch.spread(CASES / "values_garbled.csv", "track_hi", 500)
+
+
+def test_spread_missing_file_fails(tmp_path):
+    with pytest.raises(mismatch.MismatchError, match="cannot read"):
+        mismatch.spread(tmp_path / "values.csv", "track_hi", 500)
+
+
+def test_nominal_known_answer_and_nan():
+    assert mismatch.nominal(CASES / "values_3sigma.csv", "track_lo_nominal") == pytest.approx(-2.47008)
+    with pytest.raises(mismatch.MismatchError, match="NaN"):
+        mismatch.nominal(CASES / "values_garbled.csv", "track_lo_nominal")
+
+
+def test_table_rows_per_corner(tmp_path):
+    run = tmp_path / "slow" / "spec"
+    run.mkdir(parents=True)
+    (run / "values.csv").write_text((CASES / "values_3sigma.csv").read_text())
+    text = mismatch.table([tmp_path / "slow"], 500)
+    assert "| slow | track_hi_pct (%) | schematic | -1.00 | 2.00 | -7.00 | 5.00 |" in text
+    assert "| slow | ratio | schematic | 0.2460 | 0.0020 | 0.2400 | 0.2520 |" in text
+
+
+# SCRATCH COPIES
+
+def test_switch_off_keeps_only_the_group():
+    text = ("xrep1 vrd vgr sr vss sg13_lv_nmos w=16u l=0.26u $ piece\n"
+            "xdrv1 d g s vss sg13_lv_nmos w=40u l=0.26u\n"
+            "xcwg g vss cparasitic c=150f\n")
+    out = mismatch.switch_off(text, "caurb_core", r"xrep\d+").splitlines()
+    assert out[0] == "xrep1 vrd vgr sr vss sg13_lv_nmos w=16u l=0.26u $ piece"
+    assert out[1].endswith(" mm_ok=0")
+    assert out[2] == "xcwg g vss cparasitic c=150f"
+
+
+def test_switch_off_without_group_marks_every_kit_device():
+    text = "xr1 a b vss rppd w=1u l=2u b=0 $ 1 kohm\nxc1 a vss cap_cmim w=5u l=5u\n"
+    out = mismatch.switch_off(text, "caurb_feed", None).splitlines()
+    assert out == ["xr1 a b vss rppd w=1u l=2u b=0 mm_ok=0 $ 1 kohm",
+                   "xc1 a vss cap_cmim w=5u l=5u mm_ok=0"]
+
+
+def test_every_device_in_exactly_one_group():
+    mismatch.check_groups(mismatch.ROOT)
+
+
+def test_device_outside_every_group_fails(tmp_path, monkeypatch):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "caurb_core.sp").write_text("xnew a b c vss sg13_lv_nmos w=1u l=1u\n")
+    with pytest.raises(mismatch.MismatchError, match="0 breakdown groups"):
+        mismatch.check_groups(tmp_path)
+
+
+def test_nudge_moves_only_the_named_instances():
+    text = ("xrep1 vrd vgr sr vss sg13_lv_nmos w=16u l=0.26u\n"
+            "xdrv1 d g s vss sg13_lv_nmos w=40u l=0.26u\n")
+    out = mismatch.nudge(text, "rep", "l", 0.002).splitlines()
+    assert out[0] == "xrep1 vrd vgr sr vss sg13_lv_nmos w=16u l=0.262u"
+    assert out[1] == "xdrv1 d g s vss sg13_lv_nmos w=40u l=0.26u"
+
+
+def test_geometry_counts_and_sizes():
+    text = "".join(f"xrep{i} vrd vgr sr vss sg13_lv_nmos w=16u l=0.26u ng=2\n" for i in range(5))
+    assert mismatch.geometry(text, "rep") == (5, 16.0, 0.26)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.geometry(text + "xrep9 vrd vgr sr vss sg13_lv_nmos w=8u l=0.26u\n", "rep")
+
+
+def test_lift_gate_puts_the_source_on_the_feed_output():
+    text = "xfeed vgr vt vf g vss caurb_feed\n"
+    out = mismatch.lift_gate(text, 1).splitlines()
+    assert out == ["xfeed vgr vt vf g_feed vss caurb_feed", "vlift g g_feed 1m"]
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.lift_gate("xota vdd vss g caurb_ota\n", 1)
+
+
+# DOCUMENT
+
+def test_splice_replaces_only_its_section(tmp_path):
+    doc = tmp_path / "mismatch.md"
+    begin = mismatch.BEGIN.format(name="table", target="mismatch")
+    end = mismatch.END.format(name="table")
+    doc.write_text(f"intro\n{begin}\nold\n{end}\noutro\n")
+    mismatch.splice(doc, "table", "mismatch", "new")
+    assert doc.read_text() == f"intro\n{begin}\nnew\n{end}\noutro\n"
+
+
+def test_splice_without_markers_fails(tmp_path):
+    doc = tmp_path / "mismatch.md"
+    doc.write_text("no markers\n")
+    with pytest.raises(mismatch.MismatchError, match="exactly one"):
+        mismatch.splice(doc, "table", "mismatch", "new")
