@@ -8,7 +8,7 @@ The first simulation of the driver unit (`make unit`, benches/unit.sp, schematic
 
 Cause: drain-induced barrier lowering at l = 0.26 um. gds/Id is 0.35 /V to 0.62 /V, four to six times what the plan assumed. Note that the intrinsic gain gm/gds stays at 29 to 31 over both densities and all three corners, so the error expressed at the gate is nearly constant at 7.7 mV to 8.2 mV for a 250 mV step.
 
-Fix: the reference sinks a small current (ioff) at the feed's middle node, so R1 lowers the driver gate by about 8 mV below the replica gate. ioff is a fixed fraction of the constant-gm current, so the drop follows the beta multiplier's resistor voltage, which falls at slow and rises at fast much as the needed offset does. The choke resistance is kept small (2.56 ohm) because its drop changes the drain-voltage difference between the ranges.
+Fix: the reference sinks a small current (ioff) at the feed's middle node, so R1 lowers the driver gate by about 8 mV below the replica gate. ioff is a fixed fraction of the constant-gm current, so the drop follows the beta multiplier's resistor voltage, which falls at slow and rises at fast much as the needed offset does. The choke resistance is kept small (2.47 ohm) because its drop changes the drain-voltage difference between the ranges.
 
 ## Gate offset tracked the corners too steeply
 
