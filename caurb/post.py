@@ -40,6 +40,27 @@ def toggle():
     return {"t_down_us": t_down / US, "t_up_us": t_up / US}
 
 
+def columns(data, *names):
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise MeasureError(f"no column {', '.join(missing)} in the record")
+    return [data[name] for name in names]
+
+
+def burst():
+    # the last of the deck's five edges, 2 us apart
+    # each file ends in the range that it is named for
+    last_edge = 13 * US
+    figures = {}
+    for label in ("hi", "lo"):
+        data = load(f"burst_{label}.dat")
+        t, idrv, _ = columns(data, "time", "idrv", "op")
+        target = operating_point(data, "op")
+        figures[f"t_burst_{label}_us"] = settling_time(t, idrv, target, last_edge) / US
+    figures["t_burst_us"] = worst([figures["t_burst_hi_us"], figures["t_burst_lo_us"]], "max")
+    return figures
+
+
 def ramp():
     figures = {}
     starts = []
@@ -81,7 +102,7 @@ def rect():
     return figures
 
 
-BENCHES = {"toggle": toggle, "ramp": ramp, "stb": stb, "rect": rect}
+BENCHES = {"toggle": toggle, "burst": burst, "ramp": ramp, "stb": stb, "rect": rect}
 
 
 def main(argv=None):

@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from caurb import post
 
 US = 1e-6
+CASES = Path(__file__).parent / "cases"
 
 
 def write_wrdata(path, columns):
@@ -70,6 +73,70 @@ def test_operating_point_must_be_constant(run_dir):
     write_wrdata(run_dir / "toggle.dat", record)
     with pytest.raises(post.MeasureError):
         post.toggle()
+
+
+# BURST
+
+def burst_record(final, tau, final_level=None):
+    # five edges from 5 us to 13 us, each settling with tau
+    t = np.linspace(0, 25 * US, 25001)
+    other = 30e-3 - final
+    idrv = np.full_like(t, other)
+    level = other
+    for number, edge in enumerate((5, 7, 9, 11, 13)):
+        target = final if number % 2 == 0 else other
+        if edge == 13 and final_level is not None:
+            target = final_level
+        idrv = np.where(t >= edge * US, approach(t, level, target, edge * US, tau), idrv)
+        level = target
+    return {"time": t, "idrv": idrv, "op": np.full_like(t, final)}
+
+
+def test_burst_known_time_constant(run_dir):
+    write_wrdata(run_dir / "burst_hi.dat", burst_record(24e-3, 0.3 * US))
+    write_wrdata(run_dir / "burst_lo.dat", burst_record(6e-3, 0.2 * US))
+    figures = post.burst()
+
+    # 2% of the final value, from a step of 18 mA after the last edge
+    assert figures["t_burst_hi_us"] == pytest.approx(0.3 * np.log(18 / 0.48), rel=2e-3)
+    assert figures["t_burst_lo_us"] == pytest.approx(0.2 * np.log(18 / 0.12), rel=2e-3)
+    assert figures["t_burst_us"] == figures["t_burst_hi_us"]
+
+
+@pytest.mark.parametrize("tau_hi, tau_lo", [(0.2 * US, 0.6 * US), (0.6 * US, 0.2 * US)])
+def test_burst_reports_the_slower_range(run_dir, tau_hi, tau_lo):
+    write_wrdata(run_dir / "burst_hi.dat", burst_record(24e-3, tau_hi))
+    write_wrdata(run_dir / "burst_lo.dat", burst_record(6e-3, tau_lo))
+    figures = post.burst()
+    slower = "hi" if tau_hi > tau_lo else "lo"
+    faster = "lo" if slower == "hi" else "hi"
+    assert figures["t_burst_us"] == figures[f"t_burst_{slower}_us"]
+    assert figures[f"t_burst_{slower}_us"] > 2
+    assert figures[f"t_burst_{faster}_us"] < 1.1
+
+
+def test_burst_dead_after_last_edge_fails(run_dir):
+    write_wrdata(run_dir / "burst_hi.dat", burst_record(24e-3, 0.2 * US, final_level=0.0))
+    write_wrdata(run_dir / "burst_lo.dat", burst_record(6e-3, 0.2 * US))
+    with pytest.raises(post.MeasureError):
+        post.burst()
+
+
+def test_burst_missing_file_fails(run_dir):
+    write_wrdata(run_dir / "burst_hi.dat", burst_record(24e-3, 0.2 * US))
+    with pytest.raises(post.MeasureError):
+        post.burst()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("burst_garbled.txt", "not a number"),
+    ("burst_no_op.txt", "no column op"),
+])
+def test_burst_bad_file_fails(run_dir, name, message):
+    write_wrdata(run_dir / "burst_hi.dat", burst_record(24e-3, 0.2 * US))
+    (run_dir / "burst_lo.dat").write_text((CASES / name).read_text())
+    with pytest.raises(post.MeasureError, match=message):
+        post.burst()
 
 
 # RAMP

@@ -1,0 +1,54 @@
+CAURB burst of five range toggles
+
+.include $ROOT/ip/caurb.sp
+.include $ROOT/benches/load.sp
+
+* first is the range before the burst, and the five edges end in the other range
+.param first=1
+vsup vdd 0 {vdd}
+vpa vpa 0 {vdd}
+* the DC value is the range after the burst, so op gives the level to settle to
+vrng rng_src 0 dc {vdd*(1-first)} pwl(0 {vdd*first}
++ 5u {vdd*first} 5.001u {vdd*(1-first)}
++ 7u {vdd*(1-first)} 7.001u {vdd*first}
++ 9u {vdd*first} 9.001u {vdd*(1-first)}
++ 11u {vdd*(1-first)} 11.001u {vdd*first}
++ 13u {vdd*first} 13.001u {vdd*(1-first)})
+rrng rng_src rng 1k
+vs s 0 0
+vsr sr 0 0
+
+xdut vdd 0 rng g d s sr caurb
+xload rfin rfout g d vpa 0 caurb_load
+rpin rfin 0 50
+rpout rfout 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* HIGH TO LOW
+op
+let idrv = -i(vpa)
+set opplot = $curplot
+setplot const
+let iop = {$opplot}.idrv
+tran 2n 25u 0 10n
+let idrv = -i(vpa)
+let op = 0*time + iop
+wrdata burst_lo.dat idrv op
+
+* LOW TO HIGH
+alterparam first = 0
+reset
+op
+let idrv = -i(vpa)
+set opplot = $curplot
+setplot const
+let iop = {$opplot}.idrv
+tran 2n 25u 0 10n
+let idrv = -i(vpa)
+let op = 0*time + iop
+wrdata burst_hi.dat idrv op
+.endc
+.end
