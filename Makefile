@@ -1,11 +1,12 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/caurb.toml
+CROSSINGS := signoff/crossings.toml
 CORNERS := tt slow fast
 MISMATCH_SAMPLES ?= 500
 BREAKDOWN_SAMPLES ?= 200
 
-.PHONY: all test pytest signoff unit ref mismatch breakdown clean
+.PHONY: all test pytest signoff crossings unit ref mismatch breakdown clean
 
 all:
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 0
@@ -15,8 +16,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run, and either verdict failing fails the target
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CROSSINGS) || status=1; \
+	exit $$status
+
+# supply, temperature and passive crossings, PA supply and choke cases
+crossings:
+	$(SIGNOFF) run $(CROSSINGS)
 
 # gds/Id and DIBL of the driver unit at both range densities
 unit:
