@@ -4,17 +4,12 @@
 .subckt caurb_load rfin rfout g d vpa vss
 
 * INPUT MATCH
-* 8 pF is nearly a short at 2.4 GHz, so L_in tunes out the gate and S21 moves little
-* with the MIM corners
-xcin in_r g cap_cmim w=73u l=73u
-lin rfin lin_r 1.45n
-rin lin_r vss 2.19
-
-* STABILISATION
-* The 1.6 mm driver alone is only conditionally stable at 2.4 GHz (K near 0.3), so
-* the pad is loaded by 300 ohm and the series capacitor by 5 ohm, for K above 1.
-xrpad rfin vss vss rppd w=2u l=2.1u b=0
-xrser rfin in_r vss rppd w=30u l=0.3u b=0
+* The gate is about 7 pF behind 3 ohm of unit gate resistors. The shunt coil takes
+* 50 ohm down to that level and the series capacitor trims the reactance, for a
+* network Q near 4, so S21 moves little with the MIM and MOS corners.
+lin rfin lin_r 0.8n
+rin lin_r vss 1.21
+xcin rfin g cap_cmim w=76.6u l=76.6u $ 8.8 pF
 
 * RF CHOKE
 * rchoke defaults to the choke's Q = 10 series resistance
@@ -22,9 +17,10 @@ lch vpa lch_r 1.64n
 rch lch_r d {rchoke}
 
 * OUTPUT MATCH
-* 3.6 pF and 4.21 nH give S22 under -20 dB at tt, high range
-xcout d rfout cap_cmim w=49.1u l=49.1u
-lout rfout lout_r 4.21n
-rout lout_r vss 6.35
+* The choke tunes out most of the 2.6 pF at d, and the series capacitor with the
+* shunt coil takes 50 ohm up to the drain's optimum load
+xcout d rfout cap_cmim w=82u l=82u $ 10.1 pF
+lout rfout lout_r 1.67n
+rout lout_r vss 2.52
 
 .ends caurb_load

@@ -1,4 +1,4 @@
-CAURB S21 at 2.4 GHz, high range
+CAURB S-parameters at 2.4 GHz, high range, and stability in both ranges
 
 .include $ROOT/ip/caurb.sp
 .include $ROOT/benches/load.sp
@@ -25,11 +25,26 @@ echo "s11_db = $&s11_db"
 echo "s22_db = $&s22_db"
 
 * STABILITY
-* Rollett factor over a wide band, so an oscillation off 2.4 GHz shows too
+* Rollett factor and Edwards-Sinsky mu over a wide band, in both ranges, so an
+* oscillation off 2.4 GHz shows too. K > 1 needs |delta| < 1 as well, mu > 1 alone
+* is enough.
 sp dec 20 100Meg 20G
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
 let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
-let k_min = vecmin(rollett)
-echo "k_min = $&k_min"
+let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - conj(S_1_1)*delta) + mag(S_1_2*S_2_1))
+let k_min_hi = vecmin(rollett)
+let mu_min_hi = vecmin(mu)
+echo "k_min_hi = $&k_min_hi"
+echo "mu_min_hi = $&mu_min_hi"
+
+alter vrng dc = 0
+sp dec 20 100Meg 20G
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
+let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - conj(S_1_1)*delta) + mag(S_1_2*S_2_1))
+let k_min_lo = vecmin(rollett)
+let mu_min_lo = vecmin(mu)
+echo "k_min_lo = $&k_min_lo"
+echo "mu_min_lo = $&mu_min_lo"
 .endc
 .end
