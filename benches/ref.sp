@@ -1,12 +1,11 @@
 CAURB reference block, operating point and power-up ramp
 
-* vfeed is stepped from 0.25 V to 0.65 V with --at to check the sink's compliance
-.param tramp=10u vfeed=0.45
+.param tramp=10u
 
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vcell vcs 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
-xref vdd 0 vp vref iota ioff caurb_ref
+xref vdd 0 vp vref iota caurb_ref
 
 * CORE MIRROR LOAD
 * eight cells on vp, drains held 0.25 V under the supply as the replica loop holds them
@@ -21,13 +20,12 @@ xc6 dall vp vcs vcs sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u p
 xc7 dall vp vcs vcs sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 xc8 dall vp vcs vcs sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 
-* OTA DIODE AND FEED NODE
+* OTA DIODE
 viota iota ndio 0
 xdio ndio ndio 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-voff ioff 0 {vfeed}
 
 .control
-save v(vdd) v(vp) v(vref) v(xref.vs) i(vsup) i(vd1) i(viota) i(voff)
+save v(vdd) v(vp) v(vref) v(xref.vs) i(vsup) i(vd1) i(viota)
 + @n.xref.xm2.nsg13_lv_nmos[ids] @n.xref.xs8.nsg13_lv_nmos[ids] @n.xref.xs1.nsg13_lv_pmos[ids]
 
 * OPERATING POINT
@@ -42,7 +40,6 @@ let iref = @n.xref.xm2.nsg13_lv_nmos[ids]
 let istart = abs(@n.xref.xs8.nsg13_lv_nmos[ids]) + abs(@n.xref.xs1.nsg13_lv_pmos[ids])
 let itotal = -i(vsup)
 let iota = i(viota)
-let ioff = -i(voff)
 let drop = v(vdd) - v(vref)
 let vr = v(xref.vs)
 
@@ -51,7 +48,6 @@ meas tran iref_avg avg iref from=35u to=40u
 meas tran vr_avg avg vr from=35u to=40u
 meas tran drop_avg avg drop from=35u to=40u
 meas tran iota_avg avg iota from=35u to=40u
-meas tran ioff_avg avg ioff from=35u to=40u
 meas tran istart_avg avg istart from=35u to=40u
 meas tran itotal_avg avg itotal from=35u to=40u
 meas tran icell_end find icell at=40u
@@ -62,7 +58,6 @@ let iref_ua = 1e6*iref_avg
 let vr_mv = 1e3*vr_avg
 let vref_drop_mv = 1e3*drop_avg
 let iota_ua = 1e6*iota_avg
-let ioff_ua = 1e6*ioff_avg
 let istart_ua = 1e6*istart_avg
 let itotal_ua = 1e6*itotal_avg
 let icell_ua = 1e6*icell_end
@@ -72,7 +67,6 @@ echo "iref_ua = $&iref_ua"
 echo "vr_mv = $&vr_mv"
 echo "vref_drop_mv = $&vref_drop_mv"
 echo "iota_ua = $&iota_ua"
-echo "ioff_ua = $&ioff_ua"
 echo "istart_ua = $&istart_ua"
 echo "itotal_ua = $&itotal_ua"
 echo "icell_ua = $&icell_ua"

@@ -1,7 +1,7 @@
 CAURB driver unit, drain-voltage sensitivity at both range densities
 
-* one unit: 8 fingers of 2 um at l = 0.26 um, kit junction formulas for ng = 8
-.param aunit=3.64p dunit=3.04p punit_s=23.64u punit_d=19.04u
+* one unit: 5 fingers of 8 um at l = 0.26 um, kit junction formulas for ng = 5
+.param aunit=8.8p punit=50.2u
 
 vsup sup 0 {vdd}
 vlo dlo 0 {vdd-0.25}
@@ -9,20 +9,22 @@ vstep dstep 0 {vdd-0.24}
 vg g 0 0.5
 
 * M1 at the replica's drain voltage, M2 at the supply, M3 10 mV above M1
-xm1 dlo g 0 0 sg13_lv_nmos w=16u l=0.26u ng=8 as={aunit} ad={dunit} ps={punit_s} pd={punit_d}
-xm2 sup g 0 0 sg13_lv_nmos w=16u l=0.26u ng=8 as={aunit} ad={dunit} ps={punit_s} pd={punit_d}
-xm3 dstep g 0 0 sg13_lv_nmos w=16u l=0.26u ng=8 as={aunit} ad={dunit} ps={punit_s} pd={punit_d}
+xm1 dlo g 0 0 sg13_lv_nmos w=40u l=0.26u ng=5 as={aunit} ad={aunit} ps={punit} pd={punit}
+xm2 sup g 0 0 sg13_lv_nmos w=40u l=0.26u ng=5 as={aunit} ad={aunit} ps={punit} pd={punit}
+xm3 dstep g 0 0 sg13_lv_nmos w=40u l=0.26u ng=5 as={aunit} ad={aunit} ps={punit} pd={punit}
 
 .control
-dc vg 0.2 1.0 0.0005
+dc vg 0.1 1.0 0.0002
 let i1 = -i(vlo)
 let i2 = -i(vsup)
 let i3 = -i(vstep)
 let gm1 = deriv(i1)
 
-* high range 240 uA a unit (15 uA/um), low range 60 uA (3.75 uA/um)
+* high range 240 uA a unit (6 uA/um), low range 60 uA (1.5 uA/um)
 meas dc vg_hi find v(g) when i1=240u
 meas dc vg_lo find v(g) when i1=60u
+meas dc vg2_hi find v(g) when i2=240u
+meas dc vg2_lo find v(g) when i2=60u
 meas dc gm_hi find gm1 when i1=240u
 meas dc gm_lo find gm1 when i1=60u
 meas dc i2_hi find i2 when i1=240u
@@ -34,17 +36,32 @@ let gmid_hi = gm_hi/240u
 let gmid_lo = gm_lo/60u
 let gdsid_hi = (i3_hi-240u)/0.01/240u
 let gdsid_lo = (i3_lo-60u)/0.01/60u
+let gmgds_hi = gmid_hi/gdsid_hi
+let gmgds_lo = gmid_lo/gdsid_lo
 let dsup_hi_pct = 100*(i2_hi-240u)/240u
 let dsup_lo_pct = 100*(i2_lo-60u)/60u
 let vgs_hi_mv = 1000*vg_hi
 let vgs_lo_mv = 1000*vg_lo
+
+* The gate drop that puts a unit at the supply back on the current it carries
+* at vdd - 0.25 V. Its ratio to the 0.25 V step is the R1a/R_s the feed needs.
+let voff_hi_mv = 1000*(vg_hi - vg2_hi)
+let voff_lo_mv = 1000*(vg_lo - vg2_lo)
+let step_gain_hi = (vg_hi - vg2_hi)/0.25
+let step_gain_lo = (vg_lo - vg2_lo)/0.25
 echo "vgs_hi_mv = $&vgs_hi_mv"
 echo "vgs_lo_mv = $&vgs_lo_mv"
 echo "gmid_hi = $&gmid_hi"
 echo "gmid_lo = $&gmid_lo"
 echo "gdsid_hi = $&gdsid_hi"
 echo "gdsid_lo = $&gdsid_lo"
+echo "gmgds_hi = $&gmgds_hi"
+echo "gmgds_lo = $&gmgds_lo"
 echo "dsup_hi_pct = $&dsup_hi_pct"
 echo "dsup_lo_pct = $&dsup_lo_pct"
+echo "voff_hi_mv = $&voff_hi_mv"
+echo "voff_lo_mv = $&voff_lo_mv"
+echo "step_gain_hi = $&step_gain_hi"
+echo "step_gain_lo = $&step_gain_lo"
 .endc
 .end

@@ -117,8 +117,8 @@ xrep5 vrd vgr sr vss sg13_lv_nmos w=16u l=0.26u ng=2 as=5.44p ad=3.04p ps=33.36u
 
 * MIRROR UNITS
 * two reference cells a unit, 120 uA at tt; m0 always to the replica, m1 to m3 steered
-xmir0a m0 vp vdd vdd sg13_lv_pmos w=157.4u l=1u ng=20 as=32.27p ad=29.91p ps=181.34u pd=165u $ 1.6% under the others, centres the range ratio
-xmir0b m0 vp vdd vdd sg13_lv_pmos w=157.4u l=1u ng=20 as=32.27p ad=29.91p ps=181.34u pd=165u
+xmir0a m0 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
+xmir0b m0 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 xmir1a m1 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 xmir1b m1 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 xmir2a m2 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u

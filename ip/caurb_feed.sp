@@ -1,4 +1,4 @@
-.subckt caurb_feed vgr vt vf g vss
+.subckt caurb_feed vdd vss rng vp vrd d vgr vf g
 
 * R1, C1, R2
 * R1a, R1b and R2 near 11 kohm in all, so 60 nA of gate leakage at fast drops under 1 mV
@@ -9,10 +9,54 @@ xc1 vf vss cap_cmim w=80u l=83.3u
 xr2 vf g vss rppd w=1u l=19u b=0
 
 * GATE OFFSET
-* The driver gate sits a few mV below the replica gate, set by the sinks at vt
-* through R1a. Half comes from ioff (constant-gm current), half from rs, whose
-* current follows the gate voltage. The two move in opposite directions over
-* the corners, so their sum follows the drain-voltage error.
-xrs vt vss vss rppd w=0.5u l=244u b=0 $ 127 kohm, 3.3 mV across R1a at tt, as much as ioff
+* The driver drain sits above the replica drain, so the driver gate is held below
+* the replica gate by R1a (v(d) - v(vrd))/R_s, sunk at vt. R1a/R_s is the unit's
+* gate-referred drain sensitivity, so the offset follows the PA supply, the choke
+* drop and vdd. The unit needs about 1/33 at the high-range density and 1/40 at
+* the low one, so part of R_s is shorted in the high range.
+
+* DRAIN SENSE
+xrsense d ds vss rppd w=1u l=76.3u b=0 $ 20 kohm, gate load only, so no DC current from d
+xcsense ds vss cap_cmim w=36.5u l=36.5u $ 2 pF, 2.4 GHz down about 600 times
+
+* BIAS
+xpbias nb vp vdd vdd sg13_lv_pmos w=40u l=1u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ five cell fingers, 15 uA at tt, about twice the largest signal current at slow
+xnbias_c nb ncas nbx vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink cascode
+xnbias nbx nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink
+xpcas ncas vp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one cell finger, 3 uA at tt
+xncas ncas ncas vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ bottom drains at 0.08 V (slow) to 0.18 V (fast)
+
+* TRANSCONDUCTOR
+* Both inputs sit near the supply, so the pair is two source followers with R_s
+* between their sources. The sensing side drains to vdd. The pair's 1/gm is
+* near half of R_s and falls as the constant-gm bias rises, so the offset is
+* about 10% smaller at slow and larger at fast, where the driver runs at lower
+* and higher density and needs it so.
+xsense_d vdd ds sx vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ long against DIBL, since the two sides run 0.3 V apart in drain voltage
+xsense_rd pb vrd sy vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as xsense_d
+xrs_hi sx sm vss rppd w=1u l=80u b=0 $ 21 kohm, R_s of 39 kohm at tt with the pair's 1/gm
+xrs_lo sm sy vss rppd w=1u l=26.5u b=0 $ 7 kohm more in the low range, 46 kohm at tt
+xrs_sw sm rng sy vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ under 0.4 kohm at slow, against 7 kohm
+xtail_d tx nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink
+xtail_dc sx ncas tx vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink cascode
+xtail_rd ty nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink
+xtail_rdc sy ncas ty vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink cascode
+
+* OUTPUT
+* vt gets the replica side's follower current from a PMOS copy and loses a tail
+* copy, so the net sink is the current in R_s. Any mismatch of the two copies
+* reaches the gate through R1a alone, so both are large. The sink is cascoded
+* because vt runs from 0.21 V (fast, low range) to 0.44 V (slow, high range).
+* Its cascode is barely saturated at 0.21 V and sinks 0.3 uA short there.
+xload pbx pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ self-cascode, 64 um2 for a 0.3% copy error
+xload_c pb pb pbx vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ eight times the bottom's W/L
+xcopy px pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ as xload
+xcopy_c vt pb px vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ as xload_c
+xsink tv nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ 512 um2 for a 0.3% copy error
+xsink_c vt ncas tv vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ wide for compliance down to 0.21 V
+
+* WIRE LOADS
+xwvp vp vss cparasitic c=20f $ route from the reference
+xwd ds vss cparasitic c=10f $ route from the driver drain
 
 .ends caurb_feed

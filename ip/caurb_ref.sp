@@ -1,4 +1,4 @@
-.subckt caurb_ref vdd vss vp vref iota ioff
+.subckt caurb_ref vdd vss vp vref iota
 
 * BETA MULTIPLIER
 xm1 vn vn vss vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ quarter unit, 15 uA/um at 60 uA
@@ -27,16 +27,6 @@ xs8 vp kick vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * OTA BIAS
 xp3 iota vp vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ three cell fingers, 9.4 uA at tt
 xwiota iota vss cparasitic c=20f $ route to the OTA
-
-* OFFSET SINK
-xp4 ni vp vdd vdd sg13_lv_pmos w=8.8u l=1u ng=1 as=2.992p ad=2.992p ps=18.28u pd=18.28u $ I_ref/18, 3.3 uA at tt
-xn1 nix ni vss vss sg13_lv_nmos w=16.8u l=8u ng=1 as=5.712p ad=5.712p ps=34.28u pd=34.28u $ self-cascode bottom
-xn2 ni ni nix vss sg13_lv_nmos w=134u l=2u ng=1 as=45.56p ad=45.56p ps=268.68u pd=268.68u $ self-cascode top
-xn3 nox ni vss vss sg13_lv_nmos w=16.8u l=8u ng=1 as=5.712p ad=5.712p ps=34.28u pd=34.28u $ self-cascode bottom
-* Keep the top devices at one finger. Four fingers of 12 um doubled the
-* output slope in the kit model (1.3% against 0.55% from 0.25 V to 0.65 V).
-xn4 ioff ni nox vss sg13_lv_nmos w=134u l=2u ng=1 as=45.56p ad=45.56p ps=268.68u pd=268.68u $ self-cascode top
-xwioff ioff vss cparasitic c=30f $ route to the feed
 
 * SUPPLY DIVIDER
 * vdd - vref is 5 of 24 equal units (0.208 vdd)
