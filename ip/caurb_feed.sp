@@ -13,7 +13,9 @@ xr2 vf g vss rppd w=1u l=19u b=0
 * the replica gate by R1a (v(d) - v(vrd))/R_s, sunk at vt. R1a/R_s is the unit's
 * gate-referred drain sensitivity, so the offset follows the PA supply, the choke
 * drop and vdd. The unit needs about 1/33 at the high-range density and 1/40 at
-* the low one, so part of R_s is shorted in the high range.
+* the low one, so part of R_s is shorted in the high range. R_s is centred on
+* the dc bench over the corners, which puts R1a/R_s near 1/38 and 1/45, since
+* the slow corner runs the driver at lower density than the unit bench.
 
 * DRAIN SENSE
 xrsense d ds vss rppd w=1u l=76.3u b=0 $ 20 kohm, gate load only, so no DC current from d
