@@ -14,7 +14,7 @@ xcore vdd 0 vp m0 m1 m2 m3 vrd vgr g d s sr vref ota_a ota_b ota_t caurb_core
 xref vdd 0 vp vref iota caurb_ref
 xota vdd 0 iota vref vrd ota_a ota_b ota_t vgr_o caurb_ota
 xsw vdd 0 rng m0 m1 m2 m3 vrd caurb_switch
-xfeed vdd 0 rng vp vref d vgr vf g caurb_feed
+xfeed vdd 0 rng vp vrd d vgr vf g caurb_feed
 
 * APPLICATION
 xload rfin rfout g d vpa 0 caurb_load

@@ -1,4 +1,4 @@
-.subckt caurb_feed vdd vss rng vp vref d vgr vf g
+.subckt caurb_feed vdd vss rng vp vrd d vgr vf g
 
 * R1, C1, R2
 * R1a, R1b and R2 near 11 kohm in all, so 60 nA of gate leakage at fast drops under 1 mV
@@ -29,23 +29,23 @@ xpcas ncas vp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd
 xncas ncas ncas vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ bottom drains at 0.08 V (slow) to 0.18 V (fast)
 
 * TRANSCONDUCTOR
-* The replica side senses vref, which the OTA holds vrd to. Sensing vrd itself
-* closed a second loop through the OTA's output and halved the replica loop's
-* UGB, while the OTA offset reaches the gate divided by about 40 either way.
 * Both inputs sit near the supply, so the pair is two source followers with R_s
-* between their sources. The sensing side drains to vdd. The pair's 1/gm is
-* near half of R_s and falls as the constant-gm bias rises, so the offset is
-* about 10% smaller at slow and larger at fast, where the driver runs at lower
-* and higher density and needs it so.
+* between their sources. The sensing side drains to vdd. Sensing vrd closes a
+* local loop through the OTA's output that halves the replica loop's UGB and
+* raises its phase margin. Sensing vref instead kept the UGB but lost the
+* low-range operating point in one of 100 mismatch samples at slow.
+* The pair's 1/gm is near half of R_s and falls as the constant-gm bias rises,
+* so the offset is about 10% smaller at slow and larger at fast, where the
+* driver runs at lower and higher density and needs it so.
 xsense_d vdd ds sx vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ long against DIBL, since the two sides run 0.3 V apart in drain voltage
-xsense_ref pb vref sy vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as xsense_d
+xsense_rd pb vrd sy vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as xsense_d
 xrs_hi sx sm vss rppd w=1u l=80u b=0 $ 21 kohm, R_s of 39 kohm at tt with the pair's 1/gm
 xrs_lo sm sy vss rppd w=1u l=26.5u b=0 $ 7 kohm more in the low range, 46 kohm at tt
-xrs_switch sm rng sy vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ under 0.4 kohm at slow, against 7 kohm
+xrs_sw sm rng sy vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ under 0.4 kohm at slow, against 7 kohm
 xtail_d tx nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink
 xtail_dc sx ncas tx vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink cascode
-xtail_ref ty nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink
-xtail_refc sy ncas ty vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink cascode
+xtail_rd ty nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink
+xtail_rdc sy ncas ty vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink cascode
 
 * OUTPUT
 * vt gets the replica side's follower current from a PMOS copy and loses a tail
