@@ -233,8 +233,8 @@ xrgr5 vgr vgr5 vss rppd w=2u l=5.66u b=0
 
 * MIRROR UNITS
 * two reference cells a unit, 120 uA at tt; m0 always to the replica, m1 to m3 steered
-xmir0a m0 vp vdd vdd sg13_lv_pmos w=157.4u l=1u ng=20 as=32.27p ad=29.91p ps=181.34u pd=165u $ 1.6% under the others, centres the range ratio
-xmir0b m0 vp vdd vdd sg13_lv_pmos w=157.4u l=1u ng=20 as=32.27p ad=29.91p ps=181.34u pd=165u
+xmir0a m0 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
+xmir0b m0 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 xmir1a m1 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 xmir1b m1 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 xmir2a m2 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
