@@ -31,7 +31,7 @@ crossings:
 unit:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) unit --corner $$corner; done
 
-# reference current, divider, start-up and offset sink
+# reference current, divider and start-up
 ref:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ref --corner $$corner; done
 

@@ -23,12 +23,12 @@ ROWS = {
 # rest off with the kit's mm_ok=0, in a scratch copy only.
 GROUPS = {
     "replica": {"caurb_core": r"xrep\d+"},
-    "driver and its gate resistors": {"caurb_core": r"xdrv\d+|xrg\w*"},
+    "driver and the gate resistors": {"caurb_core": r"xdrv\d+|xrg\w+"},
     "OTA and its input pair": {"caurb_core": r"xin[ab]", "caurb_ota": r"x\w+"},
-    "feed and gate offset": {"caurb_feed": r"x\w+", "caurb_ref": r"xo\w+"},
+    "feed and gate offset": {"caurb_feed": r"x\w+"},
     "reference, mirror units and switches": {
         "caurb_core": r"xmir\w+",
-        "caurb_ref": r"x(?!o)\w+",
+        "caurb_ref": r"x\w+",
         "caurb_switch": r"x\w+",
     },
 }

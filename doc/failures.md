@@ -45,3 +45,41 @@ A single long NMOS for the offset sink changed its current by 5% to 6% from 0.25
 A linear two-stage loop with the UGB held near 1 MHz took about 5 us a toggle, because the first stage must be tiny against the replica's own gain. A slew boost (a second pair that drives the first-stage output only beyond a dead zone of about 0.1 V) brought both toggles under 1.4 us at every corner.
 
 A plain NMOS mirror in the first stage then left 15.5 mV of offset, because these devices gain 25% to 34% of current from 0.2 V to 0.7 V of drain voltage even at 2 um to 4 um length. A cascode mirror fixed it. Wide mirror devices were out of saturation at ff and 85 C (-7 mV of offset), and leakage of the boost devices at ff and 85 C gave up to -17 mV. Narrow long devices, a hold-down device and a 16:10 threshold ratio brought the offset to +1.4 mV.
+
+## Low-range tracking at slow missed at 500 samples
+
+The first cut (1.6 mm driver, replica of two 16 um units) met its 30-sample rows, but 500 fixed-seed samples at slow gave track_lo from -11.03% to +9.87% (sigma 3.48%, mean -0.58%), with track_hi at -7.26% to +5.00% (`signoff sim signoff/caurb.toml dc --corner slow --samples 500` on the first-cut netlist, schematic).
+
+Cause: threshold mismatch of the replica. At slow the constant-gm current is about 0.6 of typical, so the low-range replica runs in weak inversion, where the dc bench moves by about 3% per mV at the driver gate. A wider driver helps less than its area suggests, because the density falls and gm/Id rises with it.
+
+Width trials, each with the replica at 1/50 in separately placed pieces and the old gate offset not recentred (`--samples 160` at slow, schematic):
+
+| Driver | Replica | Sigma track_lo | track_lo, mean +/- 3 sigma |
+|---|---|---|---|
+| 3.2 mm, 100 units of 4 x 8 um | 4 pieces of 2 x 8 um | 2.89% | -10.88% to +6.43% |
+| 4.0 mm, 100 units of 5 x 8 um | 5 pieces of 2 x 8 um | 2.55% | -10.36% to +4.95% |
+| 4.8 mm, 150 units of 4 x 8 um | 6 pieces of 2 x 8 um | 2.61% | -10.87% to +4.81% |
+
+Fix: the 4.0 mm driver, because 4.8 mm gained nothing within the sampling error of 160 samples while it adds gate capacitance and finger count. The mean was then centred by the gate offset taken from the sensed drain voltage (next entries). The 500-sample results of this design are in doc/mismatch.md.
+
+## Bare driver unstable in the specified load
+
+With the pad and series resistors taken out of the fixture, the old match would have left the Rollett factor near 0.28 between 3.5 GHz and 4 GHz (numpy estimate from the bare driver's S-parameters simulated in ngspice). The 7 pF gate of the 4 mm driver is nearly lossless, and its 1.56 pF of Cgd gives a bare K of 0.1 to 0.25 at 2.4 GHz.
+
+Fix: an rppd of 306 ohm in each driver unit's gate (3.06 ohm over the array) and the same resistance times fingers in each replica piece. K stays above 1.2 from 0.1 GHz to 20 GHz in both ranges at every corner with the Q = 10 coils of the specified load. Note that the driver with its gate resistors but without the coils' loss still has K of 0.70 to 0.87 at 2.4 GHz.
+
+## First re-match moved the DC rows
+
+The first match for the 4 mm driver used a 1.0 nH choke (1.51 ohm at Q = 10). Its lower drop moved track_hi at tt from -0.84% to +0.09% (dc bench, schematic). The choke was kept at 1.64 nH and 2.47 ohm, and the output match moved to 10.1 pF and 1.67 nH for the same S21 within 0.02 dB.
+
+## Gate offset from the sensed drain voltage
+
+One R1a/R_s could not serve both ranges. The unit bench gives a gate-referred drain sensitivity of 0.029 to 0.031 in the high range and 0.024 to 0.025 in the low range, and a single R_s left track_lo at -3.4% at tt and -6.6% at slow, with the ratio at 0.2378 at slow (dc bench, schematic). Part of R_s (7 kohm of 28 kohm) is now shorted by an NMOS switch in the high range. This is a design value, the same at every corner.
+
+Three smaller faults were met on the way (schematic):
+
+- The first output sink, a self-cascode at 24 uA with a 0.5 um top device, changed its current by 7% from 0.22 V to 0.65 V at vt. A separately biased cascode with 512 um2 bottom devices changes by 0.4%.
+- With 1 um followers the two sides of the pair sit 0.3 V to 0.5 V apart in drain voltage, and DIBL gave 0.77 uA of sink current at zero input, which pushed the ratio to 0.2578 at fast with a 10 ohm choke. 4 um followers leave 0.07 uA to 0.22 uA.
+- At fast in the low range vt falls to 0.21 V, the sink's cascode leaves saturation, and the sink came up 1.25 uA short (about +1.3% of low-range tracking). A lower bias (15 uA) and a wider cascode bias diode brought that to 0.3 uA. It is not fully fixed, and it is part of the +2.4% low-range tracking at fast.
+
+Sensing vref instead of vrd on the replica side kept the replica loop's UGB near 1 MHz, but one of 100 mismatch samples at slow lost its low-range operating point ("timestep too small"). The transconductor senses vrd, which closes a local loop through the OTA output and halves the UGB (0.36 MHz to 0.87 MHz) while raising the phase margin to 86 deg or more.
