@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases by hand and reported only faults that they could show. A second set of cases,
-also found by reading the plan, was added later (S1 to S3). The table keeps each case, its
+also found by reading the plan, was added later (S1 to S3). The first cut as built was then
+read, run at held-out cases and reviewed again (B1 to B6). The table keeps each case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -109,17 +110,66 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - With 30 fixed-seed samples the tracking rows can pass a design whose true 3 sigma is
        above 10%.
      - serious
-     - A 500-sample run on the extracted core at each corner, as a make target, compared with the
-       model's sigma.
-     - not built yet; listed in signoff/pending.
+     - A 500-sample run at each corner, as a make target, compared later with the model's sigma.
+     - ``make mismatch`` (doc/mismatch.md) on the schematic; the extracted core and the model are
+       not built yet and are listed in signoff/pending.
+   * - B1
+     - 500 samples at slow gave low-range tracking of -11.03% to +9.87% on the first cut. The
+       replica's threshold mismatch in weak inversion sets nearly all of it.
+     - serious
+     - Driver widened to 4 mm (100 units of five 8 um fingers), replica in five pieces of two
+       fingers placed apart, mean recentred by the sensed gate offset (B2). 500 samples now give
+       -9.47% to +7.04% at slow, 0.53% under the limit and short of the 8.5% aimed for.
+     - ``make mismatch`` and ``make breakdown`` (doc/mismatch.md); rows track_lo and track_hi.
+   * - B2
+     - The gate offset cancels the drain-voltage error only while the PA supply equals vdd and
+       the choke is 2.47 ohm.
+     - serious
+     - The offset is taken from v(d) - v(vrd) by a degenerated transconductor that sinks at the
+       feed tap, with part of R_s shorted in the high range. The fixed mirror unit is back to
+       full width.
+     - signoff/crossings.toml rows track_hi, track_lo and ratio with the PA supply 50 mV above
+       and below vdd and the choke at 0 ohm and 10 ohm, at slow and fast.
+   * - B3
+     - The driver was stable only with resistors that are neither in the IP nor in the specified
+       load.
+     - serious
+     - An rppd of 306 ohm in each driver unit's gate and the same resistance times fingers in
+       each replica piece. The fixture is cut back to the specified load and re-matched.
+     - k_min_hi and k_min_lo of the sp bench, rows of signoff/crossings.toml and printed at tt,
+       slow and fast; goal s21_spread_db.
+   * - B4
+     - Source-bus resistance at 24 mA is invisible to a capacitance-only extraction.
+     - serious
+     - The replica's source strap is to be drawn as a 1:50 copy of the driver's source path.
+     - not built yet; the core layout is listed in signoff/pending.
+   * - B5
+     - The offset fit has no supply term, so the supply crossing may move low-range tracking.
+     - minor
+     - Held. Kept as rows at ss with 1.32 V and the other crossings. The sensed offset gives
+       -4.48% there (nominal), the widest of the crossings, and 100 samples reach about -12% at
+       3 sigma. Not mended yet.
+     - signoff/crossings.toml row track_lo at ss_highv_cold; its mismatch spread is listed in
+       signoff/pending.
+   * - B6
+     - An extracted driver of one-finger devices can take the rectification bench past the CI
+       limit.
+     - serious
+     - Fingers of 8 um, 500 in the driver, so the extracted device count stays near 510.
+     - not built yet; the core layout is listed in signoff/pending.
+   * - B7
+     - The slew boost was checked by one step each way only.
+     - minor
+     - A burst of five toggles 2 us apart must settle after the last.
+     - row burst in signoff/caurb.toml and signoff/crossings.toml.
 
 Drain-voltage sensitivity of the driver unit
 --------------------------------------------
 
-One 16 um unit (8 fingers of 2 um, l = 0.26 um), schematic, from ``make unit``
-(benches/unit.sp at each corner). The current is set at vdd - 250 mV to the high-range density
-(15 uA/um, 240 uA) and the low-range density (3.75 uA/um, 60 uA). dI is the change from
-vdd - 250 mV to vdd at the same gate voltage.
+One 40 um unit (5 fingers of 8 um, l = 0.26 um), schematic, from ``make unit``
+(benches/unit.sp at each corner). The current is set at vdd - 250 mV to 240 uA (high range,
+6 uA/um) and 60 uA (low range, 1.5 uA/um). dI is the change from vdd - 250 mV to vdd at the same
+gate voltage, and the step gain is the gate drop that cancels it, per volt of drain step.
 
 .. list-table::
    :header-rows: 1
@@ -131,30 +181,37 @@ vdd - 250 mV to vdd at the same gate voltage.
      - gds/Id low (1/V)
      - dI high
      - dI low
+     - Step gain high
+     - Step gain low
    * - tt
-     - 10.1
-     - 16.5
-     - 0.35
-     - 0.56
-     - +8.3%
-     - +13.3%
-   * - slow
-     - 11.5
-     - 19.2
-     - 0.39
-     - 0.62
-     - +9.1%
-     - +14.8%
-   * - fast
-     - 9.0
-     - 14.7
-     - 0.31
+     - 14.4
+     - 22.4
      - 0.48
-     - +7.4%
+     - 0.63
      - +11.5%
+     - +15.1%
+     - 0.0307
+     - 0.0250
+   * - slow
+     - 16.7
+     - 26.8
+     - 0.54
+     - 0.74
+     - +12.8%
+     - +17.6%
+     - 0.0293
+     - 0.0241
+   * - fast
+     - 12.8
+     - 19.5
+     - 0.42
+     - 0.53
+     - +10.0%
+     - +12.7%
+     - 0.0302
+     - 0.0244
 
-Uncorrected, with a small choke, the low-range tracking mean would be +11% to +15% and the ratio
-0.25 x 1.133 / 1.083 = 0.262 at tt, so both break the budget. The equivalent gate offset
-(dI divided by gm/Id) is 7.7 mV to 8.2 mV in every case. With the gate offset at the feed tap,
-the dc bench gives tracking means of -1.95% to +1.01% and a ratio of 0.2483 to 0.2540 over the
-three corners (schematic).
+Uncorrected, the low-range tracking mean would be +13% to +18%. The step gain differs by range
+but hardly by corner, so the sensed offset uses one R_s for each range. With it the dc bench
+gives tracking means of -1.04% to +2.44% and a ratio of 0.2474 to 0.2535 over the three corners
+(schematic).

@@ -9,29 +9,32 @@ that a two-stage OTA holds at the current of a constant-gm reference. The range 
 24 mA or 6 mA. Nothing is trimmed.
 
 The reference is gm-matched: the NMOS pair of the beta multiplier is drawn from the driver's own
-unit finger (l = 0.26 um) and runs at the driver's high-range current density, so it holds the
-driver's transconductance constant over process and temperature.
+finger length (l = 0.26 um), so it holds the driver's transconductance, not its current, nearly
+constant over process and temperature. The driver is 4 mm wide (100 units of five 8 um fingers),
+a width set by the replica's threshold mismatch in the low range at the slow corner. Its
+high-range density (6 uA/um at tt) is therefore below that of the reference pair (15 uA/um), and
+the S21 spread over the corners (1.1 dB) shows that the trade still holds.
 
 ## Block diagram
 
 ```
- vdd ──┬────────────────┬──────────────────────────────────────────┐
-       │                │                                          │
-  ┌────┴─────┐   vp  ┌──┴───────────┐                              │
-  │ ref      ├──────►│ mirror units │                              │
-  │ β-mult.  │       │ 4 always on  │                              │
-  │ start-up │       └──┬───────────┘                              │
-  │ divider  │    rng ─►│ steering                                 │
-  └─┬──────┬─┘          │ vrd                                      │
-    │vref  │ioff        ▼                                          │
-    │      │         replica ◄──┐                                  │
-    │      │         1:50       │ vgr                              │
-    │      │            │       │                                  │
-    │      │     ┌──────┴───────┴──┐      ┌──────────────────┐  g  │
-    └──────┼────►│ OTA, two-stage  ├─────►│ feed, tap vt     ├────►│ driver gate
-           │     │ Miller, boost   │ vgr  └────────┬─────────┘     │ (behind C_in)
-           │     └─────────────────┘               │vt            driver
-           └───────────────────────────────────────┘              100 units
+ vdd ──┬────────────────┬──────────────────────────────────────────────┐
+       │                │                                              │
+  ┌────┴─────┐   vp  ┌──┴───────────┐                                  │
+  │ ref      ├──┬───►│ mirror units │                                  │
+  │ β-mult.  │  │    │ 4 always on  │                                  │
+  │ start-up │  │    └──┬───────────┘                                  │
+  │ divider  │  │  rng ►│ steering                                     │
+  └─┬────────┘  │       │ vrd                                          │
+    │vref       │       ▼                                              │
+    │           │    replica ◄──┐ vgr                                  │
+    │           │    1:50, 5    │                                      │
+    │           │    pieces     │                                      │
+    │     ┌─────┴───────────────┴─┐     ┌─────────────────────────┐ g  │
+    └────►│ OTA, two-stage Miller ├────►│ feed R1a, R1b, C1, R2   ├───►│ driver gate
+          │ with slew boost       │ vgr │ offset sink at vt,      │    │ (behind C_in)
+          └───────────────────────┘     │ sensing v(d) - v(vrd)   │◄── d driver drain
+                                        └─────────────────────────┘   driver, 100 units
 ```
 
 ## Ports
@@ -42,72 +45,102 @@ driver's transconductance constant over process and temperature.
 | vss | ground | bias ground |
 | rng | input | range select, CMOS level: 1 gives 24 mA, 0 gives 6 mA |
 | g | inout | driver gate: bias out, RF in behind the series capacitor |
-| d | inout | driver drain, to the RF choke and output match |
+| d | inout | driver drain, to the RF choke and output match, also sensed by the feed |
 | s | inout | driver source, RF ground |
 | sr | inout | replica source, tied to s at the driver's source pad |
 
-The choke from the PA supply to d must have a DC resistance of at most 2.47 ohm, the value the
-benches use. Its drop changes the drain-voltage difference between driver and replica, and with
-it both tracking and the range ratio. A run of the dc bench with the choke's resistance at zero
-(schematic, outside CI) gave a ratio of 0.2461 to 0.2509 and tracking within -0.2% to +1.7% over
-the three corners, so any choke from 0 ohm to 2.47 ohm is inside the rows.
+## Application
+
+The specified load is the application fixture benches/load.sp. It is not part of the IP. Each
+coil is an L in series with R = 2 pi 2.4 GHz L / 10 (Q = 10 at 2.4 GHz).
+
+| Element | Value |
+|---|---|
+| C_in, series to g | cap_cmim 8.8 pF |
+| L_in, pad to ground | 0.8 nH, 1.21 ohm |
+| L_ch, PA supply to d | 1.64 nH, 2.47 ohm |
+| C_out, series from d | cap_cmim 10.1 pF |
+| L_out, output pad to ground | 1.67 nH, 2.52 ohm |
+| ports | 50 ohm |
+
+The PA supply that feeds the choke may sit from 50 mV below to 50 mV above vdd, and the
+choke's DC resistance may be anything from 0 ohm to 10 ohm. Both are rows of
+signoff/crossings.toml at the slow and fast corners, where the dc bench gave tracking within
+-1.42% to +2.60% and a ratio of 0.2462 to 0.2574 (schematic, `signoff run
+signoff/crossings.toml`). The ratio with a 10 ohm choke at fast is 0.2574, against a row of
+0.2575, so 10 ohm is the largest choke resistance we allow.
 
 ## How it works
 
 The OTA holds the replica drain vrd at vref, 0.208 vdd below the supply (250 mV at 1.2 V), so the
-replica carries exactly the mirror's current. The driver drain sits higher, near the supply less
-the choke drop, and at l = 0.26 um that raises the driver's current by 8% to 15% (drain-induced
-barrier lowering). The driver gate is therefore fed a few millivolts below the replica gate: two
-sinks at the tap vt of the feed resistor draw current through R1a (1 kohm). One is a copy of the
-constant-gm current, which rises from slow to fast. The other is an rppd of 127 kohm to ground,
-whose current follows the gate voltage and falls from slow to fast. Their sum follows the
-drain-voltage error over the corners.
+replica carries exactly the mirror's current. The driver drain sits higher, near the PA supply
+less the choke drop, and at l = 0.26 um that raises the driver's current (drain-induced barrier
+lowering). The driver gate is therefore held a few millivolts below the replica gate. A
+degenerated transconductor in caurb_feed senses v(d), through a 20 kohm and 2 pF low-pass that
+draws no DC current, against v(vrd), and sinks (v(d) - v(vrd))/R_s at the tap vt of the feed
+resistor. The drop across R1a (1 kohm) is then R1a/R_s times the drain-voltage difference, the
+unit's gate-referred drain sensitivity (about 1/30 in the high range and 1/40 in the low range,
+from `make unit`). Part of R_s is shorted in the high range, because one value cannot serve both
+densities. The offset follows the PA supply, the choke drop and vdd together.
 
 The range pin steers three of the four mirror units between the replica and ground, and the
-fourth passes an always-on switch of the same size, so vp never moves. The fixed unit is drawn
-1.6% narrower than the others to centre the range ratio. A slow linear loop (UGB near 1 MHz) is
+fourth passes an always-on switch of the same size, so vp never moves. A slow linear loop is
 helped by a slew boost in the OTA that acts only on errors beyond about 0.1 V at vrd.
+
+Each driver unit has an rppd of 306 ohm in its gate, and each replica piece the same resistance
+times fingers. The gate of a 4 mm driver is nearly lossless, and without these resistors the
+driver is not stable in the specified load. With them the Rollett factor stays above 1.1 from
+0.1 GHz to 20 GHz in both ranges at every corner and crossing that was run. The driver with its
+gate resistors but without the coils' loss is still only conditionally stable (K of 0.70 to 0.87
+at 2.4 GHz).
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with estimated wire loads, from
-`signoff sim signoff/caurb.toml BENCH --corner CORNER` on the committed netlists. Mismatch figures
-are mean plus or minus 3 sigma of 30 fixed-seed samples. Corners: tt (1.2 V, 27 C), slow (ss,
-1.08 V, -40 C, resistors and capacitors wcs), fast (ff, 1.32 V, 85 C, bcs).
+Every figure below is from the schematic (no layout is drawn yet), with estimated wire loads.
+The nominal figures come from `signoff sim signoff/caurb.toml BENCH --corner tt,slow,fast`, the
+mismatch figures from `make mismatch` (mean plus or minus 3 sigma of 500 fixed-seed samples, see
+doc/mismatch.md). Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors
+wcs), fast (ff, 1.32 V, 85 C, bcs).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| idrv_typ (mA) | 21.6 to 26.4 | 23.22 | | |
-| track_hi_nominal (%) | -10 to 10 | -1.20 | -1.17 | -1.95 |
-| track_lo_nominal (%) | -10 to 10 | +1.01 | -0.67 | +0.79 |
-| track_hi, 3 sigma (%) | -10 to 10 | -4.52 to +2.75 | -5.97 to +4.35 | -4.42 to +1.08 |
-| track_lo, 3 sigma (%) | -10 to 10 | -4.86 to +7.71 | -9.14 to +8.77 | -3.51 to +5.83 |
-| ratio | 0.2425 to 0.2575 | 0.2526 | 0.2483 | 0.2540 |
-| s21_db (dB), spread at most 3 | stretch rows | 11.30 | 10.52 | 11.73 |
-| pm_hi (deg) | at least 55 | 75.4 | 75.8 | 74.2 |
-| pm_lo (deg) | at least 55 | 80.5 | 80.5 | 80.0 |
-| t_hi_us, ramp (us) | at most 20 | 10.47 | 10.62 | 10.31 |
-| t_lo_us, ramp (us) | at most 20 | 10.50 | 10.64 | 10.36 |
+| idrv_typ, high range (mA) | 21.6 to 26.4 at tt | 23.81 | 14.32 | 36.35 |
+| driver current, low range (mA) | | 5.97 | 3.54 | 9.22 |
+| track_hi_nominal (%) | -10 to 10 | +0.94 | -0.01 | +1.02 |
+| track_lo_nominal (%) | -10 to 10 | +1.17 | -1.04 | +2.44 |
+| track_hi, 500 samples (%) | -10 to 10 | -2.94 to +4.67 | -5.52 to +5.30 | -1.90 to +3.84 |
+| track_lo, 500 samples (%) | -10 to 10 | -5.01 to +7.10 | -9.47 to +7.04 | -2.35 to +7.04 |
+| ratio | 0.2425 to 0.2575 | 0.2506 | 0.2474 | 0.2535 |
+| ratio_mismatch, 500 samples (stretch) | 0.2425 to 0.2575 | 0.2446 to 0.2562 | 0.2397 to 0.2547 | 0.2487 to 0.2581 |
+| s21_db at 2.4 GHz, high range (dB) | spread at most 3 | 7.70 | 7.02 | 8.08 |
+| k_min_hi, 0.1 GHz to 20 GHz | above 1 | 1.36 | 1.37 | 1.38 |
+| k_min_lo, 0.1 GHz to 20 GHz | above 1 | 1.23 | 1.29 | 1.21 |
+| pm_hi (deg) | at least 55 | 87.2 | 88.0 | 86.1 |
+| pm_lo (deg) | at least 55 | 89.1 | 89.7 | 88.4 |
+| t_hi_us, ramp (us) | at most 20 | 10.51 | 10.62 | 10.35 |
+| t_lo_us, ramp (us) | at most 20 | 10.53 | 10.62 | 10.39 |
 | start_pct (%) | 98 to 102 | 100 | 100 | 100 |
-| t_down_us (us) | at most 5 | 0.60 | 1.19 | 0.50 |
-| t_up_us (us) | at most 5 | 0.65 | 0.73 | 0.60 |
-| ibias_ma (mA) | at most 1.2 | 0.681 | | |
+| t_down_us (us) | at most 5 | 0.94 | 1.09 | 0.81 |
+| t_up_us (us) | at most 5 | 0.95 | 1.08 | 0.85 |
+| t_burst_us, five toggles 2 us apart (us) | at most 5 | 0.95 | 1.09 | 0.85 |
+| ibias_ma (mA) | at most 1.2 at tt | 0.738 | 0.451 | 1.121 |
+| dv_hi_mv, rectification (mV) | at most 3 | 0.050 | 0.088 | 0.012 |
+| dv_lo_mv, rectification (mV) | at most 3 | 0.028 | 0.051 | 0.008 |
+| vn_1meg_nv, from .noise (stretch, nV/rtHz) | at most 15 | 11.5 | 9.7 | 13.7 |
 
-The last three rows come from a whole `signoff run signoff/caurb.toml` on a clean clone (the CI
-command), also on the schematic:
+The constant-gm reference moves the absolute driver current from 14.3 mA (slow) to 36.4 mA
+(fast) in the high range, which is the trade for a flat S21 (1.06 dB spread). The low-range
+tracking at slow is the main figure's worst case: |mean| + 3 sigma is 9.47%, which leaves 0.53%
+under the specification's 10%. doc/mismatch.md splits that sigma into its sources. The ratio
+under mismatch is a stretch row, met at tt and missed at slow and fast.
 
-| Row | Limit | Worst over tt, slow and fast |
-|---|---|---|
-| rect_hi, rect_lo (mV) | at most 3 | 0.030 (high range, slow) |
-| s21_spread_db (dB) | at most 3 | 1.20 |
-| noise, stretch (nV/rtHz), from .noise | at most 15 | 17.8 to 26.0, missed |
-| ratio_mismatch, stretch | 0.2425 to 0.2575 | 0.2386 to 0.2599 at slow, missed |
-
-The rppd resistors do make thermal noise in ngspice's .noise (a 4.9 kohm rppd alone gave
-9.06 nV/rtHz at 1 MHz, as 4kTR predicts), so the noise figure counts the feed. The replica loop's UGB is 0.58 MHz to 1.32 MHz over the corners and ranges, and the Rollett
-factor of the driver in its fixture stays above 1.13 from 0.1 GHz to 20 GHz. Note that the
-low-range tracking at slow (-9.14% at 3 sigma) sits close to its limit on 30 samples. The model
-rows, the drawn core and the planted faults are not built yet, and signoff/pending lists them.
+The crossings (signoff/crossings.toml, schematic) hold every one of their rows. The widest
+nominal figures there are low-range tracking of -4.48% (ss, 1.32 V, -40 C) and +3.79% (ss,
+1.08 V, 85 C), a phase margin of at least 84.6 deg, settling within 1.34 us, and a Rollett factor
+of at least 1.17. Note that the crossings run without mismatch. At ss, 1.32 V, -40 C, 100 samples gave a
+low-range sigma of 2.47% and a lowest sample of -10.23%, about -12% at 3 sigma, because the gate
+offset follows the unit's drain sensitivity less well there than at the locked corners. This is
+listed in signoff/pending.
 
 ## Files
 
@@ -115,19 +148,29 @@ rows, the drawn core and the planted faults are not built yet, and signoff/pendi
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, joined by ip/caurb.sp |
 | benches/ | ngspice testbenches and the application fixture (benches/load.sp) |
-| caurb/ | measurement code called by the benches as post scripts |
-| tests/ | pytest tests of the measurement code and of the stb bench's wiring |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| caurb/ | measurement code called by the benches as post scripts, and the mismatch tables |
+| tests/ | pytest tests of the measurement code and of the stb bench's wiring, planted faults |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | mismatch tables, design review table and design failures |
 
 ## Running
 
-`make` runs the dc bench at the typical corner and prints its figures. `make test` runs pytest
-and then `signoff run signoff/caurb.toml`, which is also what CI runs (`.ci/run`). `make unit`
-runs the driver unit's drain-voltage bench at each corner, and `make ref` the reference
-block's bench.
+| Command | What it does |
+|---|---|
+| `make` | the dc bench at tt |
+| `make test` | pytest, then `signoff run` on signoff/caurb.toml and signoff/crossings.toml (what CI runs through `.ci/run`) |
+| `make crossings` | `signoff run signoff/crossings.toml` alone |
+| `make unit` | the driver unit's drain-voltage sensitivity at each corner |
+| `make ref` | the reference block's bench at each corner |
+| `make mismatch` | 500 fixed-seed samples of the dc bench at each corner, into doc/mismatch.md (about 20 minutes on 8 cores) |
+| `make breakdown` | the low-range sigma at slow split into its sources, into doc/mismatch.md (about 20 minutes on 8 cores) |
+
+CI_TIME
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in signoff/pending, each
 with its reason.
+
+CAURB contains no clocked logic. The range decoder is two static inverters at transistor level
+in caurb_switch, so there is no RTL, no Icarus test and no OpenROAD flow.

@@ -60,13 +60,13 @@ Width trials, each with the replica at 1/50 in separately placed pieces and the 
 | 4.0 mm, 100 units of 5 x 8 um | 5 pieces of 2 x 8 um | 2.55% | -10.36% to +4.95% |
 | 4.8 mm, 150 units of 4 x 8 um | 6 pieces of 2 x 8 um | 2.61% | -10.87% to +4.81% |
 
-Fix: the 4.0 mm driver, because 4.8 mm gained nothing within the sampling error of 160 samples while it adds gate capacitance and finger count. The mean was then centred by the gate offset taken from the sensed drain voltage (next entries). The 500-sample results of this design are in doc/mismatch.md.
+Fix: the 4.0 mm driver, because 4.8 mm gained nothing within the sampling error of 160 samples while it adds gate capacitance and finger count. The mean was then centred by the gate offset taken from the sensed drain voltage (next entries). With both, 500 samples at slow give track_lo from -9.47% to +7.04% (sigma 2.75%, mean -1.21%, `make mismatch`, schematic). The row is met with 0.53% to spare, short of the 8.5% we aimed for, and doc/mismatch.md gives the sources.
 
 ## Bare driver unstable in the specified load
 
 With the pad and series resistors taken out of the fixture, the old match would have left the Rollett factor near 0.28 between 3.5 GHz and 4 GHz (numpy estimate from the bare driver's S-parameters simulated in ngspice). The 7 pF gate of the 4 mm driver is nearly lossless, and its 1.56 pF of Cgd gives a bare K of 0.1 to 0.25 at 2.4 GHz.
 
-Fix: an rppd of 306 ohm in each driver unit's gate (3.06 ohm over the array) and the same resistance times fingers in each replica piece. K stays above 1.2 from 0.1 GHz to 20 GHz in both ranges at every corner with the Q = 10 coils of the specified load. Note that the driver with its gate resistors but without the coils' loss still has K of 0.70 to 0.87 at 2.4 GHz.
+Fix: an rppd of 306 ohm in each driver unit's gate (3.06 ohm over the array) and the same resistance times fingers in each replica piece. K stays above 1.2 from 0.1 GHz to 20 GHz in both ranges at tt, slow and fast, and above 1.17 at the crossings, with the Q = 10 coils of the specified load (sp bench and signoff/crossings.toml). Note that the driver with its gate resistors but without the coils' loss still has K of 0.70 to 0.87 at 2.4 GHz.
 
 ## First re-match moved the DC rows
 

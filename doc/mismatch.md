@@ -1,5 +1,13 @@
 # Mismatch
 
+The main figure is how closely the driver current tracks 50 times the replica current, untrimmed,
+under mismatch. The replica is 10 of the driver's 500 fingers (8 um, l = 0.26 um), drawn as five
+separately placed pieces of two fingers against 100 driver units of five, so the kit draws its
+per-instance l and w offsets five times for the replica and 100 times for the driver. All figures
+here are from the schematic with estimated wire loads, and every run uses signoff's fixed seeds.
+
+## 500-sample runs
+
 <!-- BEGIN table: written by `make mismatch` (python3 -m caurb.mismatch table) -->
 Run: `signoff sim signoff/caurb.toml dc --corner CORNER --samples 500` for each corner, fixed seeds.
 
@@ -16,10 +24,59 @@ Run: `signoff sim signoff/caurb.toml dc --corner CORNER --samples 500` for each 
 | fast | ratio | schematic | 0.2534 | 0.0016 | 0.2487 | 0.2581 |
 <!-- END table -->
 
+The low range at slow is the worst case: |mean| + 3 sigma is 9.47%, which leaves 0.53% under the
+specification's 10%. We aimed for about 8.5%, to keep room for the drawn core, and did not reach it.
+
 ## Sources of the low-range sigma at slow
 
+At slow the constant-gm current is about 0.6 of typical, so the low-range replica runs at
+0.9 uA/um in weak inversion, where the tracking moves by about 3% per mV at the gate. Two
+estimates follow. The first multiplies short sensitivity runs by the kit's mismatch parameters.
+The second keeps the mismatch of one group of devices at a time, in a scratch copy where every
+other kit device gets the kit's instance parameter mm_ok=0.
+
 <!-- BEGIN sensitivity: written by `make breakdown` (python3 -m caurb.mismatch sensitivity) -->
+Run: `python3 -m caurb.mismatch sensitivity` at slow: one nominal dc run a case in a scratch copy (the driver gate lifted 1 mV, or the replica's or driver's l or w moved by the kit's one-sigma draw), times the kit's mismatch parameters read from its library (schematic). The mobility term takes the current as proportional to factuo, which holds in weak inversion.
+
+Tracking moves by 2.05% (high range) and 3.15% (low range) per mV at the driver gate.
+
+| Source | One sigma | Sigma track_hi (%) | Sigma track_lo (%) |
+|---|---|---|---|
+| replica threshold | 0.855 mV (delvto over 5 instances) | 1.76 | 2.70 |
+| replica length draw | 2 nm over 5 instances | 0.52 | 0.86 |
+| replica width draw | 4 nm over 5 instances | 0.02 | 0.02 |
+| replica mobility (factuo) | 0.110% of current | 0.11 | 0.11 |
+| driver threshold | 0.121 mV (delvto over 100 instances) | 0.25 | 0.38 |
+| driver length draw | 2 nm over 100 instances | 0.12 | 0.19 |
+| driver width draw | 4 nm over 100 instances | 0.00 | 0.00 |
+| driver mobility (factuo) | 0.016% of current | 0.02 | 0.02 |
+| root sum of squares | | 1.86 | 2.87 |
 <!-- END sensitivity -->
 
 <!-- BEGIN breakdown: written by `make breakdown` (python3 -m caurb.mismatch breakdown) -->
+Run: `python3 -m caurb.mismatch breakdown` at slow with 200 samples a group: each group keeps its own mismatch and every other kit device gets mm_ok=0 in a scratch copy (schematic).
+
+| Mismatch kept in | Sigma track_hi (%) | Sigma track_lo (%) | Sigma ratio | Share of track_lo variance |
+|---|---|---|---|---|
+| replica | 1.80 | 2.76 | 0.0025 | 112% |
+| driver and the gate resistors | 0.26 | 0.41 | 0.0004 | 2% |
+| OTA and its input pair | 0.03 | 0.03 | 0.0000 | 0% |
+| feed and gate offset | 0.19 | 0.29 | 0.0003 | 1% |
+| reference, mirror units and switches | 0.14 | 0.10 | 0.0007 | 0% |
+| all devices | 1.72 | 2.61 | 0.0023 | 100% |
+
+The groups' root sum of squares for track_lo is 2.81%.
 <!-- END breakdown -->
+
+Both estimates agree on the replica's share: 2.70% from its threshold and 0.86% from its length
+draw by sensitivity, 2.76% by the group run. The sigma of 200 samples is itself uncertain by
+about 5%, which is why the replica's share reads above 100% against the all-devices run of the
+same size (2.61%, against 2.75% from 500 samples). The OTA's offset hardly counts, because the
+gate offset senses vrd and so follows it. The transconductor of the gate offset adds 0.29%.
+
+The replica's threshold term dominates, and only more replica gate area lowers it. Because the
+replica is fixed at 1/50 of the driver, that means a wider driver, which halves the low-range
+density again and raises gm/Id with it (a 4.8 mm trial gave no gain within the error of
+160 samples, see doc/failures.md). Splitting the replica into ten one-finger pieces would lower the
+length term from 0.86% to about 0.6% and the total by about 0.1%. In the extracted core every
+finger becomes a device of its own with its own draw, so the length terms will shrink there.
