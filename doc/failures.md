@@ -83,3 +83,11 @@ Three smaller faults were met on the way (schematic):
 - At fast in the low range vt falls to 0.21 V, the sink's cascode leaves saturation, and the sink came up 1.25 uA short (about +1.3% of low-range tracking). A lower bias (15 uA) and a wider cascode bias diode brought that to 0.3 uA. It is not fully fixed, and it is part of the +2.4% low-range tracking at fast.
 
 Sensing vref instead of vrd on the replica side kept the replica loop's UGB near 1 MHz, but one of 100 mismatch samples at slow lost its low-range operating point ("timestep too small"). The transconductor senses vrd, which closes a local loop through the OTA output and halves the UGB (0.36 MHz to 0.87 MHz) while raising the phase margin to 86 deg or more.
+
+## Low-range tracking at ss, 1.32 V, -40 C under mismatch
+
+The crossings hold their nominal rows, but at ss, 1.32 V, -40 C the low-range tracking is -4.48% without mismatch, and 100 samples gave a sigma of 2.47% and a lowest sample of -10.23%, about -12% at 3 sigma (`signoff sim signoff/crossings.toml dc --corner ss_highv_cold --samples 100`, schematic).
+
+Cause: the unit's gate-referred drain sensitivity falls with the supply (step gain 0.0189 in the low range at ss, 1.32 V, -40 C against 0.0241 at slow), while the transconductor's R1a/R_s is fixed. At the locked corners the supply and temperature terms happen to cancel.
+
+Fix: not made yet. A transconductor gain that follows the unit's sensitivity over supply is the next step. The case is listed in signoff/pending.
