@@ -43,14 +43,18 @@ class MismatchError(ValueError):
 
 # SIGNOFF VALUES
 
-def spread(values_csv, row, samples):
-    """Mean, sigma, mean - 3 sigma, mean + 3 sigma and netlist of a 3sigma row."""
+def rows_of(values_csv, row):
     path = Path(values_csv)
     try:
         with path.open(newline="") as stream:
-            records = [record for record in csv.DictReader(stream) if record.get("row") == row]
+            return path, [record for record in csv.DictReader(stream) if record.get("row") == row]
     except OSError as error:
         raise MismatchError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def spread(values_csv, row, samples):
+    """Mean, sigma, mean - 3 sigma, mean + 3 sigma and netlist of a 3sigma row."""
+    path, records = rows_of(values_csv, row)
     if len(records) != 2:
         raise MismatchError(f"{path}: row {row} has {len(records)} values, 2 expected (3sigma)")
 
@@ -194,12 +198,7 @@ def breakdown(out_dir, corner, samples, cores=None):
 # SENSITIVITY
 
 def nominal(values_csv, row):
-    path = Path(values_csv)
-    try:
-        with path.open(newline="") as stream:
-            records = [record for record in csv.DictReader(stream) if record.get("row") == row]
-    except OSError as error:
-        raise MismatchError(f"{path}: cannot read ({error.strerror})") from None
+    path, records = rows_of(values_csv, row)
     if len(records) != 1:
         raise MismatchError(f"{path}: row {row} has {len(records)} values, 1 expected")
     try:

@@ -136,8 +136,8 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - serious
      - An rppd of 306 ohm in each driver unit's gate and the same resistance times fingers in
        each replica piece. The fixture is cut back to the specified load and re-matched.
-     - k_min_hi and k_min_lo of the sp bench, rows of signoff/crossings.toml and printed at tt,
-       slow and fast; goal s21_spread_db.
+     - rows k_min_hi and k_min_lo of the sp bench in signoff/caurb.toml (tt, slow, fast) and
+       signoff/crossings.toml (the six crossings); goal s21_spread_db.
    * - B4
      - Source-bus resistance at 24 mA is invisible to a capacitance-only extraction.
      - serious

@@ -117,8 +117,8 @@ xrep5 vrd vgr5 sr vss sg13_lv_nmos w=16u l=0.26u ng=2 as=5.44p ad=3.04p ps=33.36
 
 * DRIVER GATE RESISTORS
 * The bare driver has a Rollett factor near 0.1 at 2.4 GHz, because its 7 pF gate is
-* nearly lossless. 3.06 ohm over the array gives the most S21 that keeps K above 1.15
-* from 0.1 GHz to 20 GHz in the specified load at every corner, range and crossing.
+* nearly lossless. 3.06 ohm over the array gives the most S21 that keeps K above 1.1
+* from 0.1 GHz to 20 GHz in the specified load at every corner, range and crossing run.
 * Less needs a detuned match, and each ohm more costs about 1.4 dB. Note that the
 * driver with these resistors has K of 0.70 to 0.87 at 2.4 GHz on its own, so it
 * relies on the loss of the Q = 10 coils.
