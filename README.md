@@ -165,7 +165,12 @@ listed in signoff/pending.
 | `make mismatch` | 500 fixed-seed samples of the dc bench at each corner, into doc/mismatch.md (about 20 minutes on 8 cores) |
 | `make breakdown` | the low-range sigma at slow split into its sources, into doc/mismatch.md (about 20 minutes on 8 cores) |
 
-CI_TIME
+`.ci/run` on a clean clone with an empty HOME took 19 min 54 s on 8 cores (commit f7f6108). The
+caurb configuration's rows took 1054 s, most of it the rectification bench, and the crossings'
+rows 109 s. CI ends with SIGNOFF OPEN for signoff/caurb.toml (the model rows are pending) and
+SIGNOFF PASS for signoff/crossings.toml. Both planted faults are caught: the Miller capacitor at
+a tenth drops pm_lo to 48.2 deg to 54.1 deg, and the swapped range decoder moves the ratio to
+4.06 to 4.21.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only
