@@ -137,7 +137,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - An rppd of 306 ohm in each driver unit's gate and the same resistance times fingers in
        each replica piece. The fixture is cut back to the specified load and re-matched.
      - rows k_min_hi and k_min_lo of the sp bench in signoff/caurb.toml (tt, slow, fast) and
-       signoff/crossings.toml (the six crossings); goal s21_spread_db.
+       signoff/crossings.toml (the six crossings and four choke cases); goal s21_spread_db.
    * - B4
      - Source-bus resistance at 24 mA is invisible to a capacitance-only extraction.
      - serious

@@ -137,7 +137,7 @@ under mismatch is a stretch row, met at tt and missed at slow and fast.
 The crossings (signoff/crossings.toml, schematic) hold every one of their rows. The widest
 nominal figures there are low-range tracking of -4.48% (ss, 1.32 V, -40 C) and +3.79% (ss,
 1.08 V, 85 C), a phase margin of at least 84.6 deg, settling within 1.34 us, and a Rollett factor
-of at least 1.17. Note that the crossings run without mismatch. At ss, 1.32 V, -40 C, 100 samples gave a
+of at least 1.14 (the choke cases included). Note that the crossings run without mismatch. At ss, 1.32 V, -40 C, 100 samples gave a
 low-range sigma of 2.47% and a lowest sample of -10.23%, about -12% at 3 sigma, because the gate
 offset follows the unit's drain sensitivity less well there than at the locked corners. This is
 listed in signoff/pending.

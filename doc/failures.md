@@ -66,7 +66,7 @@ Fix: the 4.0 mm driver, because 4.8 mm gained nothing within the sampling error 
 
 With the pad and series resistors taken out of the fixture, the old match would have left the Rollett factor near 0.28 between 3.5 GHz and 4 GHz (numpy estimate from the bare driver's S-parameters simulated in ngspice). The 7 pF gate of the 4 mm driver is nearly lossless, and its 1.56 pF of Cgd gives a bare K of 0.1 to 0.25 at 2.4 GHz.
 
-Fix: an rppd of 306 ohm in each driver unit's gate (3.06 ohm over the array) and the same resistance times fingers in each replica piece. K stays above 1.2 from 0.1 GHz to 20 GHz in both ranges at tt, slow and fast, and above 1.17 at the crossings, with the Q = 10 coils of the specified load (sp bench and signoff/crossings.toml). Note that the driver with its gate resistors but without the coils' loss still has K of 0.70 to 0.87 at 2.4 GHz.
+Fix: an rppd of 306 ohm in each driver unit's gate (3.06 ohm over the array) and the same resistance times fingers in each replica piece. K stays above 1.2 from 0.1 GHz to 20 GHz in both ranges at tt, slow and fast, and above 1.14 at the crossings and the choke cases, with the Q = 10 coils of the specified load (sp bench and signoff/crossings.toml). Note that the driver with its gate resistors but without the coils' loss still has K of 0.70 to 0.87 at 2.4 GHz.
 
 ## First re-match moved the DC rows
 
