@@ -165,9 +165,9 @@ listed in signoff/pending.
 | `make mismatch` | 500 fixed-seed samples of the dc bench at each corner, into doc/mismatch.md (about 20 minutes on 8 cores) |
 | `make breakdown` | the low-range sigma at slow split into its sources, into doc/mismatch.md (about 20 minutes on 8 cores) |
 
-`.ci/run` on a clean clone with an empty HOME took 19 min 54 s on 8 cores (commit f7f6108). The
-caurb configuration's rows took 1054 s, most of it the rectification bench, and the crossings'
-rows 109 s. CI ends with SIGNOFF OPEN for signoff/caurb.toml (the model rows are pending) and
+`.ci/run` on a clean clone with an empty HOME took 23 min 8 s on 8 cores (commit aef1f66). The
+caurb configuration's rows took 1229 s, most of it the rectification bench, and the crossings'
+rows 129 s. CI ends with SIGNOFF OPEN for signoff/caurb.toml (the model rows are pending) and
 SIGNOFF PASS for signoff/crossings.toml. Both planted faults are caught: the Miller capacitor at
 a tenth drops pm_lo to 48.2 deg to 54.1 deg, and the swapped range decoder moves the ratio to
 4.06 to 4.21.
