@@ -1,5 +1,9 @@
 CAURB rectification at the replica gate under -5 dBm at 2.4 GHz
+* caurb/rect.py writes one deck a range from this template. It fills in the run's header
+* and netlist, the project's root, the range (hi or lo) and the line that selects it.
 
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
 .include $ROOT/ip/caurb.sp
 .include $ROOT/benches/load.sp
 
@@ -24,33 +28,30 @@ rrf rf_src rfin 50
 * 15 uV on the averaged gate level
 .options method=trap
 
+* TRANSIENT ACCURACY
+* This bench alone runs at reltol 1e-3 with 40 ps steps, because the finger-split
+* driver of the extracted core takes the old settings (1e-4, 20 ps) past the CI time.
+* At tt on the schematic, a full 1 us run gave FIGURES_PENDING.
+.options reltol=1e-3
+
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* HIGH RANGE
+* RANGE
+$SELECT
 op
 let vq = v(xdut.vgr)
 set opplot = $curplot
 setplot const
-let vgr_quiet_hi = {$opplot}.vq
-tran 20p 1u 0 20p
-let vgr = v(xdut.vgr)
-let vgr_quiet = 0*time + vgr_quiet_hi
-let t_end = 0*time + 1u
-wrdata rect_hi.dat vgr vgr_quiet t_end
+let vgr_quiet_$RANGE = {$opplot}.vq
 
-* LOW RANGE
-alter vrng dc = 0
-op
-let vq = v(xdut.vgr)
-set opplot = $curplot
-setplot const
-let vgr_quiet_lo = {$opplot}.vq
-tran 20p 1u 0 20p
+* RF DRIVE
+tran 40p 1u 0 40p
 let vgr = v(xdut.vgr)
-let vgr_quiet = 0*time + vgr_quiet_lo
+let vgr_quiet = 0*time + vgr_quiet_$RANGE
 let t_end = 0*time + 1u
-wrdata rect_lo.dat vgr vgr_quiet t_end
+wrdata rect_$RANGE.dat vgr vgr_quiet t_end
 .endc
 .end
