@@ -41,10 +41,11 @@ def given_file(name):
     return path
 
 
-def first_failure(log):
-    for line in log.read_text(errors="replace").splitlines():
-        if FAILURE.search(line):
-            return line.strip()
+def first_failure(*paths):
+    for path in paths:
+        for line in path.read_text(errors="replace").splitlines():
+            if FAILURE.search(line):
+                return line.strip()
     return ""
 
 
@@ -56,44 +57,49 @@ def write_deck(folder, label, header, netlist):
     return deck
 
 
-def start(deck, log):
+def start(deck, log, messages):
     return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                            stderr=messages, stdin=subprocess.DEVNULL)
 
 
 def simulate(folder, decks):
     """Run every deck at once and wait for all of them. Raises on the first range that failed."""
     # Old outputs are removed first, so that a run which writes nothing cannot pass on stale data.
     for label in decks:
-        for suffix in (".dat", ".log"):
+        for suffix in (".dat", ".log", ".err"):
             (folder / f"rect_{label}{suffix}").unlink(missing_ok=True)
 
+    # stderr is kept in a file of its own, because ngspice writes stdout in blocks and a
+    # shared file splits its lines.
     runs = {}
     try:
         for label, deck in decks.items():
-            log = open(folder / f"rect_{label}.log", "w")
+            files = [open(folder / f"rect_{label}{suffix}", "w") for suffix in (".log", ".err")]
             try:
-                runs[label] = (start(deck, log), log)
+                runs[label] = (start(deck, *files), files)
             except OSError as error:
-                log.close()
+                for file in files:
+                    file.close()
                 raise MeasureError(f"cannot start ngspice for the {label} range: {error}") from None
     except MeasureError:
-        for process, log in runs.values():
+        for process, files in runs.values():
             process.kill()
             process.wait()
-            log.close()
+            for file in files:
+                file.close()
         raise
 
     codes = {}
-    for label, (process, log) in runs.items():
+    for label, (process, files) in runs.items():
         codes[label] = process.wait()
-        log.close()
+        for file in files:
+            file.close()
 
     for label, code in codes.items():
-        log = folder / f"rect_{label}.log"
+        log, messages = folder / f"rect_{label}.log", folder / f"rect_{label}.err"
         if code != 0:
-            raise MeasureError(f"ngspice exited with {code} in the {label} range, see {log}")
-        if line := first_failure(log):
+            raise MeasureError(f"ngspice exited with {code} in the {label} range, see {messages}")
+        if line := first_failure(messages, log):
             raise MeasureError(f"ngspice failed in the {label} range ({line}), see {log}")
 
 

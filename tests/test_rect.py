@@ -31,8 +31,11 @@ if os.environ.get("STUB_MEET"):
         sys.exit(3)
 
 if action == "exit":
-    print("Error: no convergence in the stub")
+    print("Error: no convergence in the stub", file=sys.stderr)
     sys.exit(1)
+if action == "aborted":
+    print("Error: simulation(s) aborted", file=sys.stderr)
+    action = "case:rect_" + label + ".dat"
 if action == "timestep":
     print("doAnalyses: TRAN:  Timestep too small; time = 4.2e-07, timestep = 1.25e-20: cause unrecorded.")
     action = "case:rect_" + label + ".dat"
@@ -114,7 +117,7 @@ def test_decks_differ_only_in_the_range(run):
 
 # FAILURES
 
-@pytest.mark.parametrize("action", ["exit", "timestep", "nothing"])
+@pytest.mark.parametrize("action", ["exit", "timestep", "aborted", "nothing"])
 @pytest.mark.parametrize("label", ["hi", "lo"])
 def test_one_failed_range_fails(run, monkeypatch, capsys, label, action):
     monkeypatch.setenv(f"STUB_{label.upper()}", action)
