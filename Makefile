@@ -2,43 +2,66 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/caurb.toml
 CROSSINGS := signoff/crossings.toml
+CORE := signoff/core.toml
 CORNERS := tt slow fast
 MISMATCH_SAMPLES ?= 500
+KLAYOUT ?= klayout
+CORE_GDS := build/gds/caurb_core.gds
+# the kit's PCell library, found by klayout on this path
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BREAKDOWN_SAMPLES ?= 200
 
-.PHONY: all test pytest signoff crossings unit ref mismatch breakdown clean
+.PHONY: all gds plots test pytest signoff core crossings unit ref mismatch breakdown clean
 
-all:
+all: gds
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 0
 
 test: pytest signoff
+
+# the drawn core, built from layout/core.py; it prints the replica's source-path report
+gds: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -zz -r layout/core.py -rd out=$@
+
+# the committed PNGs in doc/, made from what the project builds (now the drawn core)
+plots: doc/layout.png
+
+doc/layout.png: $(CORE_GDS) layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=$(CORE_GDS) -rd out=$@
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run, and either verdict failing fails the target
-signoff:
+signoff: gds
 	status=0; \
+	$(SIGNOFF) run $(CORE) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run $(CROSSINGS) || status=1; \
 	exit $$status
 
+# DRC, LVS and extraction of the drawn core, and its ratio bench
+core: gds
+	$(SIGNOFF) run $(CORE)
+
 # supply, temperature and passive crossings, PA supply and choke cases
-crossings:
+crossings: gds
 	$(SIGNOFF) run $(CROSSINGS)
 
 # gds/Id and DIBL of the driver unit at both range densities
-unit:
+unit: gds
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) unit --corner $$corner; done
 
 # reference current, divider and start-up
-ref:
+ref: gds
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ref --corner $$corner; done
 
 # Longer fixed-seed mismatch runs of the dc bench than CI makes, written into
 # doc/mismatch.md. signoff sim exits 1 when a row misses at a corner where it
 # is not locked (idrv_typ away from tt), so only other codes stop the target.
-mismatch:
+mismatch: gds
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples $(MISMATCH_SAMPLES) \
 	    --out build/mismatch/$$corner || [ $$? -eq 1 ] || exit 1; \

@@ -24,7 +24,7 @@ ROWS = {
 GROUPS = {
     "replica": {"caurb_core": r"xrep\d+"},
     "driver and the gate resistors": {"caurb_core": r"xdrv\d+|xrg\w+"},
-    "OTA and its input pair": {"caurb_core": r"xin[ab]", "caurb_ota": r"x\w+"},
+    "OTA and its input pair": {"caurb_core": r"xin[ab]\d", "caurb_ota": r"x\w+"},
     "feed and gate offset": {"caurb_feed": r"x\w+"},
     "reference, mirror units and switches": {
         "caurb_core": r"xmir\w+",
@@ -151,8 +151,9 @@ def scratch_copy(root, target, keep_cells=None):
 
 
 def run_dc(project, out, corner, samples, cores):
+    # scratch copies edit the schematic, so they are simulated as such
     command = ["signoff", "sim", CONFIG, "dc", "--corner", corner, "--samples", str(samples),
-               "--out", str(out)]
+               "--schematic", "--out", str(out)]
     if cores:
         command += ["-j", str(cores)]
     # signoff sim exits 1 on a missed row too, so a run is judged by what it wrote:

@@ -233,6 +233,8 @@ xrgr5 vgr vgr5 vss rppd w=2u l=5.66u b=0
 
 * MIRROR UNITS
 * two reference cells a unit, 120 uA at tt; m0 always to the replica, m1 to m3 steered
+* Fingers of 8 um like the reference's mirror cell: at 20 um fingers the same width gave
+* 17% less current at the same gate voltage (doc/failures.md).
 xmir0a m0 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 xmir0b m0 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 xmir1a m1 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
@@ -243,18 +245,11 @@ xmir3a m3 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u 
 xmir3b m3 vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 
 * OTA INPUT PAIR
-xina ota_a vref ota_t vss sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ weak inversion at 1.2 uA, tail at 0.5 V at slow
-xinb ota_b vrd ota_t vss sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 16 um2, sigma(dVT) 1.4 mV
-
-* WIRE LOADS
-* gate, drain and source buses over the 4 mm array, scaled from the 1.6 mm first cut by width
-* The gate bus now ends at the unit resistors, which sit at the gate ends, so its length
-* and load stay the same.
-xcwg g vss cparasitic c=150f
-xcwd d vss cparasitic c=300f
-xcws s vss cparasitic c=300f
-xcwvp vp vss cparasitic c=40f
-xcwvrd vrd vss cparasitic c=15f
-xcwvgr vgr vss cparasitic c=15f
+* 16 um2 a side for sigma(dVT) 1.4 mV, weak inversion at 1.2 uA, tail at 0.5 V at slow.
+* Each side is two halves that the layout interdigitates.
+xina1 ota_a vref ota_t vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xina2 ota_a vref ota_t vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xinb1 ota_b vrd ota_t vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xinb2 ota_b vrd ota_t vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 .ends caurb_core
