@@ -17,6 +17,10 @@ xload rfin rfout g d vpa 0 caurb_load
 rpin rfin 0 50
 rpout rfout 0 50
 
+* KLU in place of the default sparse solver, faster on the extracted core; at tt it gave
+* the same figures as the sparse solver to four significant digits (doc/failures.md)
+.options klu
+
 .control
 op
 let idrv = -i(vpa)

@@ -28,11 +28,19 @@ rrf rf_src rfin 50
 * 15 uV on the averaged gate level
 .options method=trap
 
-* TRANSIENT ACCURACY
+* TRANSIENT ACCURACY AND SOLVER
 * This bench alone runs at reltol 1e-3 with 40 ps steps, because the finger-split
-* driver of the extracted core takes the old settings (1e-4, 20 ps) past the CI time.
-* At tt on the schematic, a full 1 us run gave FIGURES_PENDING.
-.options reltol=1e-3
+* driver of the extracted core takes the old settings (1e-4, 20 ps) past the CI time:
+* at tt on the extracted core those took 1246 s against 590 s, both beside other runs.
+* Full 1 us runs at tt (high and low range, mV):
+*   extracted core, 20 ps and 1e-4: 0.033 and 0.053; 40 ps and 1e-3: 0.025 and 0.055
+*   schematic, 40 ps and 1e-3: 0.215 and 0.035 (20 ps and 1e-4 with the former
+*   estimated wire loads, CI of commit aef1f66: 0.050 and 0.028)
+* An earlier drawing of the core read 0.31 and 0.45 at 40 ps and 1e-3. So at these
+* settings the bench resolves about 0.5 mV, a sixth of the 3 mV row.
+* KLU in place of the default sparse solver: a 0.1 us run of the high range on the
+* extracted core took 46 s against 76 s, with the averaged gate level equal within 2 nV.
+.options reltol=1e-3 klu
 
 .control
 set num_threads=1
