@@ -34,7 +34,7 @@ doc/layout.png: $(CORE_GDS) layout/plot.py
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run, and either verdict failing fails the target
+# the three configurations run in turn, and any verdict failing fails the target
 signoff: gds
 	status=0; \
 	$(SIGNOFF) run $(CORE) || status=1; \

@@ -17,9 +17,11 @@ xload rfin rfout g d vpa 0 caurb_load
 rpin rfin 0 50
 rpout rfout 0 50
 
-* KLU in place of the default sparse solver, faster on the extracted core; at tt it gave
-* the same figures as the sparse solver to four significant digits (doc/failures.md)
-.options klu
+* KLU, and source stepping in place of gmin stepping when Newton alone fails. On the
+* extracted core three of 500 mismatch samples at fast lost their operating point with
+* gmin stepping, one with KLU and two with the sparse solver (which ran on for over 15
+* minutes); with KLU and source stepping each converged in 3 s to 4 s (doc/failures.md).
+.options klu gminsteps=0
 
 .control
 op

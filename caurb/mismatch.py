@@ -82,21 +82,39 @@ def corner_of(run_dir):
 
 # 500-SAMPLE TABLE
 
+EXTRACTED = re.compile(r"^\* caurb_core, extracted by Magic$", re.MULTILINE)
+SUBCIRCUIT = re.compile(r"^\.subckt caurb_core\b", re.MULTILINE | re.IGNORECASE)
+
+
+def core_netlist(run_dir):
+    """How the nominal run of the corner took caurb_core: as extracted or as its schematic.
+    signoff names a run by its least drawn cell, so its values file says schematic for both."""
+    cells = Path(run_dir) / "spec" / "dc" / corner_of(run_dir) / "cells.spice"
+    try:
+        text = cells.read_text(errors="replace")
+    except OSError as error:
+        raise MismatchError(f"{cells}: cannot read ({error.strerror})") from None
+    if not SUBCIRCUIT.search(text):
+        raise MismatchError(f"{cells}: no subcircuit caurb_core")
+    return "extracted" if EXTRACTED.search(text) else "schematic"
+
+
 def table(run_dirs, samples):
     lines = [
         f"Run: `signoff sim {CONFIG} dc --corner CORNER --samples {samples}` for each corner,"
-        " fixed seeds.",
+        " fixed seeds. The other four blocks are schematics.",
         "",
-        "| Corner | Figure | Netlist | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |",
+        "| Corner | Figure | caurb_core | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |",
         "|---|---|---|---|---|---|---|",
     ]
     for run_dir in run_dirs:
         values = Path(run_dir) / "spec" / "values.csv"
+        core = core_netlist(run_dir)
         for row, label in ROWS.items():
-            mean, sigma, low, high, netlist = spread(values, row, samples)
+            mean, sigma, low, high, _ = spread(values, row, samples)
             digits = 4 if row == "ratio_mismatch" else 2
             lines.append(
-                f"| {corner_of(run_dir)} | {label} | {netlist} | {mean:.{digits}f} |"
+                f"| {corner_of(run_dir)} | {label} | {core} | {mean:.{digits}f} |"
                 f" {sigma:.{digits}f} | {low:.{digits}f} | {high:.{digits}f} |")
     return "\n".join(lines)
 

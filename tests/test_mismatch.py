@@ -44,13 +44,37 @@ def test_nominal_known_answer_and_nan():
         mismatch.nominal(CASES / "values_garbled.csv", "track_lo_nominal")
 
 
-def test_table_rows_per_corner(tmp_path):
+def corner_run(tmp_path, cells):
     run = tmp_path / "slow" / "spec"
-    run.mkdir(parents=True)
+    (run / "dc" / "slow").mkdir(parents=True)
     (run / "values.csv").write_text((CASES / "values_3sigma.csv").read_text())
-    text = mismatch.table([tmp_path / "slow"], 500)
-    assert "| slow | track_hi_pct (%) | schematic | -1.00 | 2.00 | -7.00 | 5.00 |" in text
-    assert "| slow | ratio | schematic | 0.2460 | 0.0020 | 0.2400 | 0.2520 |" in text
+    (run / "dc" / "slow" / "cells.spice").write_text(cells)
+    return tmp_path / "slow"
+
+
+def test_table_rows_per_corner(tmp_path):
+    run = corner_run(tmp_path, "* caurb_core, extracted by Magic\n.subckt caurb_core vdd vss\n.ends\n")
+    text = mismatch.table([run], 500)
+    assert "| slow | track_hi_pct (%) | extracted | -1.00 | 2.00 | -7.00 | 5.00 |" in text
+    assert "| slow | ratio | extracted | 0.2460 | 0.0020 | 0.2400 | 0.2520 |" in text
+
+
+def test_table_names_a_schematic_core(tmp_path):
+    run = corner_run(tmp_path, "* The cells of bench dc\n.subckt caurb_core vdd vss\n.ends\n")
+    assert "| slow | track_lo_pct (%) | schematic |" in mismatch.table([run], 500)
+
+
+def test_table_without_the_core_fails(tmp_path):
+    run = corner_run(tmp_path, "* The cells of bench dc\n.subckt caurb_ref vdd vss\n.ends\n")
+    with pytest.raises(mismatch.MismatchError, match="no subcircuit caurb_core"):
+        mismatch.table([run], 500)
+
+
+def test_table_without_the_cells_file_fails(tmp_path):
+    run = corner_run(tmp_path, "")
+    (run / "spec" / "dc" / "slow" / "cells.spice").unlink()
+    with pytest.raises(mismatch.MismatchError, match="cannot read"):
+        mismatch.table([run], 500)
 
 
 # SCRATCH COPIES
