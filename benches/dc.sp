@@ -17,11 +17,14 @@ xload rfin rfout g d vpa 0 caurb_load
 rpin rfin 0 50
 rpout rfout 0 50
 
-* KLU, and source stepping in place of gmin stepping when Newton alone fails. On the
-* extracted core three of 500 mismatch samples at fast lost their operating point with
-* gmin stepping, one with KLU and two with the sparse solver (which ran on for over 15
-* minutes); with KLU and source stepping each converged in 3 s to 4 s (doc/failures.md).
-.options klu gminsteps=0
+* KLU, with 10 fS from every node to ground (rshunt). On the extracted core, without the
+* shunt, some mismatch samples lost their operating point: one of 500 at fast with KLU,
+* two with the sparse solver (which ran on for over 15 minutes), and 9 of 500 at tt with
+* KLU and source stepping alone. With the shunt the six that were run again (samples 215,
+* 252 and 391 at fast, 50, 110 and 119 at tt) converged in 7 s to 13 s.
+* It moves the nominal tracking at tt by 0.0001% and the gate current by 3 pA
+* (doc/failures.md).
+.options klu rshunt=1e14
 
 .control
 op

@@ -91,3 +91,43 @@ The crossings hold their nominal rows, but at ss, 1.32 V, -40 C the low-range tr
 Cause: the unit's gate-referred drain sensitivity falls with the supply (step gain 0.0189 in the low range at ss, 1.32 V, -40 C against 0.0241 at slow), while the transconductor's R1a/R_s is fixed. At the locked corners the supply and temperature terms happen to cancel.
 
 Fix: not made yet. A transconductor gain that follows the unit's sensitivity over supply is the next step. The case is listed in signoff/pending.
+
+## Mirror units drawn with 20 um fingers carried 30% less
+
+To cut the extracted device count, the mirror units were first drawn as 8 fingers of 20 um in place of 20 fingers of 8 um, the same width. The dc bench then gave a high-range driver current of 16.78 mA at tt against 23.81 mA (`signoff sim signoff/caurb.toml dc --corner tt`, both on the schematic with the change and on the extracted core), with the replica at 333 uA in place of 472 uA.
+
+Cause: the reference's mirror cell and its one-finger and three-finger taps are drawn with 8 um fingers, and at the same gate voltage the kit's PMOS model gives a 20 um finger 17% less current per micrometre than an 8 um finger (one device of 160 um at 0.6 V below vdd, ngspice at tt). A mirror's units must take the finger of its reference.
+
+Fix: the units went back to 20 fingers of 8 um, drawn in two rows of four in common centroid. The extracted core has 168 PMOS fingers (160 and 8 in dummies) in place of 68.
+
+## Replica source copy without the driver's source bar
+
+The first copy of the driver's source path counted the unit vias and the Metal4 stripes down to the source bar, but took the bar as a node, with the port s at its left end. Capacitance-only extraction cannot see this. With wire resistance extracted, the core bench (benches/core.sp, `signoff run signoff/core.toml`, parasitics "rc") gave a driver-to-replica current ratio of 45.35 in the high range and 48.09 in the low range at tt, against 50.
+
+Cause: 24 mA runs along a 5 um by 105 um Metal4 bar to one end, a mean drop of about 15 mV that only the driver sees.
+
+Fix: the bar is now the driver's source pad. It is 15 um tall, with the port s at its middle, and its drop (1.25 mV mean, from the drawn metal) is part of the path that each replica line copies. The core bench then gave 50.22 (high range) and 50.09 (low range) at tt, 50.21 to 50.23 over the three corners. The rest, about 11% more drop in the replica's path than in the driver's, is the hand calculation's own error (doc/layout.md); the ratio rows of signoff/core.toml hold 49.5 to 50.5.
+
+## Drawn drain capacitance detunes the output match
+
+The schematic carried 300 fF of estimated wiring on d. The first drawing of the core had 1397 fF on d, 1018 fF of it to s (`signoff extract signoff/caurb.toml caurb_core`), and S21 at tt fell from 7.70 dB to 5.12 dB (`signoff sim signoff/caurb.toml sp --corner tt`, extracted).
+
+Cause: the drain and source metal of 500 fingers lie side by side inside the array, from the Metal1 strips to the Metal4 stripes, and the output match of the specified load was chosen for the schematic.
+
+Fix, in part: 0.7 um in place of 0.4 um between the Metal4 source and drain stripes took 150 fF off d, and the core as drawn now has 1209 fF on d (840 fF to s) and S21 of 5.60 dB at tt. The specification binds the S21 spread and the Rollett factor, which the extracted core still holds at tt (k_min 1.43 and 1.36); the match itself belongs to the application, which can retune L_ch and C_out for the drawn drain. It was not retuned here, because the choke's resistance moves the DC rows.
+
+## Rectification bench on the extracted core
+
+The extracted core has one device a finger (546 NMOS, 168 PMOS), and the rectification bench's high range alone ran 660 s and its low range over 900 s at tt, both ranges side by side (sparse solver, reltol 1e-3, 40 ps steps). A full CI of three corners would then pass 30 minutes.
+
+Cause: the transient is 1 us at 2.4 GHz, 25,000 steps of a netlist with five times the schematic's devices.
+
+Fix: the bench runs both ranges at once as two ngspice processes (caurb/rect.py) and uses the KLU solver, which took 46 s against 76 s on a 0.1 us trial with the same gate level within 2 nV. At reltol 1e-3 and 40 ps the bench resolves about 0.5 mV against the 3 mV row: at tt on the extracted core it read 0.025 mV and 0.055 mV against 0.033 mV and 0.053 mV at 20 ps and 1e-4, but the schematic read 0.215 mV against 0.050 mV in the high range, and an earlier drawing of the core 0.31 mV and 0.45 mV (benches/rect.sp lists the runs). The transient decks of toggle, burst and ramp also use KLU; at tt each gave the same figures as the sparse solver to four significant digits, 1.7 to 1.9 times faster.
+
+## Lost operating points in the 500-sample run
+
+On the extracted core, `make mismatch` with KLU in the dc deck lost the low-range operating point of sample 215 at fast: gmin stepping ended in "Transient op failed, timestep too small". The sparse solver found that point (track_lo +4.05%, the same deck by hand), but its own run of the fast corner stuck in gmin stepping on samples 252 (high range) and 391 (low range) for over 15 minutes each, which KLU had solved in 7 s. KLU with source stepping in place of gmin stepping (gminsteps=0) solved those three in 3 s to 4 s, but then lost 9 of 500 samples at tt.
+
+Cause: with 700 PSP devices the first Newton solve of a few samples wanders (the rppd models warn of voltages beyond their range), and the kit's PSP devices have internal noise nodes with no DC path, which KLU reports as a singular matrix. The samples' figures are ordinary (sample 252: track_lo +2.28%), so the circuit has one operating point there.
+
+Fix: the dc deck uses KLU with 10 fS from every node to ground (rshunt = 1e14). The six failed samples that were run again (215, 252 and 391 at fast, 50, 110 and 119 at tt) converged in 7 s to 13 s, and the nominal tracking at tt moved by 0.0001% and the gate current by 3 pA (0.149 nA to 0.146 nA). A shunt of 1 pS moved the gate current by 0.29 nA and was not taken. The whole 500-sample run was made again with the shunt.

@@ -2,26 +2,26 @@
 
 The main figure is how closely the driver current tracks 50 times the replica current, untrimmed,
 under mismatch. The replica is 10 of the driver's 500 fingers (8 um, l = 0.26 um), drawn as five
-separately placed pieces of two fingers against 100 driver units of five, so the kit draws its
-per-instance l and w offsets five times for the replica and 100 times for the driver. All figures
-here are from the schematic with estimated wire loads, and every run uses signoff's fixed seeds.
+separately placed pieces of two fingers against 100 driver units of five. The 500-sample table
+is from the drawn core as extracted (capacitance only) with the other blocks as schematics; the
+sigma sources below are from the schematic. Every run uses signoff's fixed seeds.
 
 ## 500-sample runs
 
 <!-- BEGIN table: written by `make mismatch` (python3 -m caurb.mismatch table) -->
-Run: `signoff sim signoff/caurb.toml dc --corner CORNER --samples 500` for each corner, fixed seeds.
+Run: `signoff sim signoff/caurb.toml dc --corner CORNER --samples 500` for each corner, fixed seeds. The other four blocks are schematics.
 
-| Corner | Figure | Netlist | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+| Corner | Figure | caurb_core | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|---|---|
-| tt | track_hi_pct (%) | schematic | 0.86 | 1.27 | -2.94 | 4.67 |
-| tt | track_lo_pct (%) | schematic | 1.05 | 2.02 | -5.01 | 7.10 |
-| tt | ratio | schematic | 0.2504 | 0.0019 | 0.2446 | 0.2562 |
-| slow | track_hi_pct (%) | schematic | -0.11 | 1.80 | -5.52 | 5.30 |
-| slow | track_lo_pct (%) | schematic | -1.21 | 2.75 | -9.47 | 7.04 |
-| slow | ratio | schematic | 0.2472 | 0.0025 | 0.2397 | 0.2547 |
-| fast | track_hi_pct (%) | schematic | 0.97 | 0.96 | -1.90 | 3.84 |
-| fast | track_lo_pct (%) | schematic | 2.34 | 1.57 | -2.35 | 7.04 |
-| fast | ratio | schematic | 0.2534 | 0.0016 | 0.2487 | 0.2581 |
+| tt | track_hi_pct (%) | extracted | 0.95 | 1.34 | -3.05 | 4.96 |
+| tt | track_lo_pct (%) | extracted | 1.20 | 2.12 | -5.16 | 7.56 |
+| tt | ratio | extracted | 0.2506 | 0.0020 | 0.2445 | 0.2567 |
+| slow | track_hi_pct (%) | extracted | 0.03 | 1.89 | -5.63 | 5.69 |
+| slow | track_lo_pct (%) | extracted | -0.96 | 2.88 | -9.60 | 7.68 |
+| slow | ratio | extracted | 0.2475 | 0.0027 | 0.2395 | 0.2554 |
+| fast | track_hi_pct (%) | extracted | 1.00 | 1.01 | -2.02 | 4.03 |
+| fast | track_lo_pct (%) | extracted | 2.35 | 1.65 | -2.60 | 7.31 |
+| fast | ratio | extracted | 0.2533 | 0.0016 | 0.2484 | 0.2583 |
 <!-- END table -->
 
 The low range at slow is the worst case: |mean| + 3 sigma is 9.47%, which leaves 0.53% under the
