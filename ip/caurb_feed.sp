@@ -2,7 +2,10 @@
 
 * R1, C1, R2
 * R1a, R1b and R2 near 11 kohm in all, so 60 nA of gate leakage at fast drops under 1 mV
-xr1a vgr vt vss rppd w=1u l=3.75u b=0 $ 1 kohm, carries the offset
+* R1a was 1 kohm. With the drawn core, 30 samples at slow put low-range tracking at
+* -10.1% at 3 sigma, so R1a and rs_lo were cut to lift both ranges by about 0.9% at slow
+* and leave the ratio as it was (doc/failures.md).
+xr1a vgr vt vss rppd w=1u l=3.39u b=0 $ 0.91 kohm, carries the offset
 xr1b vt vf vss rppd w=1u l=19.2u b=0 $ 5 kohm, with R1a 6 kohm for a time constant under 0.15 us at slow
 * 10 pF takes the 2.4 GHz ripple down about 750 times behind R2
 xc1 vf vss cap_cmim w=80u l=83.3u
@@ -14,7 +17,7 @@ xr2 vf g vss rppd w=1u l=19u b=0
 * gate-referred drain sensitivity, so the offset follows the PA supply, the choke
 * drop and vdd. The unit needs about 1/33 at the high-range density and 1/40 at
 * the low one, so part of R_s is shorted in the high range. R_s is centred on
-* the dc bench over the corners, which puts R1a/R_s near 1/38 and 1/45, since
+* the dc bench over the corners, which puts R1a/R_s near 1/43 and 1/49, since
 * the slow corner runs the driver at lower density than the unit bench.
 
 * DRAIN SENSE
@@ -40,8 +43,8 @@ xncas ncas ncas vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u p
 xsense_d vdd ds sx vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ long against DIBL, since the two sides run 0.3 V apart in drain voltage
 xsense_rd pb vrd sy vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as xsense_d
 xrs_hi sx sm vss rppd w=1u l=80u b=0 $ 21 kohm, R_s of 39 kohm at tt with the pair's 1/gm
-xrs_lo sm sy vss rppd w=1u l=26.5u b=0 $ 7 kohm more in the low range, 46 kohm at tt
-xrs_sw sm rng sy vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ under 0.4 kohm at slow, against 7 kohm
+xrs_lo sm sy vss rppd w=1u l=20.9u b=0 $ 5.5 kohm more in the low range, about 44.5 kohm at tt
+xrs_sw sm rng sy vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ under 0.4 kohm at slow, against 5.5 kohm
 xtail_d tx nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink
 xtail_dc sx ncas tx vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink cascode
 xtail_rd ty nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink

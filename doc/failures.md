@@ -131,3 +131,19 @@ On the extracted core, `make mismatch` with KLU in the dc deck lost the low-rang
 Cause: with 700 PSP devices the first Newton solve of a few samples wanders (the rppd models warn of voltages beyond their range), and the kit's PSP devices have internal noise nodes with no DC path, which KLU reports as a singular matrix. The samples' figures are ordinary (sample 252: track_lo +2.28%), so the circuit has one operating point there.
 
 Fix: the dc deck uses KLU with 10 fS from every node to ground (rshunt = 1e14). The six failed samples that were run again (215, 252 and 391 at fast, 50, 110 and 119 at tt) converged in 7 s to 13 s, and the nominal tracking at tt moved by 0.0001% and the gate current by 3 pA (0.149 nA to 0.146 nA). A shunt of 1 pS moved the gate current by 0.29 nA and was not taken. The whole 500-sample run was made again with the shunt.
+
+## Low-range tracking at slow on the extracted core, 30 samples
+
+The first CI on the extracted core (clean clone, commit 517bace) failed track_lo at slow: 30 samples gave -10.15% at 3 sigma (mean -0.99%, sigma 3.05%). On the schematic the same 30 seeds had passed, and 500 samples on the extracted core gave -9.60% (doc/mismatch.md).
+
+Cause: the low range at slow sat 1.0% below zero (nominal -1.04%) with a sigma near 2.9%, so little more than 0.4% was left in 500 samples, and the 30 fresh draws of the extracted netlist took it.
+
+Fix, attempt 1: centre it. R1a went from 1 kohm to 0.91 kohm, which lowers the gate offset in both ranges, and rs_lo from 7 kohm to 5.5 kohm, which gives part of it back in the low range, so both ranges rose by the same amount and the ratio stayed where it was, as the crossings' ratio row (0.2572 at fast with a 10 ohm choke) has no room to move. The first try, with rs_lo raised to 8.6 kohm, went the wrong way: the low range rose 1.26% and the high range 0.50% at fast, and the ratio rose to 0.2552. With 5.5 kohm, `signoff sim signoff/caurb.toml dc` (extracted core) gave:
+
+| Corner | track_hi_nominal | track_lo_nominal | ratio |
+|---|---|---|---|
+| tt | +0.93% to +1.63% | +1.16% to +1.86% | 0.25057 to 0.25056 |
+| slow | -0.01% to +0.95% | -1.04% to -0.13% | 0.24741 to 0.24731 |
+| fast | +0.99% to +1.49% | +2.34% to +2.87% | 0.25334 to 0.25340 |
+
+and 30 samples at slow gave track_lo from -9.31% to +9.12% at 3 sigma.
