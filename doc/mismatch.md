@@ -13,21 +13,68 @@ Run: `signoff sim signoff/caurb.toml dc --corner CORNER --samples 500` for each 
 
 | Corner | Figure | caurb_core | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|---|---|
-| tt | track_hi_pct (%) | extracted | 0.95 | 1.34 | -3.05 | 4.96 |
-| tt | track_lo_pct (%) | extracted | 1.20 | 2.12 | -5.16 | 7.56 |
-| tt | ratio | extracted | 0.2506 | 0.0020 | 0.2445 | 0.2567 |
-| slow | track_hi_pct (%) | extracted | 0.03 | 1.89 | -5.63 | 5.69 |
-| slow | track_lo_pct (%) | extracted | -0.96 | 2.88 | -9.60 | 7.68 |
-| slow | ratio | extracted | 0.2475 | 0.0027 | 0.2395 | 0.2554 |
-| fast | track_hi_pct (%) | extracted | 1.00 | 1.01 | -2.02 | 4.03 |
-| fast | track_lo_pct (%) | extracted | 2.35 | 1.65 | -2.60 | 7.31 |
-| fast | ratio | extracted | 0.2533 | 0.0016 | 0.2484 | 0.2583 |
+| tt | track_hi_pct (%) | extracted | 1.65 | 1.34 | -2.36 | 5.67 |
+| tt | track_lo_pct (%) | extracted | 1.90 | 2.13 | -4.49 | 8.28 |
+| tt | ratio | extracted | 0.2505 | 0.0020 | 0.2444 | 0.2567 |
+| slow | track_hi_pct (%) | extracted | 0.99 | 1.90 | -4.70 | 6.68 |
+| slow | track_lo_pct (%) | extracted | -0.05 | 2.90 | -8.74 | 8.64 |
+| slow | ratio | extracted | 0.2473 | 0.0027 | 0.2394 | 0.2553 |
+| fast | track_hi_pct (%) | extracted | 1.51 | 1.01 | -1.52 | 4.53 |
+| fast | track_lo_pct (%) | extracted | 2.88 | 1.66 | -2.08 | 7.85 |
+| fast | ratio | extracted | 0.2534 | 0.0017 | 0.2484 | 0.2583 |
 <!-- END table -->
 
-The low range at slow is the worst case: |mean| + 3 sigma is 9.47%, which leaves 0.53% under the
-specification's 10%. We aimed for about 8.5%, to keep room for the drawn core, and did not reach it.
+The low range at slow is the worst case: |mean| + 3 sigma is 8.74%, which leaves 1.26% under the
+specification's 10%. On the extracted core before the low range was centred (R1a 1 kohm, rs_lo
+7 kohm) it was 9.60%, and on the schematic 9.47%.
+
+## Extracted core against the schematic
+
+The schematic of caurb_core has 222 device lines: 117 MOS instances (100 driver units, 5
+replica pieces, 8 mirror devices, 4 OTA input halves) and 105 rppd. The extracted core has 819:
+546 NMOS and 168 PMOS, one a finger (28 of them dummy fingers with every terminal on vss or vdd),
+and the same 105 rppd, besides 1420 wiring capacitors (doc/layout.md).
+
+The kit draws a device's threshold (delvto) and mobility (factuo) offsets once per instance with
+a sigma of its coefficient over sqrt(w l), so cutting an instance into fingers leaves those terms
+as they were: ten replica fingers of 8 um draw the same 0.855 mV as five pieces of 16 um. It draws
+l and w once per instance with a fixed sigma (2 nm and 4 nm), so more instances average those
+down. By the sensitivity table below, the replica's length term falls from 0.86% to 0.61% of
+track_lo at slow and the driver's from 0.19% to 0.09%, so the total should fall from 2.87% to
+2.80%, by 2.4%.
+
+| Corner | Figure | Sigma, schematic | Sigma, extracted | Change |
+|---|---|---|---|---|
+| tt | track_hi_pct (%) | 1.27 | 1.34 | +5% |
+| tt | track_lo_pct (%) | 2.02 | 2.12 | +5% |
+| tt | ratio | 0.0019 | 0.0020 | +7% |
+| slow | track_hi_pct (%) | 1.80 | 1.89 | +5% |
+| slow | track_lo_pct (%) | 2.75 | 2.88 | +5% |
+| slow | ratio | 0.0025 | 0.0027 | +6% |
+| fast | track_hi_pct (%) | 0.96 | 1.01 | +5% |
+| fast | track_lo_pct (%) | 1.57 | 1.65 | +5% |
+| fast | ratio | 0.0016 | 0.0016 | +3% |
+
+The schematic's figures are the 500-sample table of the schematic with its estimated wire loads
+(`make mismatch` before the core was drawn); the ratio's change is rough, since that table kept
+four decimals. The extracted figures here are from `make mismatch` on the same circuit, before R1a
+and rs_lo were cut; after the cut (the table above) each sigma is within 0.02 of these. The nominal figures did not move (track_lo_nominal +1.17% and +1.16% at tt), as a
+capacitance-only extraction leaves the DC circuit as drawn.
+
+Sigma rose by about 5% where 2.4% less was expected. We read this as sampling, not as a change of
+the circuit. A sigma from 500 samples has a standard error of 3.2%, and the extracted netlist has
+other devices in another order, so its samples are fresh draws: the change between the two sets
+has a standard error of about 4.5%, and +5% against -2.4% is 1.6 of those. The corners share
+their seeds (sample N has seed N at every corner), so each set's sampling error is nearly the same
+at every corner, which is why the change is the same in every row. No run here separates the two
+causes further; the model's Monte Carlo (not built yet) will give a sigma without sampling error
+of this size.
 
 ## Sources of the low-range sigma at slow
+
+The two tables of this section were made by `make breakdown` on the schematic, before the core was
+drawn and before R1a and rs_lo were cut to centre the low range (doc/failures.md). They were not
+run again.
 
 At slow the constant-gm current is about 0.6 of typical, so the low-range replica runs at
 0.9 uA/um in weak inversion, where the tracking moves by about 3% per mV at the gate. Two
