@@ -147,3 +147,5 @@ Fix, attempt 1: centre it. R1a went from 1 kohm to 0.91 kohm, which lowers the g
 | fast | +0.99% to +1.49% | +2.34% to +2.87% | 0.25334 to 0.25340 |
 
 and 30 samples at slow gave track_lo from -9.31% to +9.12% at 3 sigma.
+
+The clean-clone CI of attempt 1 then missed the crossings' ratio row at fast with a 10 ohm choke: 0.2586 against 0.2575, where it had been 0.2572 (`signoff run signoff/crossings.toml`, extracted core). With a 10 ohm choke the high range's drain falls about 180 mV, so its sensed difference and its offset nearly vanish, and the lower low-range slope of R1a/R_s lifts only the low range's current. The offset is one slope a range, with no level term, so no choice of R1a and R_s centres the low range at slow and keeps that ratio: the two rows ask for opposite moves. The design keeps attempt 1, since track_lo is the specification's main row and its 500-sample figure at slow is -8.74% with it (9.60% without), and the crossings' ratio at the 10 ohm choke stands in signoff/pending with its figure. A level term in the gate offset (a sink that follows the constant-gm current, as in the first cut) is the next attempt.
