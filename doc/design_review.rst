@@ -51,7 +51,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
    * - R5
      - A feed time constant of 0.64 us uses up the toggle budget at slow.
      - serious
-     - R1 6 kohm (as R1a 1 kohm and R1b 5 kohm), C1 10 pF, R2 5 kohm.
+     - R1 6 kohm (as R1a 1 kohm and R1b 5 kohm; R1a is now 0.91 kohm), C1 10 pF, R2 5 kohm.
      - rows toggle_down, toggle_up.
    * - R6
      - Settling judged against the waveform's own final value passes a circuit that died.
@@ -141,8 +141,12 @@ severity, the fix or the reason for none, and the test or run that covers it.
    * - B4
      - Source-bus resistance at 24 mA is invisible to a capacitance-only extraction.
      - serious
-     - The replica's source strap is to be drawn as a 1:50 copy of the driver's source path.
-     - not built yet; the core layout is listed in signoff/pending.
+     - Each replica piece has its own source line to the sr bar, sized so that its drop at
+       96 uA equals the driver's mean source drop at 24 mA (2.835 mV by hand from the drawn
+       metal, the source bar included; doc/layout.md).
+     - rows ratio_hi and ratio_lo of signoff/core.toml on the core extracted with wire
+       resistance: 50.21 and 50.08 at tt, 50.21 to 50.22 and 50.08 to 50.09 over the corners
+       (`signoff run signoff/core.toml`); LVS of the strap and the layout fault replica_source.
    * - B5
      - The offset fit has no supply term, so the supply crossing may move low-range tracking.
      - minor
@@ -155,8 +159,11 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - An extracted driver of one-finger devices can take the rectification bench past the CI
        limit.
      - serious
-     - Fingers of 8 um, 500 in the driver, so the extracted device count stays near 510.
-     - not built yet; the core layout is listed in signoff/pending.
+     - Fingers of 8 um, 500 in the driver: the extracted core has 546 NMOS and 168 PMOS
+       fingers. The rectification bench runs its two ranges as two processes at once, at
+       reltol 1e-3 with 40 ps steps and the KLU solver.
+     - the bench times per corner in doc/layout.md, from the clean-clone CI run that the
+       README names.
    * - B7
      - The slew boost was checked by one step each way only.
      - minor

@@ -1,0 +1,188 @@
+# Drawn core
+
+caurb_core (the driver with its replica, the mirror units and the OTA input pair) is drawn by
+layout/core.py, a klayout.db script that places the kit's nmos, pmos, rppd, ptap1 and ntap1
+PCells and draws the wiring between them. `make gds` writes build/gds/caurb_core.gds and prints
+the source-path calculation below; CI builds it from source, and no GDS is committed.
+`make plots` renders doc/layout.png from that GDS (layout/plot.py: diffusion, poly, n-well and
+Metal1 to Metal5 in the kit's colours).
+
+![caurb_core](layout.png)
+
+The other four blocks (caurb_ref, caurb_ota, caurb_switch, caurb_feed) are not drawn and are
+simulated as schematics.
+
+## Floorplan
+
+The core is 188.0 um by 176.5 um (33,180 um2, from `signoff run signoff/core.toml`).
+
+| Part | Where | What is drawn |
+|---|---|---|
+| driver array | x 0 to 112 um, y -17 to 89 um | 5 rows of 21 slots at 5.0 um by 14.4 um: 100 driver units (5 fingers of 8 um, l = 0.26 um) and 5 replica pieces (2 fingers of 8 um) |
+| source bar (s) | under the array, 15 um tall | Metal4, the driver's source pad, with the port s at its middle |
+| drain bar (d) | over the array, 15 um tall | Metal4, with the port d at its middle |
+| replica lines | under the source bar, x -44 um to about 90 um | 11 Metal4 tracks (vrd, five sr lines, five vgr lines), the sr bar at x -44 um, the five replica gate rppds at x -46 to -30 um |
+| OTA input pair | left of the array, y 20 um | four nmos of 4 fingers of 2 um, l = 1 um, as A B B A |
+| mirror units | under the replica lines | two rows of four pmos of 20 fingers of 8 um, l = 1 um, in an n-well with three ntap rows |
+
+Each driver unit carries its 306 ohm gate rppd (2 um by 2.1 um) above its upper gate strap, on the
+row's Metal2 gate bus; the five row buses meet a Metal2 spine at the left, where the port g is. The
+gate is contacted at both ends of every finger (a poly bar with contacts at each end, and Metal1
+straps joined by a Metal1 line at the device's right side).
+
+## Matching
+
+- **Driver and replica.** The pieces sit in slots (0, 5), (0, 15), (2, 10), (4, 5) and (4, 15)
+  (row, column) of the 5 by 21 array, so their centroid is the array's centre, row 2, column 10.
+  A piece has the unit's finger (8 um by 0.26 um), its gate contacted at both ends, and its gate
+  rppd (2 um by 5.66 um, the units' 1.53 kohm a finger) in the margin below the array.
+- **Dummies.** Each row ends in a two-finger dummy at each side, with gate, source and drain
+  tied to vss, so every unit and piece has driver fingers or a dummy on both sides.
+- **Ties.** A ptap1 strip runs under each row and over the top row, joined by a Metal1 vss spine
+  at the left, so no NMOS lies more than about 7 um from a tie. The OTA pair has its own ptap
+  strip. The mirror's n-well has an ntap row above, between and below its two rows.
+- **Mirror.** The eight devices (two for each of m0 to m3) are drawn m0 m1 m2 m3 over
+  m3 m2 m1 m0, so each unit's centroid is the middle of the block; a two-finger dummy closes
+  each row. The units take the 8 um finger of the reference's mirror cell (doc/failures.md:
+  20 um fingers carried 17% less current at the same gate voltage).
+- **OTA pair.** Each side is two halves of 4 fingers, interdigitated A B B A, with A on vref and
+  B on vrd.
+
+## Source path
+
+B4 of the design review: 24 mA of source current flows through metal that only the driver
+sees, and each 0.1 ohm of it is about -2.4% of tracking at tt. So each replica piece has a source
+line of its own to the sr bar, with a resistance set so that its drop at 96 uA (480 uA over five
+pieces) equals the driver's mean source drop at 24 mA. The calculation is layout/core.py's, from
+the drawn geometry, with the sheet and via resistances of the kit's Magic extraction rules at
+typical (Metal1 0.110 ohm/sq, Metal2 to Metal5 0.088 ohm/sq, 9 ohm a via cut). It is printed by
+`make gds`:
+
+| Part of the driver's source path | Mean drop at 24 mA |
+|---|---|
+| unit vias (Via1 to Via3, 1.005 ohm a unit, 240 uA) | 0.241 mV |
+| Metal4 source stripes, 1.8 um wide, from each row to the bar | 1.342 mV |
+| source bar, 15 um tall, from each column to the pad at its middle | 1.252 mV (at most 1.946 mV) |
+| total | 2.835 mV |
+
+The mean drop by row of the stripes is 0.329, 1.004, 1.511, 1.849 and 2.018 mV (rows 0 to 4).
+The replica target is 2.835 mV / 96 uA = 29.53 ohm a piece, of which 3.75 ohm is the piece's own
+vias. The Metal4 track of each piece is then sized for the rest:
+
+| Piece (row, column) | Track | Path |
+|---|---|---|
+| (0, 5) | 0.32 um by 71.8 um | 29.55 ohm |
+| (0, 15) | 0.54 um by 121.8 um | 29.60 ohm |
+| (2, 10) | 0.50 um by 96.8 um | 29.59 ohm |
+| (4, 5) | 0.34 um by 75.8 um | 29.43 ohm |
+| (4, 15) | 0.57 um by 125.8 um | 29.46 ohm |
+
+By hand the two drops are equal within 0.3%, which is the track widths' 10 nm grid. The
+remaining difference was measured, not estimated: signoff/core.toml extracts the core with wire
+resistance (parasitics "rc") and its bench (benches/core.sp) holds the replica diode-connected
+at 480 uA and 120 uA, with the driver on the same gate and at the same drain voltage at its port.
+The ratio of the two currents would be 50 with equal drops.
+
+| Run | Ratio, replica at 480 uA | Ratio, replica at 120 uA |
+|---|---|---|
+| `signoff run signoff/core.toml`, extracted with resistance, tt | 50.21 | 50.08 |
+| same, slow and fast | 50.21, 50.22 | 50.08, 50.09 |
+| first drawing, the bar not counted and s at its end (doc/failures.md), tt | 45.35 | 48.09 |
+
+So the driver runs 0.42% high against 50 replicas in the high range and 0.17% high in the low
+range: the replica's path drops about 11% more than the driver's (about 0.3 mV at 24 mA). The
+hand calculation takes the bar and the stripes as lines, and the units of the columns without a
+full drain stripe (below) as if they had one. The ratio rows of signoff/core.toml hold 49.5 to 50.5.
+Note that the extraction is made once, at typical sheet resistance, so the slow and fast rows
+show the devices' corners and not the metal's.
+
+The full-circuit rows of signoff/caurb.toml and signoff/crossings.toml take the core extracted
+with capacitance only, as the specification's rows run on it; this source-path residual is not in
+them.
+
+## Drain and gate buses
+
+The drain path is drawn alike: the unit vias, 1.8 um Metal4 drain stripes up to the drain bar,
+and that bar with the port d at its middle. By hand its mean drop at 24 mA is 3.03 mV (stripes
+1.53 mV, bar 1.25 mV, vias 0.24 mV). It lowers the driver's drain voltage against the port by
+that much, about -0.15% of current at a gds/Id of 0.48 /V, and it is part of the measured ratio
+above. The drain stripe is left out under the replica's Metal5 risers (column 10 below its piece,
+and columns 6 and 16, where the top row's pieces run down): with it, d coupled 17 fF into vrd and
+5 fF into each replica gate line. The units there reach the next column's stripe through their
+Metal3 drain band.
+
+The gate bus carries no DC current. Its Metal2 resistance from the spine to the far end of a row
+(1.2 um by 116 um) is about 8.5 ohm, in series with each unit's 306 ohm rppd at RF, and it is not
+in the capacitance-only extraction.
+
+## Checks and extraction
+
+All from `signoff run signoff/core.toml` in the clean-clone CI of commit 6ca96c2 (8 cores):
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck (no density, no antenna rules) | no violation, 9 s |
+| LVS against ip/caurb_core.sp | 222 devices and 17 ports match, 4 s |
+| extraction with resistance | 2640 fF and 8778 resistors of wiring, 17 s |
+| ratio rows (benches/core.sp) | 50.21 to 50.22 and 50.08 to 50.09, met |
+| layout fault replica_source (tests/faults/replica_source.patch, sr strapped to s) | caught by LVS: the ports s and sr are shorted |
+
+The capacitance-only extraction that the full-circuit rows take (`signoff extract
+signoff/caurb.toml caurb_core`) has one device a finger:
+
+| Device | Extracted | Schematic instances |
+|---|---|---|
+| sg13_lv_nmos | 546: 500 driver, 10 replica, 16 OTA pair, 20 in dummies | 100 driver, 5 replica, 4 OTA pair |
+| sg13_lv_pmos | 168: 160 mirror, 8 in dummies | 8 mirror |
+| rppd | 105 | 105 |
+| wiring capacitors | 1420, 2640 fF in all | none (the estimated wire loads are gone) |
+
+Wiring capacitance by net, against the schematic's former estimates:
+
+| Net | Extracted | Estimate |
+|---|---|---|
+| d | 1209 fF (840 fF of it to s) | 300 fF |
+| s | 1133 fF | 300 fF |
+| vp | 362 fF | 40 fF |
+| g | 137 fF | 150 fF |
+| vrd | 122 fF | 15 fF |
+| sr | 134 fF | none |
+| m0 to m3 | 51 fF to 57 fF each | none |
+
+Most of the drain capacitance is between the drain and source metal inside the array: Metal1
+strips 0.34 um apart over each finger, Metal2 pads and Metal3 bands over the other net's strips,
+and the Metal4 stripes. Widening the gap between the Metal4 stripes from 0.4 um to 0.7 um took
+150 fF off it; the rest comes with the finger layout. At 2.4 GHz 1 pF is -j66 ohm at the drain, and
+the output match of the specified load was chosen for the schematic, so S21 at tt falls from
+7.70 dB (schematic) to 5.60 dB (extracted, `signoff sim signoff/caurb.toml sp --corner tt`).
+The specification binds the S21 spread over corners and the Rollett factor, not S21 itself; an
+application retunes L_ch and C_out for the drawn drain.
+
+## Simulation time
+
+Wall time of each bench's nominal run per corner in the clean-clone CI of commit 6ca96c2 (8 cores,
+all runs of a configuration side by side), on the extracted core with the other blocks as
+schematics. dc is the sum over its 31 runs per corner (nominal and 30 mismatch samples).
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| dc (31 runs) | 281 s | 291 s | 207 s |
+| rect (both ranges at once) | 388 s | 379 s | 380 s |
+| burst | 100 s | 98 s | 97 s |
+| ramp | 90 s | 99 s | 86 s |
+| toggle | 59 s | 45 s | 41 s |
+| stb | 36 s | 52 s | 46 s |
+| sp | 22 s | 35 s | 29 s |
+| noise | 9 s | 11 s | 12 s |
+
+The ratio bench of signoff/core.toml (the core alone, extracted with wire resistance) took 72 s,
+93 s and 71 s (tt, slow, fast). signoff/crossings.toml ran burst at 6 corners in 531 s in all (at
+most 103 s one), toggle in 218 s, stb in 240 s, sp at 10 corners in 235 s and dc at 14 in 114 s.
+
+The rectification bench runs its two ranges as two ngspice processes at once, so a corner takes
+the longer of the two, and it is still CI's longest run. On the schematic, at 20 ps and reltol
+1e-4 with the ranges one after the other, it took up to 1155 s a corner (CI of commit aef1f66).
+The whole CI took 14 min 11 s (851 s), against 23 min 8 s on the schematic. The extracted netlist
+has about five times the schematic's devices; KLU in the transient and dc decks, reltol 1e-3 and
+40 ps steps in the rectification bench (benches/rect.sp gives its accuracy) and fingers of 8 um
+keep it well within the 30 minutes.
