@@ -97,8 +97,7 @@ Note that the extraction is made once, at typical sheet resistance, so the slow 
 show the devices' corners and not the metal's.
 
 The full-circuit rows of signoff/caurb.toml and signoff/crossings.toml take the core extracted
-with capacitance only, as the specification's rows run on it; this source-path residual is not in
-them.
+with capacitance only, which keeps CI within its time; this source-path residual is not in them.
 
 ## Drain and gate buses
 
