@@ -3,6 +3,7 @@ CAURB drawn core, driver against replica at equal drain voltages
 vsup vdd 0 {vdd}
 
 * REPLICA DIODE-CONNECTED, DRIVER ON ITS GATE AND DRAIN VOLTAGE
+* 480 uA and 120 uA are 24 mA and 6 mA over 50, the two ranges' replica currents
 irep vdd vrd 0.48m
 vtie vrd vgr 0
 vgate vgr g 0

@@ -6,7 +6,7 @@
 * -10.1% at 3 sigma, so R1a and rs_lo were cut to lift both ranges by about 0.9% at slow
 * and leave the ratio as it was (doc/failures.md).
 xr1a vgr vt vss rppd w=1u l=3.39u b=0 $ 0.91 kohm, carries the offset
-xr1b vt vf vss rppd w=1u l=19.2u b=0 $ 5 kohm, with R1a 6 kohm for a time constant under 0.15 us at slow
+xr1b vt vf vss rppd w=1u l=19.2u b=0 $ 5 kohm, with R1a 5.9 kohm for a time constant under 0.15 us at slow
 * 10 pF takes the 2.4 GHz ripple down about 750 times behind R2
 xc1 vf vss cap_cmim w=80u l=83.3u
 xr2 vf g vss rppd w=1u l=19u b=0

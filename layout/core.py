@@ -3,9 +3,6 @@
 # gives the floorplan and the source-path calculation that this script prints.
 # Run as `make gds`, or: klayout -zz -r layout/core.py -rd out=build/gds/caurb_core.gds
 # with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
-import math
-import os
-
 import pya
 
 OUT = globals().get("out", "build/gds/caurb_core.gds")
@@ -59,7 +56,7 @@ def fill(cell, cut, x1, y1, x2, y2, size, space):
     return nx * ny
 
 
-def via(cell, lower, x1, y1, x2, y2, max_cuts=None):
+def via(cell, lower, x1, y1, x2, y2):
     # vias between metal `lower` and the next one up, both metals drawn over the box
     upper = METALS[METALS.index(lower) + 1]
     cut = "via%d" % (METALS.index(lower) + 1)
@@ -143,22 +140,19 @@ class Mos:
                           VIA, VIA_SPACE)
         return count
 
-    def gate_pad(self, cell, x, y, top=True):
-        # Metal1 point on a gate strap, returned as a box
+    def gate_pad(self, x, y):
+        # Metal1 point on the upper gate strap, returned as a box
         gx1, gx2 = self.gate_x()
-        if top:
-            return (x + gx1 - 0.7, y + self.fw + 0.24, x + gx2, y + self.fw + 0.50)
-        return (x + gx1 - 0.7, y - 0.50, x + gx2, y - 0.24)
-
-
-def strip_resistance(metal, length, width):
-    return RSHEET[metal] * length / width
+        return (x + gx1 - 0.7, y + self.fw + 0.24, x + gx2, y + self.fw + 0.50)
 
 
 # DRIVER ARRAY
 # 5 rows of 21 slots: 100 driver units and 5 replica pieces, whose centroid is the
 # array's centre. A two-finger dummy tied to vss closes each row.
 ROWS, COLS = 5, 21
+# A slot is the 3.5 um unit and room for a source and a drain stripe of 1.8 um each at
+# 0.7 um; a row is the 8 um finger, both gate straps, the 2.1 um gate rppd, the gate bus
+# and the row's tie.
 SLOT, ROW = 5.0, 14.4
 ACT = 1.6                      # Activ bottom above the row's tie
 XO = 0.6                       # driver Activ left edge in its slot
@@ -181,7 +175,7 @@ unit_cuts = unit.draw(driver_cell, XO, ACT)
 # gate resistor above the top strap, its upper head on the row's gate bus
 R_Y = ACT + unit.fw + 1.3
 place(driver_cell, gate_r, XO + 0.75, R_Y)
-gx1, gy1, gx2, gy2 = unit.gate_pad(driver_cell, XO, ACT)
+gx1, gy1, gx2, gy2 = unit.gate_pad(XO, ACT)
 rect(driver_cell, "m1", XO + 0.77, gy1, gx2, R_Y - 0.13)
 G_BUS = (R_Y + 2.03, R_Y + 3.23)
 via(driver_cell, "m1", XO + 0.85, R_Y + 2.23, XO + 2.65, R_Y + 2.53)
@@ -195,8 +189,8 @@ replica_cell = layout.create_cell("replica_piece")
 RXO = XO + (unit.width - piece.width) / 2
 piece_cuts = piece.draw(replica_cell, RXO, ACT)
 ISLAND_X = (RXO - 0.3, RXO + piece.width + 0.3)
-LINE_W = 0.5
-SR_W = 1.0
+LINE_W = 0.5                   # vrd and vgr risers carry no more than 480 uA
+SR_W = 1.0                     # sr riser, 2.4 ohm to 8.5 ohm of its piece's 29.5 ohm path
 SLOT_SR = (ISLAND_X[0], ISLAND_X[0] + SR_W)
 SLOT_VRD = (ISLAND_X[1] - LINE_W, ISLAND_X[1])
 SLOT_VGR = (ISLAND_X[1] + 0.6, ISLAND_X[1] + 0.6 + LINE_W)
@@ -208,7 +202,7 @@ for net, (y1, y2) in (("s", S_ISLAND), ("d", D_ISLAND)):
 piece_cuts["s4"] = via(replica_cell, "m4", SLOT_SR[0], S_ISLAND[0], SLOT_SR[1], S_ISLAND[1])
 via(replica_cell, "m4", SLOT_VRD[0], D_ISLAND[0], SLOT_VRD[1], D_ISLAND[1])
 # gate strap up to Metal5 where a driver unit has its resistor
-gx1, gy1, gx2, gy2 = piece.gate_pad(replica_cell, RXO, ACT)
+gx1, gy1, gx2, gy2 = piece.gate_pad(RXO, ACT)
 VGR_Y = (ACT + piece.fw + 0.9, ACT + piece.fw + 1.9)
 rect(replica_cell, "m1", gx1, gy1, SLOT_VGR[1], VGR_Y[1])
 stack(replica_cell, "m1", "m5", SLOT_VGR[0], VGR_Y[0], SLOT_VGR[1], VGR_Y[1])
@@ -246,7 +240,6 @@ for r in range(ROWS):
     rect(array, "m2", -6.0, y + G_BUS[0], X0 + COLS * SLOT - 0.5, y + G_BUS[1])
 place(array, tie, 0, ROWS * ROW)
 
-# column stripes on Metal4, cut at each replica's row
 # The source bar is the driver's source pad, the common tie of the driver and the replica,
 # with the port s at its middle. It is 15 um tall, since its drop is part of the source
 # path that the replica copies. The drain bar above the array is drawn alike.
@@ -262,6 +255,7 @@ UNDER_RISERS = {}
 for (r, c) in REPLICA_SLOTS:
     column = c + 1 if r == ROWS - 1 else c
     UNDER_RISERS[column] = max(UNDER_RISERS.get(column, 0.0), r * ROW + 0.2)
+# column stripes on Metal4, cut at each replica's row
 for c in range(COLS):
     x = X0 + c * SLOT
     cuts = sorted(r for (r, cc) in REPLICA_SLOTS if cc == c)
@@ -294,8 +288,9 @@ label(top, "m1", "vss", -2.4, ROWS * ROW + 0.4)
 
 
 # SOURCE PATH OF THE DRIVER
-# Mean drop from a unit's source strips to the bottom bar, for 24 mA spread evenly over
-# the units. Units above a cut stripe are counted as if their own stripe ran through.
+# Mean drop from a unit's source strips to the pad at the middle of the source bar, for
+# 24 mA spread evenly over the units. Units above a cut stripe are counted as if their own
+# stripe ran through.
 DRIVER_A = 24e-3
 UNIT_A = DRIVER_A / 100
 PIECE_A = DRIVER_A / 50 / len(REPLICA_SLOTS)
@@ -372,8 +367,8 @@ PIECE_FIXED = RVIA * (1 / piece_cuts["s"] + 1 / piece_cuts["s2"] + 1 / piece_cut
 # column, whose Metal5 is free. Each piece has its own source line to the sr bar, whose
 # track width is set so that the piece's drop at 96 uA equals the mean drop of the
 # driver's source path at 24 mA.
-PITCH_Y = 3.0
-TRACK_W = 0.8
+PITCH_Y = 3.0                  # track pitch, room for the widest sr track with its landing
+TRACK_W = 0.8                  # landing pads, two via rows across
 TRACK_Y = [BOTTOM_BAR[0] - 2.5 - PITCH_Y * k for k in range(11)]
 ORDER = [(0, 5), (0, 15), (2, 10), (4, 5), (4, 15)]
 SR_TRACK = {piece: 1 + k for k, piece in enumerate(ORDER)}

@@ -104,14 +104,14 @@ with capacitance only, which keeps CI within its time; this source-path residual
 The drain path is drawn alike: the unit vias, 1.8 um Metal4 drain stripes up to the drain bar,
 and that bar with the port d at its middle. By hand its mean drop at 24 mA is 3.03 mV (stripes
 1.53 mV, bar 1.25 mV, vias 0.24 mV). It lowers the driver's drain voltage against the port by
-that much, about -0.15% of current at a gds/Id of 0.48 /V, and it is part of the measured ratio
+that much, about -0.15% of current at a gds/Id of 0.48 /V (`make unit`, schematic), and it is part of the measured ratio
 above. The drain stripe is left out under the replica's Metal5 risers (column 10 below its piece,
 and columns 6 and 16, where the top row's pieces run down): with it, d coupled 17 fF into vrd and
 5 fF into each replica gate line. The units there reach the next column's stripe through their
 Metal3 drain band.
 
 The gate bus carries no DC current. Its Metal2 resistance from the spine to the far end of a row
-(1.2 um by 116 um) is about 8.5 ohm, in series with each unit's 306 ohm rppd at RF, and it is not
+(1.2 um by 116 um) is about 8.5 ohm by hand, in series with each unit's 306 ohm rppd at RF, and it is not
 in the capacitance-only extraction.
 
 ## Checks and extraction
