@@ -11,7 +11,7 @@ CORE_GDS := build/gds/caurb_core.gds
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BREAKDOWN_SAMPLES ?= 200
 
-.PHONY: all gds plots test pytest signoff core crossings unit ref mismatch breakdown clean
+.PHONY: all gds plots test pytest signoff core crossings unit ref mismatch model breakdown clean
 
 all: gds
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 0
@@ -68,6 +68,14 @@ mismatch: gds
 	done
 	$(PYTHON) -m caurb.mismatch table $(MISMATCH_SAMPLES) doc/mismatch.md \
 	  $(addprefix build/mismatch/,$(CORNERS))
+
+# The model bench at each corner, then 100,000 samples of the model's Monte Carlo a
+# corner against the 500-sample table that `make mismatch` wrote in doc/mismatch.md
+model: gds
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+	$(PYTHON) -m caurb.montecarlo doc/mismatch.md build/model build/model
 
 # low-range sigma at slow split into its sources, in scratch copies under build/
 breakdown:

@@ -17,9 +17,12 @@ rrf rf_src rfin 50
 rpout rfout 0 50
 
 .control
-noise v(g) vrf lin 1 1Meg 1Meg
+* one summary point, so that each device's contribution is kept for the model
+noise v(g) vrf lin 1 1Meg 1Meg 1
 setplot noise1
 let vn_1meg_nv = 1e9*onoise_spectrum
 echo "vn_1meg_nv = $&vn_1meg_nv"
+set filetype=ascii
+write noise.raw
 .endc
 .end

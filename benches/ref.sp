@@ -8,11 +8,13 @@ vcell vcs 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 xref vdd 0 vp vref iota caurb_ref
 
 * CORE MIRROR LOAD
-* eight cells on vp, drains held 0.25 V under the supply as the replica loop holds them
+* eight cells on vp, drains held 0.25 V under the supply as the replica loop holds them,
+* and one of them 0.2 V under it for the cell's drain sensitivity
 vd1 vcs d1 0.25
+vd2 vcs d2 0.2
 vdall vcs dall 0.25
 xc1 d1 vp vcs vcs sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
-xc2 dall vp vcs vcs sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
+xc2 d2 vp vcs vcs sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 xc3 dall vp vcs vcs sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 xc4 dall vp vcs vcs sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 xc5 dall vp vcs vcs sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
@@ -25,12 +27,14 @@ viota iota ndio 0
 xdio ndio ndio 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
-save v(vdd) v(vp) v(vref) v(xref.vs) i(vsup) i(vd1) i(viota)
+save v(vdd) v(vp) v(vref) v(xref.vs) i(vsup) i(vd1) i(vd2) i(viota)
 + @n.xref.xm2.nsg13_lv_nmos[ids] @n.xref.xs8.nsg13_lv_nmos[ids] @n.xref.xs1.nsg13_lv_pmos[ids]
 
 * OPERATING POINT
 op
 let icell_op = -i(vd1)
+let cell_gdsid = (icell_op + i(vd2))/icell_op/0.05
+let vsg_cell_mv = 1000*(v(vdd) - v(vp))
 
 * POWER-UP RAMP
 tran 20n 40u
@@ -72,5 +76,11 @@ echo "itotal_ua = $&itotal_ua"
 echo "icell_ua = $&icell_ua"
 echo "t_run_us = $&t_run_us"
 echo "run_pct = $&run_pct"
+let rref_ohm = vr_avg/iref_avg
+let cell_gdsid = op1.cell_gdsid
+let vsg_cell_mv = op1.vsg_cell_mv
+echo "rref_ohm = $&rref_ohm"
+echo "cell_gdsid = $&cell_gdsid"
+echo "vsg_cell_mv = $&vsg_cell_mv"
 .endc
 .end

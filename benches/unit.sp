@@ -3,12 +3,19 @@ CAURB driver unit, drain-voltage sensitivity at both range densities
 * one unit: 5 fingers of 8 um at l = 0.26 um, kit junction formulas for ng = 5
 .param aunit=8.8p punit=50.2u
 
-vsup sup 0 {vdd}
-vlo dlo 0 {vdd-0.25}
-vstep dstep 0 {vdd-0.24}
+* unit currents of the two ranges at tt, the replica drain's drop below vdd, and
+* the driver drain's (0 puts it at the supply)
+.param iunit_hi=240u iunit_lo=60u vdrop=0.25 vdrive=0
+.csparam ihi={iunit_hi}
+.csparam ilo={iunit_lo}
+.csparam vstep={vdrop-vdrive}
+
+vsup sup 0 {vdd-vdrive}
+vlo dlo 0 {vdd-vdrop}
+vstep dstep 0 {vdd-vdrop+0.01}
 vg g 0 0.5
 
-* M1 at the replica's drain voltage, M2 at the supply, M3 10 mV above M1
+* M1 at the replica's drain voltage, M2 at the driver's, M3 10 mV above M1
 xm1 dlo g 0 0 sg13_lv_nmos w=40u l=0.26u ng=5 as={aunit} ad={aunit} ps={punit} pd={punit}
 xm2 sup g 0 0 sg13_lv_nmos w=40u l=0.26u ng=5 as={aunit} ad={aunit} ps={punit} pd={punit}
 xm3 dstep g 0 0 sg13_lv_nmos w=40u l=0.26u ng=5 as={aunit} ad={aunit} ps={punit} pd={punit}
@@ -20,35 +27,35 @@ let i2 = -i(vsup)
 let i3 = -i(vstep)
 let gm1 = deriv(i1)
 
-* high range 240 uA a unit (6 uA/um), low range 60 uA (1.5 uA/um)
-meas dc vg_hi find v(g) when i1=240u
-meas dc vg_lo find v(g) when i1=60u
-meas dc vg2_hi find v(g) when i2=240u
-meas dc vg2_lo find v(g) when i2=60u
-meas dc gm_hi find gm1 when i1=240u
-meas dc gm_lo find gm1 when i1=60u
-meas dc i2_hi find i2 when i1=240u
-meas dc i2_lo find i2 when i1=60u
-meas dc i3_hi find i3 when i1=240u
-meas dc i3_lo find i3 when i1=60u
+* by default 240 uA a unit (6 uA/um) and 60 uA (1.5 uA/um)
+meas dc vg_hi find v(g) when i1=$&ihi
+meas dc vg_lo find v(g) when i1=$&ilo
+meas dc vg2_hi find v(g) when i2=$&ihi
+meas dc vg2_lo find v(g) when i2=$&ilo
+meas dc gm_hi find gm1 when i1=$&ihi
+meas dc gm_lo find gm1 when i1=$&ilo
+meas dc i2_hi find i2 when i1=$&ihi
+meas dc i2_lo find i2 when i1=$&ilo
+meas dc i3_hi find i3 when i1=$&ihi
+meas dc i3_lo find i3 when i1=$&ilo
 
-let gmid_hi = gm_hi/240u
-let gmid_lo = gm_lo/60u
-let gdsid_hi = (i3_hi-240u)/0.01/240u
-let gdsid_lo = (i3_lo-60u)/0.01/60u
+let gmid_hi = gm_hi/ihi
+let gmid_lo = gm_lo/ilo
+let gdsid_hi = (i3_hi-ihi)/0.01/ihi
+let gdsid_lo = (i3_lo-ilo)/0.01/ilo
 let gmgds_hi = gmid_hi/gdsid_hi
 let gmgds_lo = gmid_lo/gdsid_lo
-let dsup_hi_pct = 100*(i2_hi-240u)/240u
-let dsup_lo_pct = 100*(i2_lo-60u)/60u
+let dsup_hi_pct = 100*(i2_hi-ihi)/ihi
+let dsup_lo_pct = 100*(i2_lo-ilo)/ilo
 let vgs_hi_mv = 1000*vg_hi
 let vgs_lo_mv = 1000*vg_lo
 
-* The gate drop that puts a unit at the supply back on the current it carries
-* at vdd - 0.25 V. Its ratio to the 0.25 V step is the R1a/R_s the feed needs.
+* The gate drop that puts a unit at the driver's drain back on the current it
+* carries at the replica's. Its ratio to the step is the R1a/R_s the feed needs.
 let voff_hi_mv = 1000*(vg_hi - vg2_hi)
 let voff_lo_mv = 1000*(vg_lo - vg2_lo)
-let step_gain_hi = (vg_hi - vg2_hi)/0.25
-let step_gain_lo = (vg_lo - vg2_lo)/0.25
+let step_gain_hi = (vg_hi - vg2_hi)/vstep
+let step_gain_lo = (vg_lo - vg2_lo)/vstep
 echo "vgs_hi_mv = $&vgs_hi_mv"
 echo "vgs_lo_mv = $&vgs_lo_mv"
 echo "gmid_hi = $&gmid_hi"

@@ -33,7 +33,7 @@ GROUPS = {
     },
 }
 
-BEGIN = "<!-- BEGIN {name}: written by `make {target}` (python3 -m caurb.mismatch {name}) -->"
+BEGIN = "<!-- BEGIN {name}: written by `make {target}` ({command}) -->"
 END = "<!-- END {name} -->"
 
 
@@ -373,10 +373,12 @@ def sensitivity(out_dir, corner, cores=None):
 
 # DOCUMENT
 
-def splice(doc, name, target, text):
+def splice(doc, name, target, text, command=None):
     """Replace the generated section `name` of doc with text."""
     path = Path(doc)
-    begin, end = BEGIN.format(name=name, target=target), END.format(name=name)
+    command = command or f"python3 -m caurb.mismatch {name}"
+    begin = BEGIN.format(name=name, target=target, command=command)
+    end = END.format(name=name)
     try:
         content = path.read_text()
     except OSError as error:

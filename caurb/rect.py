@@ -1,6 +1,5 @@
 """Rectification bench: both ranges simulated side by side, then measured by caurb.post."""
 
-import os
 import re
 import subprocess
 import sys
@@ -8,6 +7,7 @@ from pathlib import Path
 
 from . import post
 from .measure import MeasureError
+from .spice import first_failure, given_file, setting
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "rect.sp"
@@ -19,34 +19,6 @@ RANGES = {
 }
 
 FIELDS = re.compile(r"\$(SIGNOFF_HEADER|SIGNOFF_NETLIST|ROOT|RANGE|SELECT)\b")
-
-# ngspice carries on after most failures inside .control and still exits 0, so its log is read too
-FAILURE = re.compile(
-    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error"
-    r"|no such vector|can't evaluate|undefined parameter|unable to open|could not find include",
-    re.IGNORECASE)
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
-def given_file(name):
-    path = Path(setting(name))
-    if not path.is_file():
-        raise MeasureError(f"{name} names no file: {path}")
-    return path
-
-
-def first_failure(*paths):
-    for path in paths:
-        for line in path.read_text(errors="replace").splitlines():
-            if FAILURE.search(line):
-                return line.strip()
-    return ""
 
 
 def write_deck(folder, label, header, netlist):

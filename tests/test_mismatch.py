@@ -134,7 +134,8 @@ def test_lift_gate_puts_the_source_on_the_feed_output():
 
 def test_splice_replaces_only_its_section(tmp_path):
     doc = tmp_path / "mismatch.md"
-    begin = mismatch.BEGIN.format(name="table", target="mismatch")
+    begin = mismatch.BEGIN.format(name="table", target="mismatch",
+                                  command="python3 -m caurb.mismatch table")
     end = mismatch.END.format(name="table")
     doc.write_text(f"intro\n{begin}\nold\n{end}\noutro\n")
     mismatch.splice(doc, "table", "mismatch", "new")

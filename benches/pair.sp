@@ -1,0 +1,58 @@
+CAURB unit pairs under mismatch
+* The model bench repeats the PAIRS section once a pair (@ becomes the pair's number) and
+* runs the deck on the kit's mismatch libraries of the corner. Each device draws its own
+* mismatch, so the spread of the pairs' differences gives the Pelgrom coefficients.
+
+* gate voltages of the two range densities, the replica drain's drop below vdd and the
+* mirror cell's source-gate voltage, all from the nominal block runs
+.param vg_hi=0.37 vg_lo=0.30 vdrop=0.25 vsg_cell=0.5
+.csparam vgate_lo={vg_lo}
+
+vsup vdd 0 {vdd}
+vdn dn 0 {vdd-vdrop}
+vgn gn 0 {vg_hi}
+vgp gp 0 {vdd-vsg_cell}
+vdp dp 0 {vdd-vdrop}
+vdr dr 0 {vdd-vdrop}
+
+* PAIRS
+* replica piece, two fingers of 8 um
+vpa@ pa@ 0 0
+xpa@ dn gn pa@ 0 sg13_lv_nmos w=16u l=0.26u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+vpb@ pb@ 0 0
+xpb@ dn gn pb@ 0 sg13_lv_nmos w=16u l=0.26u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* wide device, forty fingers of 8 um, where the per-instance length draw outweighs the area law
+vua@ ua@ 0 0
+xua@ dn gn ua@ 0 sg13_lv_nmos w=320u l=0.26u ng=40 as=63.2p ad=60.8p ps=351.8u pd=335.2u
+vub@ ub@ 0 0
+xub@ dn gn ub@ 0 sg13_lv_nmos w=320u l=0.26u ng=40 as=63.2p ad=60.8p ps=351.8u pd=335.2u
+* mirror cell
+vca@ vdd ca@ 0
+xca@ dp gp ca@ vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
+vcb@ vdd cb@ 0
+xcb@ dp gp cb@ vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
+* R1a and the high-range part of R_s in the feed
+vra@ dr ra@ 0
+xra@ ra@ 0 0 rppd w=1u l=3.39u b=0
+vrb@ dr rb@ 0
+xrb@ rb@ 0 0 rppd w=1u l=3.39u b=0
+vsa@ dr sa@ 0
+xsa@ sa@ 0 0 rppd w=1u l=80u b=0
+vsb@ dr sb@ 0
+xsb@ sb@ 0 0 rppd w=1u l=80u b=0
+* END PAIRS
+
+* KLU with 10 fS from every node to ground: the sparse solver's gmin and source stepping
+* failed on 400 pairs of mirror cells at 38 uA (the reference-resistor fault at tt), where the
+* kit's PSP devices carry internal noise nodes with no DC path
+.options klu rshunt=1e14
+
+.control
+set filetype=ascii
+op
+write pair_hi.raw
+alter vgn dc = $&vgate_lo
+op
+write pair_lo.raw
+.endc
+.end

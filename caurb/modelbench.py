@@ -1,0 +1,420 @@
+"""Model bench: the block runs that feed caurb.model at one corner, the model, and the whole
+circuit's operating point to compare it with."""
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .measure import MeasureError, read_wrdata
+from .spice import ROOT, deck, figures, given_file, run, setting
+
+BENCHES = ROOT / "benches"
+
+# pairs a run of the pair deck; 400 pairs give each sigma within about 3.5%
+PAIRS = 400
+RANGES = ("hi", "lo")
+# replica pieces, wide devices, mirror cells, R1a, R_s
+PAIR_KINDS = ("p", "u", "c", "r", "s")
+UNIT_WIDTH = 40e-6  # benches/unit.sp: one driver unit, 5 fingers of 8 um
+
+
+# APPLICATION AND NETLIST
+
+def deck_param(path, name):
+    match = re.search(rf"^\.param {name}=(\S+)$", Path(path).read_text(), re.MULTILINE)
+    if not match:
+        raise MeasureError(f"{path}: no '.param {name}=...'")
+    return float(match[1])
+
+
+def application(vdd):
+    """The PA supply and choke of the dc bench and the specified load."""
+    return {"vdd": vdd, "v_pa": vdd + deck_param(BENCHES / "dc.sp", "dvpa"),
+            "r_choke": deck_param(BENCHES / "load.sp", "rchoke")}
+
+
+def subcircuit(text, name):
+    match = re.search(rf"^\.subckt {name}\b(.*?)^\.ends\b", text, re.MULTILINE | re.DOTALL | re.I)
+    if not match:
+        raise MeasureError(f"the netlist has no subcircuit {name}")
+    return match[1]
+
+
+def joined(text):
+    return re.sub(r"\n\+", " ", text)
+
+
+def core_devices(netlist_text):
+    """NMOS of caurb_core on the replica source sr and on the driver source s, as
+    (instances, total width in m, width per instance in m, length in m)."""
+    body = joined(subcircuit(netlist_text, "caurb_core"))
+    groups = {"sr": [], "s": []}
+    for line in body.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith(("x", "m")):
+            continue
+        if "sg13_lv_nmos" not in [word.lower() for word in words]:
+            continue
+        drain, _, source = [word.lower() for word in words[1:4]]
+        params = dict(re.findall(r"(\w+)=([^\s]+)", line.lower()))
+        for port in groups:
+            if port in (drain, source) and "vdd" not in (drain, source):
+                width = spice_number(params["w"])
+                length = spice_number(params["l"])
+                fingers = int(spice_number(params.get("ng", "1")))
+                groups[port].append((width, length, fingers))
+                break
+    result = {}
+    for port, devices in groups.items():
+        if not devices:
+            raise MeasureError(f"caurb_core: no NMOS on {port}")
+        lengths = {round(length, 12) for _, length, _ in devices}
+        if len(lengths) != 1:
+            raise MeasureError(f"caurb_core: the devices on {port} have {len(lengths)} lengths")
+        total = sum(width for width, _, _ in devices)
+        result[port] = {"instances": len(devices), "width": total,
+                        "instance_width": total / len(devices), "length": lengths.pop()}
+    return result
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * SUFFIX.get(match[2], 1)
+
+
+# BLOCK RUNS
+
+class Runner:
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = folder, header, netlist
+
+    def bench(self, name, template, names, params=None):
+        text = deck(BENCHES / template, self.header, self.netlist, params)
+        return figures(run(self.folder, name, text), names, f"{name}.log")
+
+    def reference(self):
+        names = ["iref_ua", "icell_ua", "vref_drop_mv", "rref_ohm", "cell_gdsid", "vsg_cell_mv",
+                 "run_pct"]
+        out = self.bench("ref", "ref.sp", names)
+        if abs(out["run_pct"] - 100) > 1:
+            raise MeasureError(f"the reference block did not start ({out['run_pct']:.1f}%)")
+        return {"i_ref": out["iref_ua"] * 1e-6, "i_cell": out["icell_ua"] * 1e-6,
+                "divider_drop": out["vref_drop_mv"] * 1e-3, "cell_drop": 0.25,
+                "r_ref": out["rref_ohm"], "cell_gds_id": out["cell_gdsid"],
+                "v_sg_cell": out["vsg_cell_mv"] * 1e-3}
+
+    def ota(self):
+        names = [f"{kind}_{rng}_mv" for kind in ("os", "switch", "vgr") for rng in RANGES]
+        out = self.bench("ota", "ota.sp", names)
+        return {rng: {"offset": out[f"os_{rng}_mv"] * 1e-3,
+                      "switch_drop": out[f"switch_{rng}_mv"] * 1e-3} for rng in RANGES}
+
+    def unit(self, rng, i_unit, v_drop, v_drive_drop):
+        names = ["vgs_hi_mv", "gmid_hi", "gdsid_hi", "dsup_hi_pct"]
+        label = f"unit_{rng}"
+        out = self.bench(label, "unit.sp", names,
+                         {"iunit_hi": i_unit, "iunit_lo": i_unit / 4, "vdrop": v_drop,
+                          "vdrive": v_drive_drop})
+        step = v_drop - v_drive_drop
+        return {"v_gs": out["vgs_hi_mv"] * 1e-3, "gm_id": out["gmid_hi"],
+                "gds_id": out["gdsid_hi"], "g_secant": out["dsup_hi_pct"] / 100 / step}
+
+    def feed(self, rng, v_rd, v_gr):
+        label = f"feed_{rng}"
+        text = deck(BENCHES / "feed.sp", self.header, self.netlist,
+                    {"vrd_level": v_rd, "vgr_level": v_gr})
+        run(self.folder, label, text)
+        data = read_wrdata(self.folder / f"feed_{rng}.dat")
+        drains = data[list(data)[0]]
+        offsets = data["vgoff"]
+        if np.any(np.diff(drains) <= 0):
+            raise MeasureError(f"feed_{rng}.dat: the drain sweep is not rising")
+        return drains, offsets
+
+    def pairs(self, v_gs_hi, v_gs_lo, v_drop, v_sg_cell):
+        """Currents of every pair kind in both ranges. Each kind runs in a deck of its own, with
+        a seed of its own: one deck of every kind at the slow corner fell back to a transient
+        operating point after gmin and source stepping failed, which each kind alone never did."""
+        template = (BENCHES / "pair.sp").read_text()
+        begin, end = "* PAIRS\n", "* END PAIRS\n"
+        if template.count(begin) != 1 or template.count(end) != 1:
+            raise MeasureError("benches/pair.sp needs one '* PAIRS' and one '* END PAIRS' line")
+        head, rest = template.split(begin)
+        block, tail = rest.split(end)
+        header = self.header.read_text()
+        params = {"vg_hi": v_gs_hi, "vg_lo": v_gs_lo, "vdrop": v_drop, "vsg_cell": v_sg_cell}
+
+        currents = {rng: {} for rng in RANGES}
+        for number, kind in enumerate(PAIR_KINDS, start=1):
+            lines = [line for line in block.splitlines()
+                     if re.match(rf"^[vx]{kind}[ab]@ ", line)]
+            if len(lines) != 4:
+                raise MeasureError(f"benches/pair.sp: pair kind {kind} has {len(lines)} of 4 lines")
+            repeated = "".join("\n".join(lines).replace("@", f"_{n}") + "\n" for n in range(PAIRS))
+            label = f"pair_{kind}"
+            scratch = self.folder / f"{label}_template.sp"
+            scratch.write_text(head + begin + repeated + end + tail.replace("pair_", f"{label}_"))
+            mismatch_header = self.folder / f"{label}_header.spice"
+            mismatch_header.write_text(mismatch_sections(header, number))
+            run(self.folder, label, deck(scratch, mismatch_header, self.netlist, params))
+            for rng in RANGES:
+                currents[rng].update(read_raw(self.folder / f"{label}_{rng}.raw"))
+        return currents
+
+    def noise(self):
+        self.bench("noise", "noise.sp", ["vn_1meg_nv"])
+        return noise_groups(read_raw(self.folder / "noise.raw"))
+
+    def circuit(self):
+        names = ["idrv_hi_ma", "idrv_lo_ma", "track_hi_pct", "track_lo_pct", "ratio"]
+        return self.bench("dc", "dc.sp", names)
+
+
+def mismatch_sections(header_text, seed_offset):
+    """The header with the kit's MOS and resistor libraries in their mismatch sections, and
+    its seed moved by seed_offset."""
+    out, switched = [], 0
+    for line in header_text.splitlines():
+        match = re.match(r"^(\.lib\s+\S*corner(MOSlv|RES)\.lib\s+)(\w+)\s*$", line, re.I)
+        if match and not match[3].endswith("_mismatch"):
+            line = f"{match[1]}{match[3]}_mismatch"
+            switched += 1
+        out.append(line)
+    if switched != 2:
+        raise MeasureError(f"the header has {switched} of the 2 libraries to switch to mismatch")
+    text = "\n".join(out) + "\n"
+    seeds = re.findall(r"\bseed=(\d+)", text)
+    if len(seeds) != 1:
+        raise MeasureError(f"the header sets the seed {len(seeds)} times, once expected")
+    return re.sub(r"\bseed=\d+", f"seed={int(seeds[0]) + seed_offset}", text)
+
+
+def read_raw(path):
+    """Vectors of an ascii raw file with one point, by name. ngspice separates the fields of
+    a variable's line by tabs, and noise contributions carry spaces in their names."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split("\t")[2] for k in range(count)]
+        values_at = lines.index("Values:") + 1
+        numbers = " ".join(lines[values_at:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ascii raw file") from None
+    if points != 1 or len(numbers) != count + 1:
+        raise MeasureError(f"{path}: {len(numbers) - 1} values for {count} variables of one point")
+    try:
+        values = [float(number) for number in numbers[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: NaN or inf")
+    return {name.lower(): value for name, value in zip(names, values)}
+
+
+
+# NOISE GROUPS
+
+# the first group whose pattern matches a device's path takes its contribution
+NOISE_GROUPS = {
+    "feed_r": r"xdut\.xfeed\.xr(1a|1b|2)\.",
+    "offset": r"xdut\.xfeed\.",
+    "core": r"xdut\.xcore\.",
+    "ref": r"xdut\.xref\.",
+    "ota": r"xdut\.xota\.",
+    "switch": r"xdut\.xsw\.",
+    "load": r"",
+}
+
+
+def device_totals(vectors):
+    """Each device's total contribution: the onoise_ vectors that no other one extends by '_'."""
+    names = {name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {}
+    for name in names:
+        parts = name.split("_")
+        if not any("_".join(parts[:k]) in names for k in range(2, len(parts))):
+            totals[name] = vectors[name]
+    return totals
+
+
+def noise_groups(vectors):
+    if "onoise_spectrum" not in vectors:
+        raise MeasureError("the noise run has no onoise_spectrum")
+    groups = {name: 0.0 for name in NOISE_GROUPS}
+    totals = device_totals(vectors)
+    if not totals:
+        raise MeasureError("the noise run has no device contributions")
+    for name, value in totals.items():
+        group = next(group for group, pattern in NOISE_GROUPS.items() if re.search(pattern, name))
+        groups[group] += value ** 2
+    groups = {name: math.sqrt(power) for name, power in groups.items()}
+    return groups, vectors["onoise_spectrum"]
+
+
+# PAIR STATISTICS
+
+def pair_differences(currents, prefix):
+    """Relative differences (I_a - I_b) / mean of the pairs named {prefix}a_N and {prefix}b_N."""
+    out = []
+    for n in range(PAIRS):
+        a = currents.get(f"i(v{prefix}a_{n})")
+        b = currents.get(f"i(v{prefix}b_{n})")
+        if a is None or b is None:
+            raise MeasureError(f"the pair run has no current for pair {prefix}{n}")
+        out.append((a - b) / ((a + b) / 2))
+    values = np.array(out)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"the pair run gave NaN or inf for {prefix}")
+    return values
+
+
+def pair_statistics(currents):
+    """Per-device variances and the hi-lo covariance of each pair kind (half the pairs')."""
+    stats = {}
+    for kind in PAIR_KINDS:
+        hi = pair_differences(currents["hi"], kind)
+        lo = pair_differences(currents["lo"], kind)
+        stats[kind] = {"var_hi": float(np.var(hi)) / 2, "var_lo": float(np.var(lo)) / 2,
+                       "cov": float(np.mean((hi - hi.mean()) * (lo - lo.mean()))) / 2}
+    return stats
+
+
+# THE MODEL AT ONE CORNER
+
+PIECE = (16e-6, 0.26e-6)  # benches/pair.sp, replica piece
+WIDE = (320e-6, 0.26e-6)  # benches/pair.sp, wide device
+AREA_UM2 = lambda size: size[0] * size[1] * 1e12
+OTA_PAIR_SIDE_UM2 = 16.0  # caurb_core: two halves of 8 um by 1 um a side
+
+
+def spread_of(stats, devices, units):
+    """Sigma of every mismatch source of caurb.model.montecarlo."""
+    area_piece, area_wide = AREA_UM2(PIECE), AREA_UM2(WIDE)
+    coefficients = {}
+    for rng in RANGES:
+        coefficients[rng] = model.pelgrom(stats["p"][f"var_{rng}"], stats["u"][f"var_{rng}"],
+                                          area_piece, area_wide)
+    # the sign of each lo coefficient against hi from the covariances
+    cross = model.pelgrom(stats["p"]["cov"], stats["u"]["cov"], area_piece, area_wide)
+
+    spread, report = {}, {}
+    for rng in RANGES:
+        a2, b2 = coefficients[rng]
+        if a2 <= 0:
+            raise MeasureError(f"the pair runs give no area-law mismatch in the {rng} range")
+        b2 = max(b2, 0.0)
+        sign_a = 1 if rng == "hi" else math.copysign(1, cross[0])
+        sign_b = 1 if rng == "hi" else math.copysign(1, cross[1])
+        for role, port in (("replica", "sr"), ("driver", "s")):
+            group = devices[port]
+            area = group["instance_width"] * group["length"] * 1e12
+            n = group["instances"]
+            spread[f"{role}_vt_{rng}"] = sign_a * model.area_sigma(a2, area, n)
+            spread[f"{role}_l_{rng}"] = sign_b * model.instance_sigma(b2, n)
+        report[f"a_{rng}_pct_um"] = 100 * math.sqrt(a2)
+        report[f"b_{rng}_pct"] = 100 * math.sqrt(b2)
+        report[f"avt_{rng}_mv_um"] = 1e3 * model.threshold_coefficient(a2, units[rng]["gm_id"])
+
+    a_vt = model.threshold_coefficient(coefficients["lo"][0], units["lo"]["gm_id"])
+    spread["ota_offset"] = model.offset_sigma(a_vt, OTA_PAIR_SIDE_UM2)
+    spread["cell"] = math.sqrt(stats["c"]["var_hi"])
+    spread["r1a"] = math.sqrt(stats["r"]["var_hi"])
+    spread["rs"] = math.sqrt(stats["s"]["var_hi"])
+    return spread, report
+
+
+def corner(runner, vdd):
+    load = application(vdd)
+    ref = runner.reference()
+    ota = runner.ota()
+    devices = core_devices(runner.netlist.read_text())
+    ratio = devices["s"]["width"] / devices["sr"]["width"]
+    units_per_replica = devices["sr"]["width"] / UNIT_WIDTH
+
+    # first pass: unit figures at the drain that the replica current alone would give
+    units, curves, nominal = {}, {}, {}
+    for rng, cells in (("hi", 8), ("lo", 2)):
+        guess = model.Range(cells, 0.0, 0.0, (np.array([0.0, 10.0]), np.array([0.0, 0.0])))
+        first = model.solve(ref, ota[rng], load, ratio, ref["cell_gds_id"], guess)
+        v_drop = vdd - first["v_rd"]
+        i_unit = first["i_rep"] / units_per_replica
+        for attempt in range(2):
+            unit = runner.unit(rng, i_unit, v_drop, vdd - first["v_d"])
+            if rng not in curves:
+                curves[rng] = runner.feed(rng, first["v_rd"], unit["v_gs"])
+            point = model.Range(cells, unit["gm_id"], unit["g_secant"], curves[rng])
+            first = model.solve(ref, ota[rng], load, ratio, ref["cell_gds_id"], point)
+        units[rng], nominal[rng] = unit, first
+
+    circuit = runner.circuit()
+    pairs = pair_statistics(runner.pairs(units["hi"]["v_gs"], units["lo"]["v_gs"],
+                                         vdd - nominal["hi"]["v_rd"], ref["v_sg_cell"]))
+    spread, report = spread_of(pairs, devices, units)
+    noise = runner.noise()
+    return load, ref, ota, devices, ratio, units, curves, nominal, circuit, spread, report, noise
+
+
+def main():
+    try:
+        folder = Path(setting("SIGNOFF_DIR"))
+        header = given_file("SIGNOFF_HEADER")
+        netlist = given_file("SIGNOFF_NETLIST")
+        vdd = float(setting("SIGNOFF_VDD"))
+        runner = Runner(folder, header, netlist)
+        (load, ref, ota, devices, ratio, units, curves, nominal, circuit, spread,
+         report, noise) = corner(runner, vdd)
+    except (MeasureError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    printed = {}
+    for rng in RANGES:
+        model_ma = nominal[rng]["i_drv"] * 1e3
+        printed[f"model_{rng}_ma"] = model_ma
+        printed[f"idrv_{rng}_ma"] = circuit[f"idrv_{rng}_ma"]
+        printed[f"err_{rng}_pct"] = 100 * (model_ma / circuit[f"idrv_{rng}_ma"] - 1)
+        printed[f"model_track_{rng}_pct"] = nominal[rng]["tracking_pct"]
+        printed[f"track_{rng}_pct"] = circuit[f"track_{rng}_pct"]
+        printed[f"e_d_{rng}_pct"] = 100 * nominal[rng]["e_d"]
+        printed[f"e_g_{rng}_pct"] = 100 * nominal[rng]["e_g"]
+        printed[f"v_off_{rng}_mv"] = 1e3 * nominal[rng]["v_off"]
+        printed[f"os_{rng}_mv"] = 1e3 * ota[rng]["offset"]
+        printed[f"gmid_{rng}"] = units[rng]["gm_id"]
+    printed["model_ratio"] = nominal["lo"]["i_drv"] / nominal["hi"]["i_drv"]
+    printed["ratio"] = circuit["ratio"]
+    printed.update(report)
+    groups, spectrum = noise
+    for name, value in groups.items():
+        printed[f"vn_{name}_nv"] = 1e9 * value
+    printed["vn_model_nv"] = 1e9 * model.total_noise(groups.values())
+    printed["vn_1meg_nv"] = 1e9 * spectrum
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+
+    inputs = {"vdd": vdd, "load": load, "ref": ref, "ota": ota, "devices": devices,
+              "ratio": ratio, "units": units, "spread": spread, "report": report,
+              "nominal": nominal, "circuit": circuit,
+              "noise": {name: float(value) for name, value in noise[0].items()},
+              "curves": {rng: [list(map(float, c)) for c in curves[rng]] for rng in RANGES}}
+    (folder / "model.json").write_text(json.dumps(inputs, indent=1, default=float))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -28,6 +28,44 @@ The low range at slow is the worst case: |mean| + 3 sigma is 8.74%, which leaves
 specification's 10%. On the extracted core before the low range was centred (R1a 1 kohm, rs_lo
 7 kohm) it was 9.60%, and on the schematic 9.47%.
 
+## Model Monte Carlo against the transistors
+
+<!-- BEGIN model: written by `make model` (python3 -m caurb.montecarlo) -->
+Run: `make model`, the model bench (`signoff sim signoff/caurb.toml model --corner CORNER`) at each corner, then 100,000 model samples with seed 20261223 (python3 -m caurb.montecarlo). Transistors: the 500-sample table above.
+
+| Corner | Figure | Transistors mean | Model mean | Transistors sigma | Model sigma | Model sigma / transistors' |
+|---|---|---|---|---|---|---|
+| tt | track_hi_pct (%) | 1.65 | 1.55 | 1.34 | 1.29 | 0.96 |
+| tt | track_lo_pct (%) | 1.90 | 1.88 | 2.13 | 2.01 | 0.94 |
+| tt | ratio | 0.2505 | 0.2508 | 0.0020 | 0.0019 | 0.93 |
+| slow | track_hi_pct (%) | 0.99 | 0.90 | 1.90 | 1.80 | 0.95 |
+| slow | track_lo_pct (%) | -0.05 | -0.03 | 2.90 | 2.72 | 0.94 |
+| slow | ratio | 0.2473 | 0.2477 | 0.0027 | 0.0024 | 0.89 |
+| fast | track_hi_pct (%) | 1.51 | 1.37 | 1.01 | 0.98 | 0.97 |
+| fast | track_lo_pct (%) | 2.88 | 2.65 | 1.66 | 1.57 | 0.95 |
+| fast | ratio | 0.2534 | 0.2531 | 0.0017 | 0.0015 | 0.90 |
+<!-- END model -->
+
+<!-- BEGIN levers: written by `make model` (python3 -m caurb.montecarlo) -->
+| Corner | Model run | Sigma track_hi (%) | Sigma track_lo (%) | Sigma ratio | ratio, mean +/- 3 sigma |
+|---|---|---|---|---|---|
+| tt | as drawn | 1.29 | 2.01 | 0.0019 | 0.2452 to 0.2563 |
+| tt | replica mismatch off | 0.19 | 0.30 | 0.0006 | 0.2491 to 0.2525 |
+| tt | mirror cells off | 1.29 | 2.01 | 0.0018 | 0.2454 to 0.2561 |
+| tt | replica at twice the area and pieces | 0.92 | 1.44 | 0.0014 | 0.2467 to 0.2549 |
+| tt | replica at four times the area and pieces | 0.66 | 1.04 | 0.0011 | 0.2476 to 0.2540 |
+| slow | as drawn | 1.80 | 2.72 | 0.0024 | 0.2404 to 0.2549 |
+| slow | replica mismatch off | 0.27 | 0.40 | 0.0007 | 0.2455 to 0.2499 |
+| slow | mirror cells off | 1.80 | 2.72 | 0.0023 | 0.2407 to 0.2546 |
+| slow | replica at twice the area and pieces | 1.29 | 1.94 | 0.0018 | 0.2423 to 0.2530 |
+| slow | replica at four times the area and pieces | 0.93 | 1.40 | 0.0014 | 0.2436 to 0.2518 |
+| fast | as drawn | 0.98 | 1.57 | 0.0015 | 0.2486 to 0.2577 |
+| fast | replica mismatch off | 0.14 | 0.24 | 0.0005 | 0.2516 to 0.2546 |
+| fast | mirror cells off | 0.98 | 1.57 | 0.0015 | 0.2487 to 0.2575 |
+| fast | replica at twice the area and pieces | 0.70 | 1.13 | 0.0011 | 0.2497 to 0.2565 |
+| fast | replica at four times the area and pieces | 0.50 | 0.81 | 0.0009 | 0.2505 to 0.2558 |
+<!-- END levers -->
+
 ## Extracted core against the schematic
 
 The schematic of caurb_core has 222 device lines: 117 MOS instances (100 driver units, 5
