@@ -10,8 +10,12 @@ CORE_GDS := build/gds/caurb_core.gds
 # the kit's PCell library, found by klayout on this path
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BREAKDOWN_SAMPLES ?= 200
+PLOT_RUNS := build/plots
+PLOT_CORES ?= 2
+MODEL_RUNS ?= build/model
 
-.PHONY: all gds plots test pytest signoff core crossings unit ref mismatch breakdown clean
+.PHONY: all gds plots tracking-plot test pytest signoff core crossings unit ref mismatch \
+	breakdown clean
 
 all: gds
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 0
@@ -25,11 +29,34 @@ $(CORE_GDS): layout/core.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -r layout/core.py -rd out=$@
 
-# the committed PNGs in doc/, made from what the project builds (now the drawn core)
-plots: doc/layout.png
+# The committed PNGs in doc/, made from what the project builds. doc/tracking.png is
+# not among them: it needs the model's Monte Carlo, so it has a target of its own.
+plots: doc/layout.png doc/toggle.png doc/powerup.png doc/loop.png doc/temperature.png
 
 doc/layout.png: $(CORE_GDS) layout/plot.py
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=$(CORE_GDS) -rd out=$@
+
+# bench and options of each plot's runs
+PLOT_BENCH_toggle := toggle --corner tt,slow,fast
+PLOT_BENCH_powerup := ramp --corner tt,slow,fast
+PLOT_BENCH_loop := stb --corner tt,slow,fast
+PLOT_BENCH_temperature := dc --corner tt,slow,fast --samples 0 --at temp=-40,-15,10,35,60,85
+PLOT_SIM = $(SIGNOFF) sim $(CONFIG) $(PLOT_BENCH_$*) -j $(PLOT_CORES) --out $(PLOT_RUNS)/$*
+
+# signoff sim exits 1 when a row misses at a corner where it is not locked
+# (idrv_typ away from tt), so caurb/plots.py judges each run by what it wrote.
+doc/toggle.png doc/powerup.png doc/loop.png doc/temperature.png: doc/%.png: $(CORE_GDS) \
+		caurb/plots.py caurb/measure.py $(wildcard ip/*.sp benches/*.sp) $(CONFIG)
+	$(PLOT_SIM) || [ $$? -eq 1 ]
+	$(PYTHON) -m caurb.plots $* $@ --runs $(PLOT_RUNS)/$* --command "$(PLOT_SIM)"
+
+# Histograms of the tracking figures, transistors against the model. It reads the runs
+# that make mismatch leaves in build/mismatch and the model's Monte Carlo in
+# $(MODEL_RUNS), starts neither, and stops when either is missing.
+tracking-plot:
+	$(PYTHON) -m caurb.plots tracking doc/tracking.png --runs build/mismatch \
+	  --model $(MODEL_RUNS) --samples $(MISMATCH_SAMPLES) \
+	  --command "$(SIGNOFF) sim $(CONFIG) dc --corner CORNER --samples $(MISMATCH_SAMPLES) --out build/mismatch/CORNER (make mismatch)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -171,7 +171,7 @@ signoff/pending.
 | caurb/ | measurement code called by the benches as post scripts, and the mismatch tables |
 | tests/ | pytest tests of the measurement code and of the stb bench's wiring, planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | the drawn core (doc/layout.md, doc/layout.png), mismatch tables, design review table and design failures |
+| doc/ | the drawn core (doc/layout.md, doc/layout.png), plots of the benches' waveforms, mismatch tables, design review table and design failures |
 
 ## Running
 
@@ -181,7 +181,8 @@ signoff/pending.
 | `make test` | pytest, then the drawn core, then `signoff run` on signoff/core.toml, signoff/caurb.toml and signoff/crossings.toml (what CI runs through `.ci/run`) |
 | `make gds` | draws build/gds/caurb_core.gds (klayout with the kit's PCells) and prints the source-path calculation |
 | `make core` | `signoff run signoff/core.toml` alone: DRC, LVS, extraction and the ratio bench of the drawn core, and its layout fault |
-| `make plots` | renders doc/layout.png from the GDS |
+| `make plots` | renders doc/layout.png from the GDS, and draws doc/toggle.png, doc/powerup.png, doc/loop.png and doc/temperature.png from runs of the toggle, ramp, stb and dc benches at tt, slow and fast that it starts in build/plots (caurb/plots.py, about 7 minutes on 2 cores) |
+| `make tracking-plot` | histograms of track_hi_pct, track_lo_pct and ratio at each corner, the samples of `make mismatch` against the model's Monte Carlo (build/model), into doc/tracking.png. It needs both and starts neither |
 | `make crossings` | `signoff run signoff/crossings.toml` alone |
 | `make unit` | the driver unit's drain-voltage sensitivity at each corner |
 | `make ref` | the reference block's bench at each corner |
