@@ -15,7 +15,7 @@ PLOT_CORES ?= 2
 MODEL_RUNS ?= build/model
 
 .PHONY: all gds plots tracking-plot test pytest signoff core crossings unit ref mismatch \
-	model breakdown clean
+	model datasheet breakdown clean
 
 all: gds
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 0
@@ -103,6 +103,11 @@ model: gds
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
 	done
 	$(PYTHON) -m caurb.montecarlo doc/mismatch.md build/model build/model
+
+# the electrical table of doc/datasheet.md, from the logs of the last `make signoff`
+datasheet:
+	$(PYTHON) -m caurb.datasheet doc/datasheet.md build/signoff/caurb \
+	  "signoff run signoff/caurb.toml (make signoff)"
 
 # low-range sigma at slow split into its sources, in scratch copies under build/
 breakdown:

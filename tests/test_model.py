@@ -276,3 +276,56 @@ def test_montecarlo_needs_the_transistor_table(tmp_path):
     doc.write_text("# Mismatch\n")
     with pytest.raises(MeasureError):
         montecarlo.transistor_table(doc)
+
+
+# DATASHEET TABLE
+
+def fake_run(root, values, extracted=True):
+    from caurb import datasheet
+    for (bench, figure), per_corner in values.items():
+        for corner, value in zip(datasheet.CORNERS, per_corner):
+            folder = root / "spec" / bench / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            cells = folder / "cells.spice"
+            cells.write_text("* caurb_core, extracted by Magic\n" if extracted else "* schematic\n")
+            log = folder / ("command.log" if bench == "model" else "run.log")
+            with log.open("a") as stream:
+                stream.write(f"{figure} = {value}\n")
+
+
+def every_figure(value=1.0):
+    from caurb import datasheet
+    out = {}
+    for _, _, bench, high, low, _ in datasheet.TABLE:
+        for name in (high, low):
+            if name:
+                out[bench, name] = (value, value, value)
+    return out
+
+
+def test_datasheet_table_keeps_corner_order_and_source(tmp_path):
+    from caurb import datasheet
+    values = every_figure()
+    values["dc", "idrv_hi_ma"] = (23.98, 14.46, 36.52)
+    fake_run(tmp_path, values)
+    text = datasheet.table(tmp_path, "signoff run signoff/caurb.toml")
+    assert "| Driver current | high | 23.98 | 14.46 | 36.52 | mA | extracted core |" in text
+    assert "| Driver current, model | high | 1.00 | 1.00 | 1.00 | mA | model |" in text
+
+
+def test_datasheet_table_needs_every_figure(tmp_path):
+    from caurb import datasheet
+    values = every_figure()
+    del values["sp", "k_min_lo"]
+    fake_run(tmp_path, values)
+    with pytest.raises(MeasureError):
+        datasheet.table(tmp_path, "run")
+
+
+def test_datasheet_figure_printed_twice_with_two_values_fails(tmp_path):
+    from caurb import datasheet
+    folder = tmp_path / "spec" / "dc" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("ratio = 0.25\nratio = 0.26\n")
+    with pytest.raises(MeasureError):
+        datasheet.printed(folder)

@@ -1,0 +1,181 @@
+# CAURB datasheet
+
+CAURB biases the class-A driver of a 2.4 GHz power amplifier on IHP SG13G2. The driver's gate
+sits behind the series MIM capacitor of an ESD-merged input match, so it has no DC path, and
+CAURB injects the bias there through a filtered rppd feed that does not load the match. The bias
+comes from a replica of the driver, one fiftieth of its width, that a two-stage OTA holds at the
+current of a constant-gm reference. A range pin selects 24 mA or 6 mA of driver current at the
+typical corner. Nothing is trimmed.
+
+- Driver current tracks 50 times the replica current within +/-10% at mean +/- 3 sigma of
+  mismatch, over process, 1.08 V to 1.32 V and -40 C to 85 C, on the extracted core.
+- Two ranges, 4:1, switched by current steering in 1 us to 2%.
+- The constant-gm reference is drawn from the driver's own finger (l = 0.26 um), so the driver's
+  transconductance, and with it S21, moves little over the corners.
+- The gate offset between replica and driver follows the sensed driver drain, so the driver's
+  drain-voltage sensitivity is cancelled for any PA supply and choke within the limits below.
+- 0.74 mA of bias current at the typical corner, sg13_lv devices only.
+
+## Block diagram
+
+```
+ vdd ──┬────────────────┬──────────────────────────────────────────────┐
+       │                │                                              │
+  ┌────┴─────┐   vp  ┌──┴───────────┐                                  │
+  │ ref      ├──┬───►│ mirror units │                                  │
+  │ β-mult.  │  │    │ 4 always on  │                                  │
+  │ start-up │  │    └──┬───────────┘                                  │
+  │ divider  │  │  rng ►│ steering                                     │
+  └─┬────────┘  │       │ vrd                                          │
+    │vref       │       ▼                                              │
+    │           │    replica ◄──┐ vgr                                  │
+    │           │    1:50, 5    │                                      │
+    │           │    pieces     │                                      │
+    │     ┌─────┴───────────────┴─┐     ┌─────────────────────────┐ g  │
+    └────►│ OTA, two-stage Miller ├────►│ feed R1a, R1b, C1, R2   ├───►│ driver gate
+          │ with slew boost       │ vgr │ offset sink at vt,      │    │ (behind C_in)
+          └───────────────────────┘     │ sensing v(d) - v(vrd)   │◄── d driver drain
+                                        └─────────────────────────┘   driver, 100 units
+```
+
+| Block | Contents |
+|---|---|
+| caurb_core (drawn) | driver (100 units of five 8 um fingers, l = 0.26 um), replica (five pieces of two fingers), four mirror units, OTA input pair |
+| caurb_ref | beta-multiplier constant-gm reference with rppd and start-up, supply divider for vref |
+| caurb_ota | two-stage Miller OTA with a slew boost that acts only beyond about 0.1 V of error |
+| caurb_switch | range decoder (two static inverters) and PMOS steering pairs |
+| caurb_feed | R1a, R1b, C1, R2 to the gate, and the gate-offset transconductor |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.08 V to 1.32 V |
+| vss | ground | bias ground |
+| rng | input | range select, CMOS level: 1 gives the high range (24 mA at tt), 0 the low range (6 mA) |
+| g | inout | driver gate: bias out, RF in behind the series capacitor |
+| d | inout | driver drain, to the RF choke and output match, also sensed by the feed |
+| s | inout | driver source, RF ground |
+| sr | inout | replica source, to be tied to s at the driver's source pad |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| PA supply at the choke, against vdd | -50 | 0 | +50 | mV |
+| Choke DC resistance | 0 | 2.47 | 10 | ohm |
+| Range pin source resistance, as simulated | | 1 | | kohm |
+
+The specified load is the application circuit of the benches (benches/load.sp). It is not part
+of the IP. Each coil is an L in series with R = 2 pi 2.4 GHz L / 10 (Q = 10 at 2.4 GHz).
+
+| Element | Value |
+|---|---|
+| C_in, series to g | cap_cmim, 8.8 pF |
+| L_in, input pad to ground | 0.8 nH, 1.21 ohm |
+| L_ch, PA supply to d | 1.64 nH, 2.47 ohm |
+| C_out, series from d | cap_cmim, 10.1 pF |
+| L_out, output pad to ground | 1.67 nH, 2.52 ohm |
+| Ports | 50 ohm |
+
+## Electrical characteristics
+
+Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs), fast (ff,
+1.32 V, 85 C, bcs). The table is written by `make datasheet` from the logs of the run named in
+its first line.
+
+<!-- BEGIN electrical: written by `make datasheet` (python3 -m caurb.datasheet) -->
+<!-- END electrical -->
+
+The driver current follows the constant-gm reference, so it moves from @SLOW_HI@ mA (slow) to
+@FAST_HI@ mA (fast) in the high range. That is the price of a flat S21, whose spread over the
+three corners is @S21_SPREAD@ dB. The high range at tt is held to 21.6 mA to 26.4 mA
+(row idrv_typ).
+
+## Mismatch
+
+The main figure is the tracking under mismatch, untrimmed. The table gives 500 fixed-seed
+samples of the dc bench at each corner on the extracted core (`make mismatch`) and 100,000
+samples of the model's Monte Carlo (`make model`), both from doc/mismatch.md.
+
+@MISMATCH_TABLE@
+
+![Tracking histograms, transistors against the model](tracking.png)
+
+The worst case is the low range at the slow corner, where the constant-gm current is about 0.6
+of its typical value and the replica runs in weak inversion. The replica's threshold mismatch
+sets nearly all of the sigma there (doc/mismatch.md splits it). The model's sigma is @SIGMA_RATIO@
+of the transistors', within the sampling error of 500 samples and of the model's pair runs.
+
+The ratio under mismatch (row ratio_mismatch, a stretch row) is met at tt and missed at slow and
+fast by the 500-sample runs. The replica's mismatch reaches both ranges with different weights,
+because its gm/Id differs between the ranges, and it sets the ratio's sigma.
+
+## Performance plots
+
+All plots are made by `make plots` (`make tracking-plot` for the histograms) from the benches'
+own output, with caurb_core extracted and the other blocks as schematics. Each names its run at
+its foot.
+
+![Range toggle](toggle.png)
+
+![Power-up](powerup.png)
+
+![Replica loop gain](loop.png)
+
+![Driver current against temperature](temperature.png)
+
+![caurb_core as drawn](layout.png)
+
+## Model
+
+caurb/model.py predicts the driver current of each corner and range from block runs made at the
+same corner by the model bench (`signoff sim signoff/caurb.toml model --corner CORNER`): the
+reference current and the mirror cell's current and drain sensitivity (benches/ref.sp), the OTA's
+offset and the switch drop in the replica loop (benches/ota.sp), the driver unit's gm/Id and
+drain sensitivity at the range's density (benches/unit.sp), the gate offset against the driver
+drain (benches/feed.sp), and pairs of replica pieces, wide devices, mirror cells and feed
+resistors on the kit's mismatch libraries (benches/pair.sp), which give the Pelgrom coefficients.
+No figure is typed in. The pair runs give a threshold coefficient of @AVT@ mV um at every corner,
+against the kit's 3.9 mV um for lv NMOS.
+
+The model agrees with the transistors within @MODEL_ERR@ on driver current at every corner and
+range (rows model_hi and model_lo, at most 2%). It follows the planted reference-resistor fault:
+with the beta multiplier's rppd at half its width the model predicts @FAULT_MODEL@ mA and the
+transistors give @FAULT_DC@ mA at tt in the high range.
+
+The gate noise estimate groups the .noise contributions of the noise bench by block. At tt the
+feed's three resistors give @VN_FEED@ nV/rtHz and the reference and mirror, through the replica
+loop, @VN_REF@ nV/rtHz of the @VN_TT@ nV/rtHz total. It is an estimate from .noise at the
+operating point.
+
+## Application notes
+
+- **Tie sr to s at the driver's source pad.** The replica's source lines copy the driver's source
+  path inside the core (doc/layout.md), and any metal after the pad that only the driver sees
+  lowers its current, about 2.4% for each 0.1 ohm at 24 mA.
+- **PA supply and choke.** The gate offset follows the sensed drain, so the PA supply may sit
+  50 mV above or below vdd and the choke may have up to 10 ohm of DC resistance. Over those
+  cases the nominal tracking stays within @CROSS_TRACK@ (signoff/crossings.toml), but the ratio
+  with a 10 ohm choke at the fast corner is @CROSS_RATIO@ against 0.2575, which is listed as open.
+- **Output match.** The drawn drain carries about 1.2 pF of wiring, against the 0.3 pF that the
+  schematic assumed, and the specified output match was chosen for the schematic, so S21 is
+  about 2 dB lower with the extracted core. An application retunes L_ch and C_out.
+- **Stability.** The driver has a 306 ohm rppd in each unit's gate. With the Q = 10 coils of the
+  specified load the Rollett factor stays above 1 from 0.1 GHz to 20 GHz; without the coils' loss
+  the driver is only conditionally stable (K of 0.70 to 0.87 at 2.4 GHz).
+- **Range pin.** rng is a CMOS input. The ranges settle within about 1.1 us of an edge, and a
+  burst of five toggles 2 us apart settles as fast.
+- **No DC path at g.** Nothing else may load g at DC. The feed's R1 and R2 (about 11 kohm) drop
+  under 0.1 mV with the driver's gate leakage.
+- **Untrimmed spread.** The absolute driver current is not trimmed. Over corners it follows the
+  constant-gm reference (table above). The model's Monte Carlo covers tracking and the ratio,
+  not the absolute current.
+
+## Open items
+
+Every open item is in signoff/pending, which CI prints. At the time of writing:
+
+@PENDING@
