@@ -149,3 +149,18 @@ Fix, attempt 1: centre it. R1a went from 1 kohm to 0.91 kohm, which lowers the g
 and 30 samples at slow gave track_lo from -9.31% to +9.12% at 3 sigma.
 
 The clean-clone CI of attempt 1 then missed the crossings' ratio row at fast with a 10 ohm choke: 0.2586 against 0.2575, where it had been 0.2572 (`signoff run signoff/crossings.toml`, extracted core). With a 10 ohm choke the high range's drain falls about 180 mV, so its sensed difference and its offset nearly vanish, and the lower low-range slope of R1a/R_s lifts only the low range's current. The offset is one slope a range, with no level term, so no choice of R1a and R_s centres the low range at slow and keeps that ratio: the two rows ask for opposite moves. The design keeps attempt 1, since track_lo is the specification's main row and its 500-sample figure at slow is -8.74% with it (9.60% without), and the crossings' ratio at the 10 ohm choke stands in signoff/pending with its figure. A level term in the gate offset (a sink that follows the constant-gm current, as in the first cut) is the next attempt.
+
+## Pair runs of the model bench lost their operating point
+
+The model bench takes its Pelgrom coefficients from 400 pairs of each device kind on the kit's
+mismatch libraries (benches/pair.sp). With every kind in one deck, the slow corner's operating
+point failed in gmin and source stepping and fell back to a transient operating point, which took
+about 3 minutes. Each kind alone solved in 2 s, so each kind got a deck and a seed of its own.
+The planted reference-resistor fault at tt then failed the same way on the 400 pairs of mirror
+cells alone.
+
+Cause: the kit's PSP devices carry internal noise nodes with no DC path, as in the 500-sample
+runs of the dc bench.
+
+Fix: the pair decks use KLU with 10 fS from every node to ground (rshunt = 1e14), as the dc deck
+does. The mirror-cell pairs of the fault case then solved at once.
