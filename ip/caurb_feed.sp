@@ -7,8 +7,11 @@
 * and leave the ratio as it was (doc/failures.md).
 xr1a vgr vt vss rppd w=1u l=3.39u b=0 $ 0.91 kohm, carries the offset
 xr1b vt vf vss rppd w=1u l=19.2u b=0 $ 5 kohm, with R1a 5.9 kohm for a time constant under 0.15 us at slow
-* 10 pF takes the 2.4 GHz ripple down about 750 times behind R2
-xc1 vf vss cap_cmim w=80u l=83.3u
+* 20 pF takes the 2.4 GHz ripple down about 1500 times behind R2. Much of the gate
+* noise at 1 MHz is the replica loop's, passed by the feed, so C1 was doubled and
+* R1b and R2 kept. Halving both at 20 pF raised the noise at tt from 11.1 to
+* 12.7 nV/rtHz.
+xc1 vf vss cap_cmim w=115.4u l=115.4u $ 20 pF, R1 C1 near 0.14 us at slow
 xr2 vf g vss rppd w=1u l=19u b=0
 
 * GATE OFFSET
