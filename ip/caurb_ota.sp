@@ -25,7 +25,7 @@ xcas_out out1 ncas nmid vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.6
 xmir_out nmid nmir vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmir_in
 
 * SECOND STAGE
-xdrive vgr out1 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ gm near 0.4 mS against the feed's 10 pF
+xdrive vgr out1 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ gm near 0.4 mS against the feed's 20 pF
 xsink vgr ibias vss vss sg13_lv_nmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ twelve units, about 30 uA
 xrz out1 zero vss rppd w=1u l=40u b=0 $ 10 kohm, its zero at a few MHz adds phase at the crossing
 xcc zero vgr cap_cmim w=57.7u l=57.7u $ 5 pF, with the first stage's 1.7 uS sets the UGB

@@ -164,3 +164,27 @@ runs of the dc bench.
 
 Fix: the pair decks use KLU with 10 fS from every node to ground (rshunt = 1e14), as the dc deck
 does. The mirror-cell pairs of the fault case then solved at once.
+
+## Gate noise with a lower feed resistance
+
+The stretch row for the gate noise at 1 MHz (at most 15 nV/rtHz, from .noise) was met at 11.1,
+9.3 and 13.3 nV/rtHz (tt, slow, fast, extracted core), and the feed's R1a, R1b and R2 (about
+11 kohm) alone give about 13.5 nV/rtHz at 85 C. Two attempts were made on the extracted core
+(`signoff sim signoff/caurb.toml BENCH --corner CORNER`):
+
+| Attempt | R1b, R2 | C1 | Noise tt | Noise slow | Noise fast | Kept |
+|---|---|---|---|---|---|---|
+| as before | 5 kohm, 4.95 kohm | 10 pF | 11.07 | 9.3 | 13.3 | |
+| 1 | 2.5 kohm, 2.5 kohm | 20 pF | 12.67 | not run | not run | no |
+| 2 | 5 kohm, 4.95 kohm | 20 pF | 9.92 | 8.29 | 12.00 | yes |
+
+Cause of the first result: about half of the noise power at g at 1 MHz comes from vgr, from the
+OTA and the reference's mirror through the replica loop (the model bench's grouping of the .noise
+contributions puts 6.8 nV/rtHz of the 11.1 nV/rtHz at tt in the reference and mirror). A lower
+R1 and R2 pass more of it at 1 MHz, which outweighs the lower thermal noise of the resistors.
+
+Attempt 2 held every row that was run: rectification at most 0.047 mV, toggle 1.15 us (tt) to
+1.34 us (slow), burst 1.15 us and ramp 10.66 us at tt, phase margin 86.2 deg and 88.3 deg at
+tt, S21 within 0.004 dB of before and k_min at least 1.33 at the three corners, and the dc rows
+unchanged to every digit. The toggles are about 0.2 us slower, since R1 C1 is now near 0.14 us at
+slow. It is kept.
