@@ -16,9 +16,13 @@ xr2 vf g vss rppd w=1u l=19u b=0
 * the replica gate by R1a (v(d) - v(vrd))/R_s, sunk at vt. R1a/R_s is the unit's
 * gate-referred drain sensitivity, so the offset follows the PA supply, the choke
 * drop and vdd. The unit needs about 1/33 at the high-range density and 1/40 at
-* the low one, so part of R_s is shorted in the high range. R_s is centred on
-* the dc bench over the corners, which puts R1a/R_s near 1/43 and 1/49, since
-* the slow corner runs the driver at lower density than the unit bench.
+* the low one, so part of R_s is shorted in the high range.
+* A slope alone left the low range 1.1% under the high range at slow and 1.4% over
+* it at fast, because the low range needs an offset that grows with the
+* constant-gm current. The low range therefore also sinks a copy of the bias at
+* vt (LEVEL), rs_lo is long enough to hand that level back at tt, and rs_hi is
+* cut so the high range sits with the low one. On the dc bench R1a/R_s is then
+* near 1/38 and 1/65, with 1.7 mV of level at tt.
 
 * DRAIN SENSE
 xrsense d ds vss rppd w=1u l=76.3u b=0 $ 20 kohm, gate load only, so no DC current from d
@@ -37,14 +41,14 @@ xncas ncas ncas vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u p
 * local loop through the OTA's output that halves the replica loop's UGB and
 * raises its phase margin. Sensing vref instead kept the UGB but lost the
 * low-range operating point in one of 100 mismatch samples at slow.
-* The pair's 1/gm is near half of R_s and falls as the constant-gm bias rises,
-* so the offset is about 10% smaller at slow and larger at fast, where the
-* driver runs at lower and higher density and needs it so.
+* The pair's 1/gm is near half of the high range's R_s and falls as the
+* constant-gm bias rises, so the offset is about 10% smaller at slow and larger
+* at fast, where the driver runs at lower and higher density and needs it so.
 xsense_d vdd ds sx vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ long against DIBL, since the two sides run 0.3 V apart in drain voltage
 xsense_rd pb vrd sy vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as xsense_d
-xrs_hi sx sm vss rppd w=1u l=80u b=0 $ 21 kohm, R_s of 39 kohm at tt with the pair's 1/gm
-xrs_lo sm sy vss rppd w=1u l=20.9u b=0 $ 5.5 kohm more in the low range, about 44.5 kohm at tt
-xrs_sw sm rng sy vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ under 0.4 kohm at slow, against 5.5 kohm
+xrs_hi sx sm vss rppd w=1u l=64u b=0 $ 16.8 kohm, R_s of 35 kohm at tt with the pair's 1/gm
+xrs_lo sm sy vss rppd w=1u l=93.3u b=0 $ 24.5 kohm more in the low range, about 59 kohm at tt
+xrs_sw sm rng sy vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ under 0.4 kohm at slow, against 24.5 kohm
 xtail_d tx nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink
 xtail_dc sx ncas tx vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink cascode
 xtail_rd ty nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink
@@ -62,6 +66,15 @@ xcopy px pb vdd vdd sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=
 xcopy_c vt pb px vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ as xload_c
 xsink tv nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ 512 um2 for a 0.3% copy error
 xsink_c vt ncas tv vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ wide for compliance down to 0.21 V
+
+* LEVEL
+* The switch sits under the cascode, so the level sink keeps the compliance of
+* xsink_c at vt.
+xinv_n rngb rng vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the range decoder's first stage
+xinv_p rngb rng vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the range decoder's first stage
+xlev lx nb vss vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ two sink fingers, 1.8 uA at tt
+xlev_sw lc rngb lx vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, about 1 V of gate drive at lx
+xlev_c vt ncas lc vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ the density of xsink_c
 
 * WIRE LOADS
 xwvp vp vss cparasitic c=20f $ route from the reference
