@@ -2,9 +2,6 @@
 
 * R1, C1, R2
 * R1a, R1b and R2 near 11 kohm in all, so 60 nA of gate leakage at fast drops under 1 mV
-* R1a was 1 kohm. With the drawn core, 30 samples at slow put low-range tracking at
-* -10.1% at 3 sigma, so R1a and rs_lo were cut to lift both ranges by about 0.9% at slow
-* and leave the ratio as it was (doc/failures.md).
 xr1a vgr vt vss rppd w=1u l=3.39u b=0 $ 0.91 kohm, carries the offset
 xr1b vt vf vss rppd w=1u l=19.2u b=0 $ 5 kohm, with R1a 5.9 kohm for a time constant under 0.15 us at slow
 * 20 pF takes the 2.4 GHz ripple down about 1500 times behind R2. Much of the gate
