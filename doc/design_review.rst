@@ -70,7 +70,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - A reference pair at 20 uA is too small for an untrimmed current.
      - minor
      - M1 a quarter unit (4 um), M2 one unit, 60 uA a branch.
-     - benches/ref.sp; the model's Monte Carlo once it is built.
+     - benches/ref.sp; the model bench's block runs (``make model``).
    * - M2
      - Driver gate leakage through a high-value feed shifts the gate.
      - minor
@@ -103,7 +103,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - Tracking and ratio depend on the choke's DC resistance, and the user is given no limit.
      - serious
      - The README states the largest choke resistance, 2.47 ohm, which is the benches' own value.
-       The datasheet, when written, repeats it.
+       The datasheet repeats it, and signoff/crossings.toml now runs 0 ohm to 10 ohm.
      - dc bench at 2.47 ohm at every corner; one run at 0 ohm outside CI (ratio 0.2461 to
        0.2509).
    * - S3
@@ -111,8 +111,8 @@ severity, the fix or the reason for none, and the test or run that covers it.
        above 10%.
      - serious
      - A 500-sample run at each corner, as a make target, compared later with the model's sigma.
-     - ``make mismatch`` (doc/mismatch.md) on the schematic; the extracted core and the model are
-       not built yet and are listed in signoff/pending.
+     - ``make mismatch`` on the extracted core and ``make model`` (the model's Monte Carlo
+       against it), both in doc/mismatch.md.
    * - B1
      - 500 samples at slow gave low-range tracking of -11.03% to +9.87% on the first cut. The
        replica's threshold mismatch in weak inversion sets nearly all of it.
@@ -150,9 +150,8 @@ severity, the fix or the reason for none, and the test or run that covers it.
    * - B5
      - The offset fit has no supply term, so the supply crossing may move low-range tracking.
      - minor
-     - Held. Kept as rows at ss with 1.32 V and the other crossings. The sensed offset gives
-       -4.48% there (nominal), the widest of the crossings, and 100 samples reach about -12% at
-       3 sigma. Not mended yet.
+     - Held. Kept as rows at ss with 1.32 V and the other crossings. On the extracted core the
+       nominal there is -2.96%, and 100 samples reach -11.15% at 3 sigma. Not mended yet.
      - signoff/crossings.toml row track_lo at ss_highv_cold; its mismatch spread is listed in
        signoff/pending.
    * - B6

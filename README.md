@@ -65,11 +65,9 @@ coil is an L in series with R = 2 pi 2.4 GHz L / 10 (Q = 10 at 2.4 GHz).
 
 The PA supply that feeds the choke may sit from 50 mV below to 50 mV above vdd, and the
 choke's DC resistance may be anything from 0 ohm to 10 ohm. Both are rows of
-signoff/crossings.toml at the slow and fast corners, where the dc bench gave tracking within
--1.04% to +3.13% and a ratio of 0.2461 to 0.2586 (extracted core, `signoff run
-signoff/crossings.toml`). The ratio with a 10 ohm choke at fast, 0.2586, misses its row of
-0.2575 and is listed in signoff/pending (see Results); on the schematic, before the low range was
-centred, it was 0.2574.
+signoff/crossings.toml at the slow and fast corners, with the supply, temperature and passive
+crossings, where the dc bench gave nominal tracking within @CROSS_TRACK@ and a ratio of
+@CROSS_RATIO@ (extracted core, `signoff run signoff/crossings.toml`, @CI_COMMIT@).
 
 ## How it works
 
@@ -82,7 +80,10 @@ draws no DC current, against v(vrd), and sinks (v(d) - v(vrd))/R_s at the tap vt
 resistor. The drop across R1a (0.91 kohm) is then R1a/R_s times the drain-voltage difference, the
 unit's gate-referred drain sensitivity (about 1/30 in the high range and 1/40 in the low range,
 from `make unit`). Part of R_s is shorted in the high range, because one value cannot serve both
-densities. The offset follows the PA supply, the choke drop and vdd together.
+densities. The low range also sinks a copy of the transconductor's bias at vt (1.8 uA at tt), a
+level that grows with the constant-gm current, because the low range's offset must grow with it
+to keep the range ratio centred over the corners. The offset follows the PA supply, the choke
+drop and vdd together.
 
 The range pin steers three of the four mirror units between the replica and ground, and the
 fourth passes an always-on switch of the same size, so vp never moves. A slow linear loop is
@@ -90,58 +91,47 @@ helped by a slew boost in the OTA that acts only on errors beyond about 0.1 V at
 
 Each driver unit has an rppd of 306 ohm in its gate, and each replica piece the same resistance
 times fingers. The gate of a 4 mm driver is nearly lossless, and without these resistors the
-driver is not stable in the specified load. With them the Rollett factor stays above 1.1 from
+driver is not stable in the specified load. With them the Rollett factor stays above 1 from
 0.1 GHz to 20 GHz in both ranges at every corner and crossing that was run. The driver with its
 gate resistors but without the coils' loss is still only conditionally stable (K of 0.70 to 0.87
 at 2.4 GHz).
 
+## Model
+
+caurb/model.py predicts the driver current of each corner and range from block runs that the
+model bench makes at the same corner (`signoff sim signoff/caurb.toml model --corner CORNER`,
+caurb/modelbench.py): the reference current and mirror cell (benches/ref.sp), the OTA's offset
+and the switch drop (benches/ota.sp), the driver unit's gm/Id and drain sensitivity at the range's
+density (benches/unit.sp), the gate offset against the driver drain (benches/feed.sp), and pairs
+of devices on the kit's mismatch libraries for the Pelgrom coefficients (benches/pair.sp). Each
+term is a function with its equation beside it. The bench then runs the whole circuit's dc bench
+and prints the model's error on driver current (rows model_hi and model_lo). `make model` runs
+the bench at each corner and 100,000 samples of the model's Monte Carlo a corner, and compares
+its sigma with the 500-sample runs in doc/mismatch.md. The model also groups the .noise
+contributions of the gate noise by block, as an estimate.
+
 ## Results
 
-The extracted columns are from the drawn core as extracted (capacitance only, layout/core.py,
-doc/layout.md) with the other four blocks as schematics: the nominal figures from the
-clean-clone CI run named below, the 500-sample figures from `make mismatch` (mean plus or minus
-3 sigma of 500 fixed-seed samples, see doc/mismatch.md). The schematic columns are the
-schematic's with its estimated wire loads, from the CI of commit aef1f66 and the `make mismatch`
-run before the core was drawn; since then R1a and rs_lo were cut to centre the low range
-(doc/failures.md), which the schematic columns do not have. Corners: tt (1.2 V, 27 C), slow (ss,
-1.08 V, -40 C, resistors and capacitors wcs), fast (ff, 1.32 V, 85 C, bcs).
+doc/datasheet.md gives every figure per corner and range, with its source and run, and the plots.
+The figures below are from the clean-clone CI run of @CI_COMMIT@ (extracted core, the other four
+blocks as schematics) unless a line names another run.
 
-| Row | Limit | Schematic tt | Schematic slow | Schematic fast | Extracted tt | Extracted slow | Extracted fast |
-|---|---|---|---|---|---|---|---|
-| idrv_typ, high range (mA) | 21.6 to 26.4 at tt | 23.81 | 14.32 | 36.35 | 23.98 | 14.46 | 36.52 |
-| driver current, low range (mA) |  | 5.97 | 3.54 | 9.22 | 6.01 | 3.58 | 9.25 |
-| track_hi_nominal (%) | -10 to 10 | +0.94 | -0.01 | +1.02 | +1.63 | +0.95 | +1.49 |
-| track_lo_nominal (%) | -10 to 10 | +1.17 | -1.04 | +2.44 | +1.86 | -0.13 | +2.87 |
-| track_hi, 500 samples (%) | -10 to 10 | -2.94 to +4.67 | -5.52 to +5.30 | -1.90 to +3.84 | -2.36 to +5.67 | -4.70 to +6.68 | -1.52 to +4.53 |
-| track_lo, 500 samples (%) | -10 to 10 | -5.01 to +7.10 | -9.47 to +7.04 | -2.35 to +7.04 | -4.49 to +8.28 | -8.74 to +8.64 | -2.08 to +7.85 |
-| ratio | 0.2425 to 0.2575 | 0.2506 | 0.2474 | 0.2535 | 0.2506 | 0.2473 | 0.2534 |
-| ratio_mismatch, 500 samples (stretch) | 0.2425 to 0.2575 | 0.2446 to 0.2562 | 0.2397 to 0.2547 | 0.2487 to 0.2581 | 0.2444 to 0.2567 | 0.2394 to 0.2553 | 0.2484 to 0.2583 |
-| s21_db at 2.4 GHz, high range (dB) | spread at most 3 | 7.70 | 7.02 | 8.08 | 5.61 | 4.83 | 6.21 |
-| k_min_hi, 0.1 GHz to 20 GHz | above 1 | 1.36 | 1.37 | 1.38 | 1.43 | 1.44 | 1.43 |
-| k_min_lo, 0.1 GHz to 20 GHz | above 1 | 1.23 | 1.29 | 1.21 | 1.36 | 1.44 | 1.33 |
-| pm_hi (deg) | at least 55 | 87.2 | 88.0 | 86.1 | 86.6 | 87.4 | 85.5 |
-| pm_lo (deg) | at least 55 | 89.1 | 89.7 | 88.4 | 88.6 | 89.2 | 87.8 |
-| t_hi_us, ramp (us) | at most 20 | 10.51 | 10.62 | 10.35 | 10.57 | 10.70 | 10.39 |
-| t_lo_us, ramp (us) | at most 20 | 10.53 | 10.62 | 10.39 | 10.58 | 10.68 | 10.43 |
-| start_pct (%) | 98 to 102 | 100 | 100 | 100 | 100 | 100 | 100 |
-| t_down_us (us) | at most 5 | 0.94 | 1.09 | 0.81 | 0.96 | 1.12 | 0.84 |
-| t_up_us (us) | at most 5 | 0.95 | 1.08 | 0.85 | 0.97 | 1.10 | 0.87 |
-| t_burst_us, five toggles 2 us apart (us) | at most 5 | 0.95 | 1.09 | 0.85 | 0.97 | 1.12 | 0.87 |
-| ibias_ma (mA) | at most 1.2 at tt | 0.738 | 0.451 | 1.121 | 0.738 | 0.451 | 1.121 |
-| dv_hi_mv, rectification (mV) | at most 3 | 0.050 | 0.088 | 0.012 | 0.026 | 0.042 | 0.036 |
-| dv_lo_mv, rectification (mV) | at most 3 | 0.028 | 0.051 | 0.008 | 0.053 | 0.038 | 0.051 |
-| vn_1meg_nv, from .noise (stretch, nV/rtHz) | at most 15 | 11.5 | 9.7 | 13.7 | 11.1 | 9.3 | 13.3 |
-
-The constant-gm reference moves the absolute driver current from 14.5 mA (slow) to 36.5 mA
-(fast) in the high range, which is the trade for a flat S21 (1.37 dB spread on the extracted
-core, 1.06 dB on the schematic). The drawn drain carries 1.2 pF of wiring against the 0.3 pF that
-the schematic assumed, and the output match of the specified load was chosen for the schematic,
-so S21 is about 2 dB lower on the extracted core (doc/layout.md); the specification binds the
-spread and the Rollett factor, and an application retunes L_ch and C_out. The low-range tracking
-at slow is the main figure's worst case: |mean| + 3 sigma is 8.74% on the extracted core, 1.26%
-under the specification's 10% (9.47% on the schematic). doc/mismatch.md splits that sigma into its
-sources and compares the extracted core's sigma with the schematic's. The ratio under mismatch is
-a stretch row, met at tt and missed at slow and fast.
+- **Tracking under mismatch**, the main figure (`make mismatch`, 500 fixed-seed samples, extracted
+  core): @TRACK_500@. The worst case is the low range at slow, @WORST_500@, which leaves
+  @MARGIN_500@ under the specification's 10%.
+- **Model**: within @MODEL_ERR@ of the transistors on driver current at every corner and range,
+  and its Monte Carlo sigma is @SIGMA_RATIO@ of the 500-sample runs' (doc/mismatch.md).
+- **Range ratio**: @RATIO_NOM@ nominal at tt, slow and fast. Under mismatch (stretch row
+  ratio_mismatch) it is met at tt and fast and missed at slow, where the ratio's sigma alone
+  (@RATIO_SIGMA_SLOW@) is wider than a sixth of the window (doc/failures.md).
+- **Driver current** at tt, high range: @IDRV_TT@ mA (idrv_typ, 21.6 mA to 26.4 mA). Over the
+  corners it follows the constant-gm reference, @IDRV_SLOW@ mA (slow) to @IDRV_FAST@ mA (fast),
+  the trade for a flat S21 (spread @S21_SPREAD@ dB).
+- **Stability and settling**: phase margin at least @PM_MIN@ deg, range toggles within
+  @TOGGLE_MAX@ us, power-up within @RAMP_MAX@ us of the ramp start, Rollett factor at least
+  @KMIN@ from 0.1 GHz to 20 GHz.
+- **Rectification** at most @RECT_MAX@ mV against 3 mV, **bias current** @IBIAS@ mA at tt,
+  **gate noise** at 1 MHz at most @NOISE_MAX@ nV/rtHz (stretch row, 15 nV/rtHz).
 
 The drawn core passes the kit's DRC and LVS, and its own bench, on the core extracted with wire
 resistance, puts the driver 0.42% (high range) and 0.17% (low range) above 50 replicas at equal
@@ -149,16 +139,10 @@ gate and drain voltages: the replica's source lines copy the driver's source pat
 (`signoff run signoff/core.toml`, doc/layout.md). The full-circuit rows take the core with
 capacitance only.
 
-The crossings (signoff/crossings.toml, extracted core) hold every row but one. The ratio at fast
-with a 10 ohm choke is 0.2586 against 0.2575: it was 0.2572 before R1a and rs_lo were cut to
-centre the low range at slow, and the two rows ask for opposite moves of the gate offset's one
-slope (doc/failures.md). It is listed in signoff/pending. The widest nominal tracking there is
-low-range tracking of -3.44% (ss, 1.32 V, -40 C) and +4.36% (ss, 1.08 V, 85 C), with a phase
-margin of at least 84.1 deg, settling within 1.36 us, and a Rollett factor of at least 1.27 (the
-choke cases included). Note that the crossings run
-without mismatch. At ss, 1.32 V, -40 C, 100 samples on the schematic gave a low-range sigma of
-2.47% and a lowest sample of -10.23%, about -12% at 3 sigma, because the gate offset follows the
-unit's drain sensitivity less well there than at the locked corners. This is listed in
+The crossings run without mismatch. At ss, 1.32 V, -40 C, 100 fixed-seed samples on the
+extracted core (`signoff sim signoff/crossings.toml dc --corner ss_highv_cold --samples 100`)
+give low-range tracking of @CROSS_MC@, because the gate offset follows the unit's drain
+sensitivity less well at that supply than at the locked corners. This is listed in
 signoff/pending.
 
 ## Files
@@ -167,11 +151,11 @@ signoff/pending.
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, joined by ip/caurb.sp |
 | layout/ | layout/core.py, which draws caurb_core with the kit's PCells, and layout/plot.py, which renders it |
-| benches/ | ngspice testbenches and the application fixture (benches/load.sp) |
-| caurb/ | measurement code called by the benches as post scripts, and the mismatch tables |
-| tests/ | pytest tests of the measurement code and of the stb bench's wiring, planted faults |
+| benches/ | ngspice testbenches, the block benches of the model, and the application fixture (benches/load.sp) |
+| caurb/ | measurement code called by the benches, the model (model.py), its bench (modelbench.py) and Monte Carlo (montecarlo.py), the mismatch tables, the plots and the datasheet's table |
+| tests/ | pytest tests of the measurement code, the model and the stb bench's wiring, planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | the drawn core (doc/layout.md, doc/layout.png), plots of the benches' waveforms, mismatch tables, design review table and design failures |
+| doc/ | the datasheet, the drawn core (layout.md), mismatch tables, plots, design review table and design failures |
 
 ## Running
 
@@ -186,23 +170,23 @@ signoff/pending.
 | `make crossings` | `signoff run signoff/crossings.toml` alone |
 | `make unit` | the driver unit's drain-voltage sensitivity at each corner |
 | `make ref` | the reference block's bench at each corner |
-| `make mismatch` | 500 fixed-seed samples of the dc bench at each corner, into doc/mismatch.md (about 20 minutes on 8 cores) |
+| `make mismatch` | 500 fixed-seed samples of the dc bench at each corner, into doc/mismatch.md (@MISMATCH_TIME@ on 8 cores) |
+| `make model` | the model bench at each corner, then the model's Monte Carlo against the 500-sample table, into doc/mismatch.md (about 3 minutes) |
+| `make datasheet` | the datasheet's electrical table, from the logs of the last `make signoff` |
 | `make breakdown` | the low-range sigma at slow split into its sources, into doc/mismatch.md (about 20 minutes on 8 cores) |
 
-`.ci/run` on a clean clone with an empty HOME took 14 min 11 s on 8 cores (commit 6ca96c2),
-with every row on the extracted core. signoff/core.toml took about 2.5 minutes, the caurb
-configuration's rows 491 s (most of it the rectification bench, 380 s to 388 s a corner) and the
-crossings' rows 192 s; doc/layout.md gives each bench's time per corner. CI ends with SIGNOFF PASS
-for signoff/core.toml, and SIGNOFF OPEN for signoff/caurb.toml (the model rows are pending) and
-signoff/crossings.toml (the ratio at fast with a 10 ohm choke is pending). The three planted faults
-are caught: the Miller capacitor at a tenth drops pm_lo to 45.5 deg to 51.8 deg, the swapped range
-decoder moves the ratio to 4.03 to 4.17, and sr strapped to s inside the drawn core fails LVS of
-caurb_core (the ports s and sr are shorted).
+`.ci/run` on a clean clone with an empty HOME took @CI_TIME@ on 8 cores (@CI_COMMIT@), with every
+row on the extracted core. CI ends with SIGNOFF PASS for signoff/core.toml and signoff/crossings.toml,
+and @CAURB_VERDICT@ for signoff/caurb.toml. The four planted faults are caught: the beta
+multiplier's rppd at half its width drops the driver current at tt to @FAULT_DC@ mA (idrv_typ,
+and the model predicts @FAULT_MODEL@ mA), the Miller capacitor at a tenth drops pm_lo to
+@FAULT_PM@, the swapped range decoder moves the ratio to @FAULT_RATIO@, and sr strapped to s
+inside the drawn core fails LVS of caurb_core (the ports s and sr are shorted).
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice, KLayout and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in signoff/pending, each
-with its reason.
+ngspice, KLayout and the IHP SG13G2 kit under $PDK_ROOT, and Python with NumPy and matplotlib.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every
+failure is listed in signoff/pending, each with its reason.
 
 CAURB contains no clocked logic. The range decoder is two static inverters at transistor level
 in caurb_switch, so there is no RTL, no Icarus test and no OpenROAD flow.

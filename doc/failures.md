@@ -90,7 +90,7 @@ The crossings hold their nominal rows, but at ss, 1.32 V, -40 C the low-range tr
 
 Cause: the unit's gate-referred drain sensitivity falls with the supply (step gain 0.0189 in the low range at ss, 1.32 V, -40 C against 0.0241 at slow), while the transconductor's R1a/R_s is fixed. At the locked corners the supply and temperature terms happen to cancel.
 
-Fix: not made yet. A transconductor gain that follows the unit's sensitivity over supply is the next step. The case is listed in signoff/pending.
+Fix: not made yet. A transconductor gain that follows the unit's sensitivity over supply is the next step. The case is listed in signoff/pending. On the extracted core with the low range's level sink (below), the same 100 samples give a nominal of -2.96%, a mean of -3.03%, a sigma of 2.71% and a lowest sample of -8.62%, so -11.15% at 3 sigma (`signoff sim signoff/crossings.toml dc --corner ss_highv_cold --samples 100`).
 
 ## Mirror units drawn with 20 um fingers carried 30% less
 
@@ -188,3 +188,34 @@ Attempt 2 held every row that was run: rectification at most 0.047 mV, toggle 1.
 tt, S21 within 0.004 dB of before and k_min at least 1.33 at the three corners, and the dc rows
 unchanged to every digit. The toggles are about 0.2 us slower, since R1 C1 is now near 0.14 us at
 slow. It is kept.
+
+## Range ratio off centre over the corners
+
+After the low range was centred at slow (above), the nominal ratio ran from 0.2473 (slow) to
+0.2534 (fast) and reached 0.2586 at fast with a 10 ohm choke, against 0.2575 (`signoff run
+signoff/crossings.toml`, extracted core). Under mismatch its sigma is 0.0027 at slow and
+0.0017 at fast (500 samples), so the stretch row ratio_mismatch missed at slow and fast.
+
+Cause: the model gives ratio/0.25 = (1 + t_lo)/(1 + t_hi), where t is each range's tracking
+error, and t_lo - t_hi ran from -0.94% at slow to +1.27% at fast. The gate offset was one slope
+of v(d) - v(vrd) a range, while the low range needs an offset that also grows with the
+constant-gm current.
+
+Fix, attempt 2 (attempt 1 was the centring entry above): the low range also sinks a copy of the
+transconductor's bias at vt (two sink fingers, 1.8 uA at tt, cascoded like the main sink and
+switched by a local inverter of rng under the cascode), rs_lo goes from 5.5 kohm to 24.5 kohm to
+hand that level back at tt, and rs_hi from 21 kohm to 16.8 kohm so the high range sits with the
+low one. A first version dumped the level current to vdd through an NMOS on rng, with no
+inverter, and leaked about 40 nA into vt in the high range at fast. On the extracted core:
+
+| Corner | Ratio before | Ratio after | track_hi after | track_lo after |
+|---|---|---|---|---|
+| tt | 0.25056 | 0.25044 | +0.67% | +0.85% |
+| slow | 0.24731 | 0.25042 | -0.22% | -0.05% |
+| fast | 0.25340 | 0.25034 | +0.76% | +0.89% |
+| fast, 10 ohm choke | 0.25865 | 0.25139 | -0.79% | -0.24% |
+
+Every crossing now holds the ratio (0.2484 to 0.2519), with phase margins of at least 84.5 deg.
+30 samples at slow give track_lo from -9.35% to +9.20% (against -9.31% to +9.12% before) and the
+ratio from 0.2416 to 0.2593, so ratio_mismatch still misses at slow: its 3 sigma of 0.0089 is
+wider than the half-window of 0.0075, centred or not. It is met at tt and fast.

@@ -13,15 +13,15 @@ Run: `signoff sim signoff/caurb.toml dc --corner CORNER --samples 500` for each 
 
 | Corner | Figure | caurb_core | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|---|---|
-| tt | track_hi_pct (%) | extracted | 1.65 | 1.34 | -2.36 | 5.67 |
-| tt | track_lo_pct (%) | extracted | 1.90 | 2.13 | -4.49 | 8.28 |
-| tt | ratio | extracted | 0.2505 | 0.0020 | 0.2444 | 0.2567 |
-| slow | track_hi_pct (%) | extracted | 0.99 | 1.90 | -4.70 | 6.68 |
-| slow | track_lo_pct (%) | extracted | -0.05 | 2.90 | -8.74 | 8.64 |
-| slow | ratio | extracted | 0.2473 | 0.0027 | 0.2394 | 0.2553 |
-| fast | track_hi_pct (%) | extracted | 1.51 | 1.01 | -1.52 | 4.53 |
-| fast | track_lo_pct (%) | extracted | 2.88 | 1.66 | -2.08 | 7.85 |
-| fast | ratio | extracted | 0.2534 | 0.0017 | 0.2484 | 0.2583 |
+| tt | track_hi_pct (%) | extracted | 0.69 | 1.33 | -3.31 | 4.69 |
+| tt | track_lo_pct (%) | extracted | 0.89 | 2.12 | -5.47 | 7.24 |
+| tt | ratio | extracted | 0.2505 | 0.0020 | 0.2443 | 0.2566 |
+| slow | track_hi_pct (%) | extracted | -0.18 | 1.89 | -5.84 | 5.48 |
+| slow | track_lo_pct (%) | extracted | 0.04 | 2.91 | -8.69 | 8.76 |
+| slow | ratio | extracted | 0.2505 | 0.0027 | 0.2425 | 0.2585 |
+| fast | track_hi_pct (%) | extracted | 0.77 | 1.01 | -2.25 | 3.79 |
+| fast | track_lo_pct (%) | extracted | 0.91 | 1.64 | -4.00 | 5.82 |
+| fast | ratio | extracted | 0.2503 | 0.0016 | 0.2454 | 0.2553 |
 <!-- END table -->
 
 The low range at slow is the worst case: |mean| + 3 sigma is 8.74%, which leaves 1.26% under the
@@ -35,35 +35,35 @@ Run: `make model`, the model bench (`signoff sim signoff/caurb.toml model --corn
 
 | Corner | Figure | Transistors mean | Model mean | Transistors sigma | Model sigma | Model sigma / transistors' |
 |---|---|---|---|---|---|---|
-| tt | track_hi_pct (%) | 1.65 | 1.55 | 1.34 | 1.29 | 0.96 |
-| tt | track_lo_pct (%) | 1.90 | 1.88 | 2.13 | 2.01 | 0.94 |
-| tt | ratio | 0.2505 | 0.2508 | 0.0020 | 0.0019 | 0.93 |
-| slow | track_hi_pct (%) | 0.99 | 0.90 | 1.90 | 1.80 | 0.95 |
-| slow | track_lo_pct (%) | -0.05 | -0.03 | 2.90 | 2.72 | 0.94 |
-| slow | ratio | 0.2473 | 0.2477 | 0.0027 | 0.0024 | 0.89 |
-| fast | track_hi_pct (%) | 1.51 | 1.37 | 1.01 | 0.98 | 0.97 |
-| fast | track_lo_pct (%) | 2.88 | 2.65 | 1.66 | 1.57 | 0.95 |
-| fast | ratio | 0.2534 | 0.2531 | 0.0017 | 0.0015 | 0.90 |
+| tt | track_hi_pct (%) | 0.69 | 0.59 | 1.33 | 1.27 | 0.96 |
+| tt | track_lo_pct (%) | 0.89 | 0.88 | 2.12 | 1.99 | 0.94 |
+| tt | ratio | 0.2505 | 0.2507 | 0.0020 | 0.0019 | 0.93 |
+| slow | track_hi_pct (%) | -0.18 | -0.26 | 1.89 | 1.78 | 0.94 |
+| slow | track_lo_pct (%) | 0.04 | 0.05 | 2.91 | 2.72 | 0.94 |
+| slow | ratio | 0.2505 | 0.2507 | 0.0027 | 0.0024 | 0.91 |
+| fast | track_hi_pct (%) | 0.77 | 0.64 | 1.01 | 0.97 | 0.96 |
+| fast | track_lo_pct (%) | 0.91 | 0.70 | 1.64 | 1.55 | 0.94 |
+| fast | ratio | 0.2503 | 0.2502 | 0.0016 | 0.0015 | 0.94 |
 <!-- END model -->
 
 <!-- BEGIN levers: written by `make model` (python3 -m caurb.montecarlo) -->
 | Corner | Model run | Sigma track_hi (%) | Sigma track_lo (%) | Sigma ratio | ratio, mean +/- 3 sigma |
 |---|---|---|---|---|---|
-| tt | as drawn | 1.29 | 2.01 | 0.0019 | 0.2452 to 0.2563 |
-| tt | replica mismatch off | 0.19 | 0.30 | 0.0006 | 0.2491 to 0.2525 |
-| tt | mirror cells off | 1.29 | 2.01 | 0.0018 | 0.2454 to 0.2561 |
-| tt | replica at twice the area and pieces | 0.92 | 1.44 | 0.0014 | 0.2467 to 0.2549 |
-| tt | replica at four times the area and pieces | 0.66 | 1.04 | 0.0011 | 0.2476 to 0.2540 |
-| slow | as drawn | 1.80 | 2.72 | 0.0024 | 0.2404 to 0.2549 |
-| slow | replica mismatch off | 0.27 | 0.40 | 0.0007 | 0.2455 to 0.2499 |
-| slow | mirror cells off | 1.80 | 2.72 | 0.0023 | 0.2407 to 0.2546 |
-| slow | replica at twice the area and pieces | 1.29 | 1.94 | 0.0018 | 0.2423 to 0.2530 |
-| slow | replica at four times the area and pieces | 0.93 | 1.40 | 0.0014 | 0.2436 to 0.2518 |
-| fast | as drawn | 0.98 | 1.57 | 0.0015 | 0.2486 to 0.2577 |
-| fast | replica mismatch off | 0.14 | 0.24 | 0.0005 | 0.2516 to 0.2546 |
-| fast | mirror cells off | 0.98 | 1.57 | 0.0015 | 0.2487 to 0.2575 |
-| fast | replica at twice the area and pieces | 0.70 | 1.13 | 0.0011 | 0.2497 to 0.2565 |
-| fast | replica at four times the area and pieces | 0.50 | 0.81 | 0.0009 | 0.2505 to 0.2558 |
+| tt | as drawn | 1.27 | 1.99 | 0.0019 | 0.2452 to 0.2563 |
+| tt | replica mismatch off | 0.19 | 0.30 | 0.0006 | 0.2490 to 0.2525 |
+| tt | mirror cells off | 1.27 | 1.99 | 0.0018 | 0.2454 to 0.2561 |
+| tt | replica and driver twice as wide at the same density | 0.91 | 1.42 | 0.0014 | 0.2466 to 0.2548 |
+| tt | replica and driver four times as wide at the same density | 0.66 | 1.03 | 0.0011 | 0.2476 to 0.2539 |
+| slow | as drawn | 1.78 | 2.72 | 0.0024 | 0.2434 to 0.2581 |
+| slow | replica mismatch off | 0.27 | 0.40 | 0.0007 | 0.2485 to 0.2530 |
+| slow | mirror cells off | 1.78 | 2.72 | 0.0024 | 0.2437 to 0.2578 |
+| slow | replica and driver twice as wide at the same density | 1.27 | 1.95 | 0.0018 | 0.2453 to 0.2562 |
+| slow | replica and driver four times as wide at the same density | 0.92 | 1.40 | 0.0014 | 0.2466 to 0.2549 |
+| fast | as drawn | 0.97 | 1.55 | 0.0015 | 0.2456 to 0.2547 |
+| fast | replica mismatch off | 0.15 | 0.24 | 0.0005 | 0.2487 to 0.2517 |
+| fast | mirror cells off | 0.97 | 1.55 | 0.0014 | 0.2458 to 0.2545 |
+| fast | replica and driver twice as wide at the same density | 0.69 | 1.11 | 0.0011 | 0.2468 to 0.2535 |
+| fast | replica and driver four times as wide at the same density | 0.50 | 0.80 | 0.0009 | 0.2476 to 0.2528 |
 <!-- END levers -->
 
 ## Extracted core against the schematic
