@@ -79,6 +79,7 @@ def transistor_table(doc):
         if match:
             corner, label, netlist = match[1], match[2], match[3]
             table[(corner, label)] = {"mean": float(match[4]), "sigma": float(match[5]),
+                                      "low": float(match[6]), "high": float(match[7]),
                                       "netlist": netlist}
     for corner in CORNERS:
         for label in FIGURES.values():

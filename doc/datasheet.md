@@ -9,7 +9,7 @@ typical corner. Nothing is trimmed.
 
 - Driver current tracks 50 times the replica current within +/-10% at mean +/- 3 sigma of
   mismatch, over process, 1.08 V to 1.32 V and -40 C to 85 C, on the extracted core.
-- Two ranges, 4:1, switched by current steering in 1 us to 2%.
+- Two ranges, 4:1, switched by current steering, settled to 2% within 1.4 us.
 - The constant-gm reference is drawn from the driver's own finger (l = 0.26 um), so the driver's
   transconductance, and with it S21, moves little over the corners.
 - The gate offset between replica and driver follows the sensed driver drain, so the driver's
@@ -100,18 +100,31 @@ The main figure is the tracking under mismatch, untrimmed. The table gives 500 f
 samples of the dc bench at each corner on the extracted core (`make mismatch`) and 100,000
 samples of the model's Monte Carlo (`make model`), both from doc/mismatch.md.
 
-@MISMATCH_TABLE@
+| Corner | Figure | Transistors, 500 samples, mean +/- 3 sigma | Model, 100,000 samples, mean +/- 3 sigma | Limit |
+|---|---|---|---|---|
+| tt | track_hi_pct (%) | -3.31 to 4.69 | -3.23 to 4.41 | -10 to 10 |
+| tt | track_lo_pct (%) | -5.47 to 7.24 | -5.09 to 6.86 | -10 to 10 |
+| tt | ratio | 0.2443 to 0.2566 | 0.2452 to 0.2563 | 0.2425 to 0.2575 (stretch) |
+| slow | track_hi_pct (%) | -5.84 to 5.48 | -5.60 to 5.07 | -10 to 10 |
+| slow | track_lo_pct (%) | -8.69 to 8.76 | -8.12 to 8.21 | -10 to 10 |
+| slow | ratio | 0.2425 to 0.2585 | 0.2434 to 0.2581 | 0.2425 to 0.2575 (stretch) |
+| fast | track_hi_pct (%) | -2.25 to 3.79 | -2.27 to 3.55 | -10 to 10 |
+| fast | track_lo_pct (%) | -4.00 to 5.82 | -3.93 to 5.34 | -10 to 10 |
+| fast | ratio | 0.2454 to 0.2553 | 0.2456 to 0.2547 | 0.2425 to 0.2575 (stretch) |
 
 ![Tracking histograms, transistors against the model](tracking.png)
 
 The worst case is the low range at the slow corner, where the constant-gm current is about 0.6
 of its typical value and the replica runs in weak inversion. The replica's threshold mismatch
-sets nearly all of the sigma there (doc/mismatch.md splits it). The model's sigma is @SIGMA_RATIO@
+sets nearly all of the sigma there (doc/mismatch.md splits it). The model's sigma is 0.91 to 0.96
 of the transistors', within the sampling error of 500 samples and of the model's pair runs.
 
-The ratio under mismatch (row ratio_mismatch, a stretch row) is met at tt and missed at slow and
-fast by the 500-sample runs. The replica's mismatch reaches both ranges with different weights,
-because its gm/Id differs between the ranges, and it sets the ratio's sigma.
+The ratio under mismatch (row ratio_mismatch, a stretch row) is met at tt and fast and missed at
+slow, where 500 samples reach 0.2585. The replica's mismatch reaches both ranges with different
+weights, because its gm/Id differs between the ranges, and it sets the ratio's sigma. Centred at
+0.2505, the slow corner would need a sigma under 0.0023 against the 0.0027 that the transistors
+give, and no lever of a 1:50 replica at the driver's length was found that gives it
+(doc/mismatch.md).
 
 ## Performance plots
 
@@ -138,17 +151,17 @@ offset and the switch drop in the replica loop (benches/ota.sp), the driver unit
 drain sensitivity at the range's density (benches/unit.sp), the gate offset against the driver
 drain (benches/feed.sp), and pairs of replica pieces, wide devices, mirror cells and feed
 resistors on the kit's mismatch libraries (benches/pair.sp), which give the Pelgrom coefficients.
-No figure is typed in. The pair runs give a threshold coefficient of @AVT@ mV um at every corner,
+No figure is typed in. The pair runs give a threshold coefficient of 3.91 to 3.92 mV um at every corner,
 against the kit's 3.9 mV um for lv NMOS.
 
-The model agrees with the transistors within @MODEL_ERR@ on driver current at every corner and
+The model agrees with the transistors within 0.12% on driver current at every corner and
 range (rows model_hi and model_lo, at most 2%). It follows the planted reference-resistor fault:
-with the beta multiplier's rppd at half its width the model predicts @FAULT_MODEL@ mA and the
-transistors give @FAULT_DC@ mA at tt in the high range.
+with the beta multiplier's rppd at half its width the model predicts 10.07 mA and the
+transistors give 10.08 mA at tt in the high range.
 
 The gate noise estimate groups the .noise contributions of the noise bench by block. At tt the
-feed's three resistors give @VN_FEED@ nV/rtHz and the reference and mirror, through the replica
-loop, @VN_REF@ nV/rtHz of the @VN_TT@ nV/rtHz total. It is an estimate from .noise at the
+feed's three resistors give 7.1 nV/rtHz and the reference and mirror, through the replica
+loop, 6.1 nV/rtHz of the 10.0 nV/rtHz total. It is an estimate from .noise at the
 operating point.
 
 ## Application notes
@@ -166,8 +179,8 @@ operating point.
 - **Stability.** The driver has a 306 ohm rppd in each unit's gate. With the Q = 10 coils of the
   specified load the Rollett factor stays above 1 from 0.1 GHz to 20 GHz; without the coils' loss
   the driver is only conditionally stable (K of 0.70 to 0.87 at 2.4 GHz).
-- **Range pin.** rng is a CMOS input. The ranges settle within about 1.1 us of an edge, and a
-  burst of five toggles 2 us apart settles as fast.
+- **Range pin.** rng is a CMOS input. The ranges settle within 1.4 us of an edge, and a burst
+  of five toggles 2 us apart settles as fast.
 - **No DC path at g.** Nothing else may load g at DC. The feed's R1 and R2 (about 11 kohm) drop
   under 0.1 mV with the driver's gate leakage.
 - **Untrimmed spread.** The absolute driver current is not trimmed. Over corners it follows the

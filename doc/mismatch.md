@@ -24,11 +24,21 @@ Run: `signoff sim signoff/caurb.toml dc --corner CORNER --samples 500` for each 
 | fast | ratio | extracted | 0.2503 | 0.0016 | 0.2454 | 0.2553 |
 <!-- END table -->
 
-The low range at slow is the worst case: |mean| + 3 sigma is 8.74%, which leaves 1.26% under the
-specification's 10%. On the extracted core before the low range was centred (R1a 1 kohm, rs_lo
-7 kohm) it was 9.60%, and on the schematic 9.47%.
+The low range at slow is the worst case: mean + 3 sigma is 8.76%, which leaves 1.24% under the
+specification's 10%. The ratio under mismatch (the stretch row ratio_mismatch) holds at tt and
+fast and misses at slow, 0.2425 to 0.2585 against 0.2425 to 0.2575, with its mean at 0.2505.
+Before the low range got its level sink (doc/failures.md) the low range at slow reached 8.74%
+and the ratio there 0.2394 to 0.2553.
 
 ## Model Monte Carlo against the transistors
+
+The model (caurb/model.py) draws, for each sample, the replica's and the driver's threshold and
+length terms, the OTA's input-pair offset, the mirror cells and the feed's R1a and R_s, each
+with the sigma that the model bench's pair runs give at the corner and the instance counts of the
+netlist that the bench is given (ten replica fingers and 500 driver fingers in the extracted
+core). The same draw feeds both ranges, with the coefficients of each range's density. It leaves
+out the gate-offset transconductor's own devices (0.29% of the low range's sigma at slow in the
+breakdown below), the OTA's loads and the reference.
 
 <!-- BEGIN model: written by `make model` (python3 -m caurb.montecarlo) -->
 Run: `make model`, the model bench (`signoff sim signoff/caurb.toml model --corner CORNER`) at each corner, then 100,000 model samples with seed 20261223 (python3 -m caurb.montecarlo). Transistors: the 500-sample table above.
@@ -45,6 +55,21 @@ Run: `make model`, the model bench (`signoff sim signoff/caurb.toml model --corn
 | fast | track_lo_pct (%) | 0.91 | 0.70 | 1.64 | 1.55 | 0.94 |
 | fast | ratio | 0.2503 | 0.2502 | 0.0016 | 0.0015 | 0.94 |
 <!-- END model -->
+
+The model's sigma is 0.91 to 0.96 of the transistors'. The sources that it leaves out account for
+about 1% of it, and the rest is within the sampling errors: a sigma from 500 samples has a
+standard error of 3.2%, and each of the model's pair runs (400 pairs) about 3.5%. Its means
+agree within 0.21%, which is the model's error on the nominal tracking.
+
+The model runs below move one group of sources at a time. The ratio's sigma is the replica's:
+with the replica's mismatch off it falls from 0.0024 to 0.0007 at slow, while the mirror cells
+hardly count. The replica's threshold draw reaches the two ranges with different weights,
+because its gm/Id is about 20 /V in the high range and 31 /V in the low range at slow. Centred at
+0.2505, 500 samples at slow need a sigma under 0.0023 to keep mean +/- 3 sigma inside the
+window, and the transistors give 0.0027. A replica and driver twice as wide at the same density
+would give 0.0018, but at the product's 24 mA a wider driver runs at a lower density, where
+gm/Id rises, and a 4.8 mm trial gained nothing on track_lo within the error of 160 samples
+(doc/failures.md). The row stays printed as unmet at slow.
 
 <!-- BEGIN levers: written by `make model` (python3 -m caurb.montecarlo) -->
 | Corner | Model run | Sigma track_hi (%) | Sigma track_lo (%) | Sigma ratio | ratio, mean +/- 3 sigma |
@@ -96,7 +121,8 @@ track_lo at slow and the driver's from 0.19% to 0.09%, so the total should fall 
 The schematic's figures are the 500-sample table of the schematic with its estimated wire loads
 (`make mismatch` before the core was drawn); the ratio's change is rough, since that table kept
 four decimals. The extracted figures here are from `make mismatch` on the same circuit, before R1a
-and rs_lo were cut; after the cut (the table above) each sigma is within 0.02 of these. The nominal figures did not move (track_lo_nominal +1.17% and +1.16% at tt), as a
+and rs_lo were cut and the low range's level sink was added; in the table above, on the present
+circuit, each sigma is within 0.03 of these. The nominal figures did not move (track_lo_nominal +1.17% and +1.16% at tt), as a
 capacitance-only extraction leaves the DC circuit as drawn.
 
 Sigma rose by about 5% where 2.4% less was expected. We read this as sampling, not as a change of
@@ -105,8 +131,10 @@ other devices in another order, so its samples are fresh draws: the change betwe
 has a standard error of about 4.5%, and +5% against -2.4% is 1.6 of those. The corners share
 their seeds (sample N has seed N at every corner), so each set's sampling error is nearly the same
 at every corner, which is why the change is the same in every row. No run here separates the two
-causes further; the model's Monte Carlo (not built yet) will give a sigma without sampling error
-of this size.
+causes further with transistors. The model, which takes its instance counts from the netlist
+that it is given, puts the low range's sigma at slow at 2.78% for the schematic (five replica
+pieces, 100 driver units) and 2.72% for the extracted core, 1.9% lower, with 100,000 samples each
+(`signoff sim signoff/caurb.toml model --corner slow --schematic`, then caurb.model.montecarlo).
 
 ## Sources of the low-range sigma at slow
 
