@@ -107,7 +107,7 @@ model: gds
 # the electrical table of doc/datasheet.md, from the logs of the last `make signoff`
 datasheet:
 	$(PYTHON) -m caurb.datasheet doc/datasheet.md build/signoff/caurb \
-	  "signoff run signoff/caurb.toml (make signoff)"
+	  "\`signoff run signoff/caurb.toml\` (make signoff)"
 
 # low-range sigma at slow split into its sources, in scratch copies under build/
 breakdown:

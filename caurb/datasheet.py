@@ -73,6 +73,11 @@ def netlist(folder):
     return "extracted" if EXTRACTED.search(text) else "schematic"
 
 
+def number(value, digits):
+    text = f"{value:.{digits}f}"
+    return text[1:] if re.fullmatch(r"-0\.0*", text) else text
+
+
 def table(root, run):
     cache = {}
 
@@ -86,7 +91,7 @@ def table(root, run):
         return values[name]
 
     lines = [
-        f"Run: `{run}`. Every figure is from the transistors with caurb_core as extracted and the"
+        f"Run: {run}. Every figure is from the transistors with caurb_core as extracted and the"
         " other four blocks as schematics, except the model's rows, which caurb/model.py computes"
         " from block runs at the same corner (model bench).",
         "",
@@ -100,7 +105,7 @@ def table(root, run):
                 source = SOURCES[cache[bench, "tt"][1]]
             else:
                 source = "model and extracted core" if name.startswith("err_") else "model"
-            cells = " | ".join(f"{value:.{digits}f}" for value in values)
+            cells = " | ".join(number(value, digits) for value in values)
             lines.append(f"| {label} | {range_label} | {cells} | {unit} | {source} |")
     return "\n".join(lines)
 

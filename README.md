@@ -66,8 +66,8 @@ coil is an L in series with R = 2 pi 2.4 GHz L / 10 (Q = 10 at 2.4 GHz).
 The PA supply that feeds the choke may sit from 50 mV below to 50 mV above vdd, and the
 choke's DC resistance may be anything from 0 ohm to 10 ohm. Both are rows of
 signoff/crossings.toml at the slow and fast corners, with the supply, temperature and passive
-crossings, where the dc bench gave nominal tracking within @CROSS_TRACK@ and a ratio of
-@CROSS_RATIO@ (extracted core, `signoff run signoff/crossings.toml`, @CI_COMMIT@).
+crossings, where the dc bench gave nominal tracking within -2.96% to +2.93% and a ratio of
+0.2484 to 0.2519 (extracted core, `signoff run signoff/crossings.toml`, commit 69e189f).
 
 ## How it works
 
@@ -113,25 +113,25 @@ contributions of the gate noise by block, as an estimate.
 ## Results
 
 doc/datasheet.md gives every figure per corner and range, with its source and run, and the plots.
-The figures below are from the clean-clone CI run of @CI_COMMIT@ (extracted core, the other four
+The figures below are from the clean-clone CI run of commit 69e189f (extracted core, the other four
 blocks as schematics) unless a line names another run.
 
 - **Tracking under mismatch**, the main figure (`make mismatch`, 500 fixed-seed samples, extracted
-  core): @TRACK_500@. The worst case is the low range at slow, @WORST_500@, which leaves
-  @MARGIN_500@ under the specification's 10%.
-- **Model**: within @MODEL_ERR@ of the transistors on driver current at every corner and range,
-  and its Monte Carlo sigma is @SIGMA_RATIO@ of the 500-sample runs' (doc/mismatch.md).
-- **Range ratio**: @RATIO_NOM@ nominal at tt, slow and fast. Under mismatch (stretch row
+  core): mean +/- 3 sigma within -5.84% to +5.48% in the high range and -8.69% to +8.76% in the low range over the three corners. The worst case is the low range at slow, +8.76% at mean + 3 sigma, which leaves
+  1.24% under the specification's 10%.
+- **Model**: within 0.12% of the transistors on driver current at every corner and range,
+  and its Monte Carlo sigma is 0.91 to 0.96 of the 500-sample runs' (doc/mismatch.md).
+- **Range ratio**: 0.2503 to 0.2504 nominal at tt, slow and fast. Under mismatch (stretch row
   ratio_mismatch) it is met at tt and fast and missed at slow, where the ratio's sigma alone
-  (@RATIO_SIGMA_SLOW@) is wider than a sixth of the window (doc/failures.md).
-- **Driver current** at tt, high range: @IDRV_TT@ mA (idrv_typ, 21.6 mA to 26.4 mA). Over the
-  corners it follows the constant-gm reference, @IDRV_SLOW@ mA (slow) to @IDRV_FAST@ mA (fast),
-  the trade for a flat S21 (spread @S21_SPREAD@ dB).
-- **Stability and settling**: phase margin at least @PM_MIN@ deg, range toggles within
-  @TOGGLE_MAX@ us, power-up within @RAMP_MAX@ us of the ramp start, Rollett factor at least
-  @KMIN@ from 0.1 GHz to 20 GHz.
-- **Rectification** at most @RECT_MAX@ mV against 3 mV, **bias current** @IBIAS@ mA at tt,
-  **gate noise** at 1 MHz at most @NOISE_MAX@ nV/rtHz (stretch row, 15 nV/rtHz).
+  (0.0027) is wider than a sixth of the window (doc/failures.md).
+- **Driver current** at tt, high range: 23.75 mA (idrv_typ, 21.6 mA to 26.4 mA). Over the
+  corners it follows the constant-gm reference, 14.29 mA (slow) to 36.26 mA (fast),
+  the trade for a flat S21 (spread 1.38 dB).
+- **Stability and settling**: phase margin at least 85.9 deg, range toggles within
+  1.32 us, power-up within 10.84 us of the ramp start, Rollett factor at least
+  1.33 from 0.1 GHz to 20 GHz.
+- **Rectification** at most 0.053 mV against 3 mV, **bias current** 0.738 mA at tt,
+  **gate noise** at 1 MHz at most 12.0 nV/rtHz (stretch row, 15 nV/rtHz).
 
 The drawn core passes the kit's DRC and LVS, and its own bench, on the core extracted with wire
 resistance, puts the driver 0.42% (high range) and 0.17% (low range) above 50 replicas at equal
@@ -141,7 +141,7 @@ capacitance only.
 
 The crossings run without mismatch. At ss, 1.32 V, -40 C, 100 fixed-seed samples on the
 extracted core (`signoff sim signoff/crossings.toml dc --corner ss_highv_cold --samples 100`)
-give low-range tracking of @CROSS_MC@, because the gate offset follows the unit's drain
+give low-range tracking of -11.15% at mean - 3 sigma (mean -3.03%, sigma 2.71%, lowest sample -8.62%), because the gate offset follows the unit's drain
 sensitivity less well at that supply than at the locked corners. This is listed in
 signoff/pending.
 
@@ -170,17 +170,17 @@ signoff/pending.
 | `make crossings` | `signoff run signoff/crossings.toml` alone |
 | `make unit` | the driver unit's drain-voltage sensitivity at each corner |
 | `make ref` | the reference block's bench at each corner |
-| `make mismatch` | 500 fixed-seed samples of the dc bench at each corner, into doc/mismatch.md (@MISMATCH_TIME@ on 8 cores) |
+| `make mismatch` | 500 fixed-seed samples of the dc bench at each corner, into doc/mismatch.md (about 33 minutes on 8 cores) |
 | `make model` | the model bench at each corner, then the model's Monte Carlo against the 500-sample table, into doc/mismatch.md (about 3 minutes) |
 | `make datasheet` | the datasheet's electrical table, from the logs of the last `make signoff` |
 | `make breakdown` | the low-range sigma at slow split into its sources, into doc/mismatch.md (about 20 minutes on 8 cores) |
 
-`.ci/run` on a clean clone with an empty HOME took @CI_TIME@ on 8 cores (@CI_COMMIT@), with every
-row on the extracted core. CI ends with SIGNOFF PASS for signoff/core.toml and signoff/crossings.toml,
-and @CAURB_VERDICT@ for signoff/caurb.toml. The four planted faults are caught: the beta
-multiplier's rppd at half its width drops the driver current at tt to @FAULT_DC@ mA (idrv_typ,
-and the model predicts @FAULT_MODEL@ mA), the Miller capacitor at a tenth drops pm_lo to
-@FAULT_PM@, the swapped range decoder moves the ratio to @FAULT_RATIO@, and sr strapped to s
+`.ci/run` on a clean clone with an empty HOME took 16 min 19 s on 8 cores, with `make plots` running beside it on 2 of them on 8 cores (commit 69e189f), with every
+row on the extracted core. CI ends with SIGNOFF PASS for all three configurations
+(signoff/core.toml, signoff/caurb.toml and signoff/crossings.toml). The four planted faults are caught: the beta
+multiplier's rppd at half its width drops the driver current at tt to 10.08 mA (idrv_typ,
+and the model predicts 10.07 mA), the Miller capacitor at a tenth drops pm_lo to
+40.1 deg to 46.0 deg, the swapped range decoder moves the ratio to 4.03 to 4.24, and sr strapped to s
 inside the drawn core fails LVS of caurb_core (the ports s and sr are shorted).
 
 The project needs `signoff`, the sign-off command installed on this machine, together with

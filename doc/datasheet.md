@@ -8,7 +8,7 @@ current of a constant-gm reference. A range pin selects 24 mA or 6 mA of driver 
 typical corner. Nothing is trimmed.
 
 - Driver current tracks 50 times the replica current within +/-10% at mean +/- 3 sigma of
-  mismatch, over process, 1.08 V to 1.32 V and -40 C to 85 C, on the extracted core.
+  mismatch at tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C), on the extracted core.
 - Two ranges, 4:1, switched by current steering, settled to 2% within 1.4 us.
 - The constant-gm reference is drawn from the driver's own finger (l = 0.26 um), so the driver's
   transconductance, and with it S21, moves little over the corners.
@@ -87,11 +87,49 @@ Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs
 its first line.
 
 <!-- BEGIN electrical: written by `make datasheet` (python3 -m caurb.datasheet) -->
+Run: `signoff run signoff/caurb.toml` in `.ci/run` on a clean clone of commit 69e189f. Every figure is from the transistors with caurb_core as extracted and the other four blocks as schematics, except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
+
+| Parameter | Range | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|---|
+| Driver current | high | 23.75 | 14.29 | 36.26 | mA | extracted core |
+| Driver current | low | 5.95 | 3.58 | 9.08 | mA | extracted core |
+| Driver current, model | high | 23.72 | 14.28 | 36.25 | mA | model |
+| Driver current, model | low | 5.95 | 3.58 | 9.07 | mA | model |
+| Model against transistors | high | -0.11 | -0.09 | -0.03 | % | model and extracted core |
+| Model against transistors | low | 0.00 | 0.05 | -0.10 | % | model and extracted core |
+| Tracking, driver against 50 replicas | high | 0.67 | -0.22 | 0.76 | % | extracted core |
+| Tracking, driver against 50 replicas | low | 0.85 | -0.05 | 0.89 | % | extracted core |
+| Tracking, model | high | 0.58 | -0.27 | 0.63 | % | model |
+| Tracking, model | low | 0.87 | 0.03 | 0.69 | % | model |
+| Low to high range ratio |  | 0.2504 | 0.2504 | 0.2503 |  | extracted core |
+| Gate offset, replica gate to driver gate | high | 5.55 | 5.40 | 5.23 | mV | extracted core |
+| Gate offset, replica gate to driver gate | low | 5.56 | 4.75 | 6.19 | mV | extracted core |
+| Replica current | high | 471.8 | 286.4 | 719.7 | uA | extracted core |
+| Replica current | low | 118.0 | 71.6 | 179.9 | uA | extracted core |
+| Driver gate current |  | -0.15 | 0.12 | -4.68 | nA | extracted core |
+| S21 at 2.4 GHz |  | 5.60 | 4.82 | 6.20 | dB | extracted core |
+| Lowest Rollett factor, 0.1 GHz to 20 GHz | high | 1.43 | 1.44 | 1.43 |  | extracted core |
+| Lowest Rollett factor, 0.1 GHz to 20 GHz | low | 1.36 | 1.44 | 1.33 |  | extracted core |
+| Replica loop phase margin | high | 87.0 | 87.7 | 86.0 | deg | extracted core |
+| Replica loop phase margin | low | 86.6 | 87.3 | 85.9 | deg | extracted core |
+| Replica loop unity-gain frequency | high | 0.46 | 0.34 | 0.66 | MHz | extracted core |
+| Replica loop unity-gain frequency | low | 0.69 | 0.50 | 0.96 | MHz | extracted core |
+| Settling to 2% from the start of a 10 us supply ramp | high | 10.60 | 10.74 | 10.42 | us | extracted core |
+| Settling to 2% from the start of a 10 us supply ramp | low | 10.70 | 10.84 | 10.52 | us | extracted core |
+| Settling to 2% after the range pin falls |  | 1.11 | 1.29 | 0.97 | us | extracted core |
+| Settling to 2% after the range pin rises |  | 1.16 | 1.32 | 1.03 | us | extracted core |
+| Settling to 2% after five toggles 2 us apart |  | 1.16 | 1.32 | 1.03 | us | extracted core |
+| Replica gate shift under -5 dBm at 2.4 GHz | high | 0.020 | 0.035 | 0.034 | mV | extracted core |
+| Replica gate shift under -5 dBm at 2.4 GHz | low | 0.049 | 0.032 | 0.053 | mV | extracted core |
+| Bias current excluding the driver |  | 0.738 | 0.451 | 1.121 | mA | extracted core |
+| Gate noise at 1 MHz, from .noise |  | 10.0 | 8.4 | 12.0 | nV/rtHz | extracted core |
+| of it the feed's R1a, R1b and R2 |  | 7.1 | 6.1 | 8.0 | nV/rtHz | model |
+| of it the reference and mirror |  | 6.1 | 5.2 | 7.8 | nV/rtHz | model |
 <!-- END electrical -->
 
-The driver current follows the constant-gm reference, so it moves from @SLOW_HI@ mA (slow) to
-@FAST_HI@ mA (fast) in the high range. That is the price of a flat S21, whose spread over the
-three corners is @S21_SPREAD@ dB. The high range at tt is held to 21.6 mA to 26.4 mA
+The driver current follows the constant-gm reference, so it moves from 14.29 mA (slow) to
+36.26 mA (fast) in the high range. That is the price of a flat S21, whose spread over the
+three corners is 1.38 dB. The high range at tt is held to 21.6 mA to 26.4 mA
 (row idrv_typ).
 
 ## Mismatch
@@ -117,7 +155,8 @@ samples of the model's Monte Carlo (`make model`), both from doc/mismatch.md.
 The worst case is the low range at the slow corner, where the constant-gm current is about 0.6
 of its typical value and the replica runs in weak inversion. The replica's threshold mismatch
 sets nearly all of the sigma there (doc/mismatch.md splits it). The model's sigma is 0.91 to 0.96
-of the transistors', within the sampling error of 500 samples and of the model's pair runs.
+of the transistors'. The sources that the model leaves out and the sampling errors of 500 samples
+and of its pair runs (3.2% and 3.5% of a sigma) account for most of the gap.
 
 The ratio under mismatch (row ratio_mismatch, a stretch row) is met at tt and fast and missed at
 slow, where 500 samples reach 0.2585. The replica's mismatch reaches both ranges with different
@@ -151,8 +190,9 @@ offset and the switch drop in the replica loop (benches/ota.sp), the driver unit
 drain sensitivity at the range's density (benches/unit.sp), the gate offset against the driver
 drain (benches/feed.sp), and pairs of replica pieces, wide devices, mirror cells and feed
 resistors on the kit's mismatch libraries (benches/pair.sp), which give the Pelgrom coefficients.
-No figure is typed in. The pair runs give a threshold coefficient of 3.91 to 3.92 mV um at every corner,
-against the kit's 3.9 mV um for lv NMOS.
+No simulated figure is typed in; the model takes only the drawn sizes of the devices that it
+counts. The pair runs give a threshold coefficient of 3.91 to 3.92 mV um at every corner, against
+the kit's 3.9 mV um for lv NMOS.
 
 The model agrees with the transistors within 0.12% on driver current at every corner and
 range (rows model_hi and model_lo, at most 2%). It follows the planted reference-resistor fault:
@@ -171,16 +211,18 @@ operating point.
   lowers its current, about 2.4% for each 0.1 ohm at 24 mA.
 - **PA supply and choke.** The gate offset follows the sensed drain, so the PA supply may sit
   50 mV above or below vdd and the choke may have up to 10 ohm of DC resistance. Over those
-  cases the nominal tracking stays within @CROSS_TRACK@ (signoff/crossings.toml), but the ratio
-  with a 10 ohm choke at the fast corner is @CROSS_RATIO@ against 0.2575, which is listed as open.
+  cases, and the supply and temperature crossings, the nominal tracking stays within -2.96% to
+  +2.93% and the ratio within 0.2484 to 0.2519 (signoff/crossings.toml, no mismatch). Under
+  mismatch the low range at ss, 1.32 V, -40 C reaches -11.15% at mean - 3 sigma in 100
+  samples, which is listed as open.
 - **Output match.** The drawn drain carries about 1.2 pF of wiring, against the 0.3 pF that the
   schematic assumed, and the specified output match was chosen for the schematic, so S21 is
   about 2 dB lower with the extracted core. An application retunes L_ch and C_out.
 - **Stability.** The driver has a 306 ohm rppd in each unit's gate. With the Q = 10 coils of the
   specified load the Rollett factor stays above 1 from 0.1 GHz to 20 GHz; without the coils' loss
   the driver is only conditionally stable (K of 0.70 to 0.87 at 2.4 GHz).
-- **Range pin.** rng is a CMOS input. The ranges settle within 1.4 us of an edge, and a burst
-  of five toggles 2 us apart settles as fast.
+- **Range pin.** rng is a CMOS input. The ranges settle within 1.4 us of an edge at the three
+  corners (1.53 us at the crossings), and a burst of five toggles 2 us apart settles as fast.
 - **No DC path at g.** Nothing else may load g at DC. The feed's R1 and R2 (about 11 kohm) drop
   under 0.1 mV with the driver's gate leakage.
 - **Untrimmed spread.** The absolute driver current is not trimmed. Over corners it follows the
@@ -189,6 +231,12 @@ operating point.
 
 ## Open items
 
-Every open item is in signoff/pending, which CI prints. At the time of writing:
+Every open item is in signoff/pending, which CI prints. At the time of writing there is one:
 
-@PENDING@
+- The crossings run without mismatch. At ss, 1.32 V, -40 C, 100 fixed-seed samples on the
+  extracted core give low-range tracking of -11.15% at mean - 3 sigma (mean -3.03%, sigma
+  2.71%), against -10%, because the gate offset's slope does not follow the driver unit's drain
+  sensitivity over the supply at cold.
+
+The stretch row ratio_mismatch misses at slow (above). Stretch rows gate nothing and are not
+listed there.

@@ -57,8 +57,8 @@ Run: `make model`, the model bench (`signoff sim signoff/caurb.toml model --corn
 <!-- END model -->
 
 The model's sigma is 0.91 to 0.96 of the transistors'. The sources that it leaves out account for
-about 1% of it, and the rest is within the sampling errors: a sigma from 500 samples has a
-standard error of 3.2%, and each of the model's pair runs (400 pairs) about 3.5%. Its means
+about 1% of it. A sigma from 500 samples has a standard error of 3.2%, and each of the model's
+pair runs (400 pairs) about 3.5%, so the gap is one to two of their combined standard errors. Its means
 agree within 0.21%, which is the model's error on the nominal tracking.
 
 The model runs below move one group of sources at a time. The ratio's sigma is the replica's:
