@@ -177,19 +177,19 @@ def test_set_params_sets_a_name_on_a_shared_line():
 
 
 def test_raw_file_of_one_point():
-    values = modelbench.read_raw(CASES / "model_pair.raw")
+    values = modelbench.read_raw(CASES / "model_raw_point.txt")
     assert values["i(vpa_0)"] == pytest.approx(-1.0e-4)
     assert values["onoise_n.xdut.xfeed.xr1a.nr1_body thermal noise"] == pytest.approx(2e-9)
 
 
-@pytest.mark.parametrize("name", ["model_pair_garbled.raw", "model_pair_short.raw", "missing.raw"])
+@pytest.mark.parametrize("name", ["model_raw_point_garbled.txt", "model_raw_point_short.txt", "missing.txt"])
 def test_raw_file_garbled_or_missing_fails(name):
     with pytest.raises(MeasureError):
         modelbench.read_raw(CASES / name)
 
 
 def test_noise_groups_count_each_device_once():
-    vectors = modelbench.read_raw(CASES / "model_pair.raw")
+    vectors = modelbench.read_raw(CASES / "model_raw_point.txt")
     groups, spectrum = modelbench.noise_groups(vectors)
     # R1a's total, not its total plus its parts
     assert groups["feed_r"] == pytest.approx(3e-9)
