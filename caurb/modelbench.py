@@ -11,7 +11,7 @@ import numpy as np
 
 from . import model
 from .measure import MeasureError, read_wrdata
-from .spice import ROOT, deck, figures, given_file, run, setting
+from .spice import ROOT, deck, figures, given_file, run, setting, spice_number
 
 BENCHES = ROOT / "benches"
 
@@ -21,6 +21,7 @@ RANGES = ("hi", "lo")
 # replica pieces, wide devices, mirror cells, R1a, R_s
 PAIR_KINDS = ("p", "u", "c", "r", "s")
 UNIT_WIDTH = 40e-6  # benches/unit.sp: one driver unit, 5 fingers of 8 um
+REF_CELL_DROP = 0.25  # benches/ref.sp: the mirror cell's drain, 0.25 V under the supply
 
 
 # APPLICATION AND NETLIST
@@ -64,33 +65,19 @@ def core_devices(netlist_text):
         params = dict(re.findall(r"(\w+)=([^\s]+)", line.lower()))
         for port in groups:
             if port in (drain, source) and "vdd" not in (drain, source):
-                width = spice_number(params["w"])
-                length = spice_number(params["l"])
-                fingers = int(spice_number(params.get("ng", "1")))
-                groups[port].append((width, length, fingers))
+                groups[port].append((spice_number(params["w"]), spice_number(params["l"])))
                 break
     result = {}
     for port, devices in groups.items():
         if not devices:
             raise MeasureError(f"caurb_core: no NMOS on {port}")
-        lengths = {round(length, 12) for _, length, _ in devices}
+        lengths = {round(length, 12) for _, length in devices}
         if len(lengths) != 1:
             raise MeasureError(f"caurb_core: the devices on {port} have {len(lengths)} lengths")
-        total = sum(width for width, _, _ in devices)
+        total = sum(width for width, _ in devices)
         result[port] = {"instances": len(devices), "width": total,
                         "instance_width": total / len(devices), "length": lengths.pop()}
     return result
-
-
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.strip().lower())
-    if not match:
-        raise MeasureError(f"not a SPICE number: {text!r}")
-    return float(match[1]) * SUFFIX.get(match[2], 1)
 
 
 # BLOCK RUNS
@@ -110,12 +97,12 @@ class Runner:
         if abs(out["run_pct"] - 100) > 1:
             raise MeasureError(f"the reference block did not start ({out['run_pct']:.1f}%)")
         return {"i_ref": out["iref_ua"] * 1e-6, "i_cell": out["icell_ua"] * 1e-6,
-                "divider_drop": out["vref_drop_mv"] * 1e-3, "cell_drop": 0.25,
+                "divider_drop": out["vref_drop_mv"] * 1e-3, "cell_drop": REF_CELL_DROP,
                 "r_ref": out["rref_ohm"], "cell_gds_id": out["cell_gdsid"],
                 "v_sg_cell": out["vsg_cell_mv"] * 1e-3}
 
     def ota(self):
-        names = [f"{kind}_{rng}_mv" for kind in ("os", "switch", "vgr") for rng in RANGES]
+        names = [f"{kind}_{rng}_mv" for kind in ("os", "switch") for rng in RANGES]
         out = self.bench("ota", "ota.sp", names)
         return {rng: {"offset": out[f"os_{rng}_mv"] * 1e-3,
                       "switch_drop": out[f"switch_{rng}_mv"] * 1e-3} for rng in RANGES}
@@ -225,7 +212,6 @@ def read_raw(path):
     if not all(math.isfinite(value) for value in values):
         raise MeasureError(f"{path}: NaN or inf")
     return {name.lower(): value for name, value in zip(names, values)}
-
 
 
 # NOISE GROUPS
@@ -347,14 +333,15 @@ def corner(runner, vdd):
     ratio = devices["s"]["width"] / devices["sr"]["width"]
     units_per_replica = devices["sr"]["width"] / UNIT_WIDTH
 
-    # first pass: unit figures at the drain that the replica current alone would give
+    # The unit runs first at the drain that 50 replicas alone would give, then again at the
+    # drain that the model solved for with the first run's figures.
     units, curves, nominal = {}, {}, {}
     for rng, cells in (("hi", 8), ("lo", 2)):
         guess = model.Range(cells, 0.0, 0.0, (np.array([0.0, 10.0]), np.array([0.0, 0.0])))
         first = model.solve(ref, ota[rng], load, ratio, ref["cell_gds_id"], guess)
         v_drop = vdd - first["v_rd"]
         i_unit = first["i_rep"] / units_per_replica
-        for attempt in range(2):
+        for _ in range(2):
             unit = runner.unit(rng, i_unit, v_drop, vdd - first["v_d"])
             if rng not in curves:
                 curves[rng] = runner.feed(rng, first["v_rd"], unit["v_gs"])

@@ -10,6 +10,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
+from . import spice
 from .measure import MeasureError, phase_margin, read_wrdata
 from .mismatch import EXTRACTED, SUBCIRCUIT
 
@@ -35,8 +36,6 @@ FAILURE = re.compile(
     re.MULTILINE | re.IGNORECASE)
 CONDITION = re.compile(r"^\* run at (\w+), ([-\d.]+) V, ([-\d.]+) C", re.MULTILINE)
 FIGURE = re.compile(r"^(\w+) = (\S+)[ \t]*$", re.MULTILINE)
-SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3,
-            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def read_text(path):
@@ -92,11 +91,10 @@ def core_of_all(folders):
 
 
 def spice_number(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
-                         word.lower())
-    if not match:
-        raise PlotError(f"{word!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    try:
+        return spice.spice_number(word)
+    except MeasureError as error:
+        raise PlotError(str(error)) from None
 
 
 def analysis_end(folder, analysis):

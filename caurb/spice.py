@@ -17,6 +17,16 @@ FAILURE = re.compile(
     re.IGNORECASE)
 
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
+SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3,
+            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         word.strip().lower())
+    if not match:
+        raise MeasureError(f"{word!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def setting(name):

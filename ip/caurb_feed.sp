@@ -7,7 +7,7 @@ xr1b vt vf vss rppd w=1u l=19.2u b=0 $ 5 kohm, with R1a 5.9 kohm for a time cons
 * 20 pF takes the 2.4 GHz ripple down about 1500 times behind R2. Much of the gate
 * noise at 1 MHz is the replica loop's, passed by the feed, so C1 was doubled and
 * R1b and R2 kept. Halving both at 20 pF raised the noise at tt from 11.1 to
-* 12.7 nV/rtHz.
+* 12.7 nV/rtHz (doc/failures.md).
 xc1 vf vss cap_cmim w=115.4u l=115.4u $ 20 pF, R1 C1 near 0.14 us at slow
 xr2 vf g vss rppd w=1u l=19u b=0
 
@@ -69,7 +69,8 @@ xsink_c vt ncas tv vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150
 
 * LEVEL
 * The switch sits under the cascode, so the level sink keeps the compliance of
-* xsink_c at vt.
+* xsink_c at vt. Its gate takes a local inverter of rng, so that caurb_switch
+* keeps its ports.
 xinv_n rngb rng vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the range decoder's first stage
 xinv_p rngb rng vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the range decoder's first stage
 xlev lx nb vss vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ two sink fingers, 1.8 uA at tt

@@ -180,7 +180,8 @@ The stretch row for the gate noise at 1 MHz (at most 15 nV/rtHz, from .noise) wa
 
 Cause of the first result: about half of the noise power at g at 1 MHz comes from vgr, from the
 OTA and the reference's mirror through the replica loop (the model bench's grouping of the .noise
-contributions puts 6.8 nV/rtHz of the 11.1 nV/rtHz at tt in the reference and mirror). A lower
+contributions, `signoff sim signoff/caurb.toml model --corner tt` with the 10 pF C1, puts
+6.8 nV/rtHz of the 11.1 nV/rtHz at tt in the reference and mirror). A lower
 R1 and R2 pass more of it at 1 MHz, which outweighs the lower thermal noise of the resistors.
 
 Attempt 2 held every row that was run: rectification at most 0.047 mV, toggle 1.15 us (tt) to
