@@ -3,147 +3,15 @@
 # gives the floorplan and the source-path calculation that this script prints.
 # Run as `make gds`, or: klayout -zz -r layout/core.py -rd out=build/gds/caurb_core.gds
 # with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
-import pya
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (RSHEET, RVIA, VIA, VIA_ENC, VIA_SPACE, Mos, label, new_layout,  # noqa: E402
+                  pcell, place, rect, stack, via)
 
 OUT = globals().get("out", "build/gds/caurb_core.gds")
-
-# LAYERS
-LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-}
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
-METALS = ["m1", "m2", "m3", "m4", "m5"]
-
-# RULES USED (um)
-CONT, CONT_SPACE = 0.16, 0.18
-VIA, VIA_SPACE, VIA_ENC = 0.19, 0.29, 0.05       # array spacing (V2.b1) everywhere
-POLY_ENC_CONT = 0.07
-
-# SHEET RESISTANCE AND VIAS, typical corner of the kit's Magic extraction rules (ohm)
-RSHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088}
-RVIA = 9.0
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("caurb_core")
-layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-text_layer = {name: layout.layer(*spec) for name, spec in TEXT.items()}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(cell, name, x1, y1, x2, y2):
-    cell.shapes(layer[name]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
-                                             snap(max(x1, x2)), snap(max(y1, y2))))
-
-
-def fill(cell, cut, x1, y1, x2, y2, size, space):
-    # centred array of cuts in the box, at least one
-    pitch = size + space
-    nx = max(1, int((x2 - x1 + space) / pitch + 1e-6))
-    ny = max(1, int((y2 - y1 + space) / pitch + 1e-6))
-    x0 = (x1 + x2 - (nx * pitch - space)) / 2
-    y0 = (y1 + y2 - (ny * pitch - space)) / 2
-    for i in range(nx):
-        for j in range(ny):
-            x, y = snap(x0 + i * pitch), snap(y0 + j * pitch)
-            rect(cell, cut, x, y, x + size, y + size)
-    return nx * ny
-
-
-def via(cell, lower, x1, y1, x2, y2):
-    # vias between metal `lower` and the next one up, both metals drawn over the box
-    upper = METALS[METALS.index(lower) + 1]
-    cut = "via%d" % (METALS.index(lower) + 1)
-    rect(cell, lower, x1, y1, x2, y2)
-    rect(cell, upper, x1, y1, x2, y2)
-    e = VIA_ENC + 0.01
-    return fill(cell, cut, x1 + e, y1 + e, x2 - e, y2 - e, VIA, VIA_SPACE)
-
-
-def stack(cell, lower, upper, x1, y1, x2, y2):
-    for index in range(METALS.index(lower), METALS.index(upper)):
-        via(cell, METALS[index], x1, y1, x2, y2)
-
-
-def label(cell, metal, name, x, y):
-    cell.shapes(text_layer[metal]).insert(pya.DText(name, pya.DTrans(snap(x), snap(y))))
-
-
-def pcell(name, **params):
-    variant = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
-    if variant is None:
-        raise RuntimeError("PCell %s not found; is KLAYOUT_PATH set to the kit?" % name)
-    return variant
-
-
-def place(parent, child, x, y, rotation=0):
-    parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rotation, False, snap(x), snap(y))))
-
-
-# FINGERED MOS
-# The kit's nmos and pmos PCells stop at the poly ends. Each device here gets a poly
-# bar with contacts at both gate ends, Metal1 straps over the bars joined by a Metal1
-# line on the right, and Metal1 strips widened to 0.3 um to carry Via1.
-class Mos:
-    def __init__(self, kind, finger_w, length, fingers):
-        self.kind, self.fw, self.l, self.ng = kind, finger_w, length, fingers
-        self.pitch = length + 0.38
-        self.width = 0.3 + fingers * self.pitch
-        self.cell = pcell(kind, w="%gu" % (finger_w * fingers), l="%gu" % length, ng=fingers)
-
-    def strip_x(self, j):
-        return 0.15 + j * self.pitch
-
-    def bands(self):
-        half = self.fw / 2
-        if self.fw >= 4:
-            return (0.4, half - 0.4), (half + 0.4, self.fw - 0.4)
-        return (0.1, half - 0.15), (half + 0.15, self.fw - 0.1)
-
-    def gate_x(self):
-        return self.width + 0.2, self.width + 0.45
-
-    def draw(self, cell, x, y, source_pad=True, drain_pad=True):
-        place(cell, self.cell, x, y)
-        for j in range(self.ng + 1):
-            c = x + self.strip_x(j)
-            rect(cell, "m1", c - 0.15, y, c + 0.15, y + self.fw)
-        poly_x1, poly_x2 = x + 0.34, x + 0.34 + (self.ng - 1) * self.pitch + self.l
-        gx1, gx2 = self.gate_x()
-        for y1, y2 in ((y - 0.56, y - 0.18), (y + self.fw + 0.18, y + self.fw + 0.56)):
-            rect(cell, "gatpoly", poly_x1, y1, poly_x2, y2)
-            fill(cell, "cont", poly_x1 + POLY_ENC_CONT, y1 + 0.11, poly_x2 - POLY_ENC_CONT, y2 - 0.11,
-                 CONT, CONT_SPACE)
-            rect(cell, "m1", poly_x1, y1 + 0.06, x + gx2, y2 - 0.06)
-        rect(cell, "m1", x + gx1, y - 0.50, x + gx2, y + self.fw + 0.50)
-        low, high = self.bands()
-        cuts = {}
-        if source_pad:
-            cuts["s"] = self.pad(cell, x, y, low, range(0, self.ng + 1, 2))
-        if drain_pad:
-            cuts["d"] = self.pad(cell, x, y, high, range(1, self.ng + 1, 2))
-        return cuts
-
-    def pad(self, cell, x, y, band, strips):
-        # Metal2 pad over one band, Via1 on the chosen strips only
-        rect(cell, "m2", x - 0.05, y + band[0], x + self.width + 0.05, y + band[1])
-        count = 0
-        for j in strips:
-            c = x + self.strip_x(j)
-            count += fill(cell, "via1", c - 0.095, y + band[0] + 0.1, c + 0.095, y + band[1] - 0.1,
-                          VIA, VIA_SPACE)
-        return count
-
-    def gate_pad(self, x, y):
-        # Metal1 point on the upper gate strap, returned as a box
-        gx1, gx2 = self.gate_x()
-        return (x + gx1 - 0.7, y + self.fw + 0.24, x + gx2, y + self.fw + 0.50)
+layout, top = new_layout("caurb_core")
 
 
 # DRIVER ARRAY
@@ -160,11 +28,11 @@ REPLICA_SLOTS = [(0, 5), (0, 15), (2, 10), (4, 5), (4, 15)]
 # 0.7 um between the source and drain stripes: at 0.4 um their coupling added 150 fF to d
 S_STRIPE, D_STRIPE = (0.5, 2.3), (3.0, 4.8)
 
-unit = Mos("nmos", 8.0, 0.26, 5)
-piece = Mos("nmos", 8.0, 0.26, 2)
-gate_r = pcell("rppd", w="2u", l="2.1u", b="0")
+unit = Mos(layout, "nmos", 8.0, 0.26, 5)
+piece = Mos(layout, "nmos", 8.0, 0.26, 2)
+gate_r = pcell(layout, "rppd", w="2u", l="2.1u", b="0")
 REPLICA_R_L = 5.66
-replica_r = pcell("rppd", w="2u", l="%gu" % REPLICA_R_L, b="0")
+replica_r = pcell(layout, "rppd", w="2u", l="%gu" % REPLICA_R_L, b="0")
 low_band, high_band = unit.bands()
 
 array = layout.create_cell("driver_array")
@@ -216,7 +84,7 @@ rect(dummy_cell, "m1", 0.6 - 0.15, 0.1, 0.6 + 0.45, ACT)
 X0 = DUMMY_W + 1.5             # first slot, after the left dummy
 ARRAY_W = X0 + COLS * SLOT + DUMMY_W + 1.0
 ARRAY_H = ROWS * ROW + 1.0
-tie = pcell("ptap1", w="%gu" % ARRAY_W, l="0.8u")
+tie = pcell(layout, "ptap1", w="%gu" % ARRAY_W, l="0.8u")
 
 for r in range(ROWS):
     y = r * ROW
@@ -461,7 +329,7 @@ label(top, "m1", "vgr", RPPD_X[0] + 1.0, RPPD_Y - 0.28)
 # Two halves of each device interdigitated as A B B A, with A on vref and B on vrd
 OTA_Y = 20.0
 OTA_X0 = -58.0
-ota = Mos("nmos", 2.0, 1.0, 4)
+ota = Mos(layout, "nmos", 2.0, 1.0, 4)
 ota_x = [OTA_X0 + 7.0 * i for i in range(4)]
 for x, side in zip(ota_x, "ABBA"):
     ota.draw(top, x, OTA_Y)
@@ -490,7 +358,7 @@ label(top, "m4", "ota_a", ota_x[0] + 1.0, OTA_Y + 6.3)
 label(top, "m5", "ota_b", ota_x[1] + 4.0, OTA_Y + 8.3)
 label(top, "m2", "vref", ota_x[0] + 1.0, OTA_Y - 1.1)
 label(top, "m4", "vrd", (VRD_RISE[0] + VRD_RISE[1]) / 2, 0.0)
-place(top, pcell("ptap1", w="%gu" % (-2.5 - OTA_X0 + 1.0), l="0.8u"), OTA_X0 - 1.0, ROW)
+place(top, pcell(layout, "ptap1", w="%gu" % (-2.5 - OTA_X0 + 1.0), l="0.8u"), OTA_X0 - 1.0, ROW)
 
 # MIRROR UNITS
 # Each unit is two devices of 20 fingers of 8 um, the finger of the reference's mirror
@@ -498,8 +366,8 @@ place(top, pcell("ptap1", w="%gu" % (-2.5 - OTA_X0 + 1.0), l="0.8u"), OTA_X0 - 1
 # voltage, so the finger is not free. The eight devices sit in two rows in common
 # centroid, m0 m1 m2 m3 above m3 m2 m1 m0, with a two-finger dummy at each row end and an
 # n-well tie above, between and below the rows.
-mirror = Mos("pmos", 8.0, 1.0, 20)
-mirror_dummy = Mos("pmos", 8.0, 1.0, 2)
+mirror = Mos(layout, "pmos", 8.0, 1.0, 20)
+mirror_dummy = Mos(layout, "pmos", 8.0, 1.0, 2)
 MIR_TRACK = {"m0": TRACK_Y[10] - 10.0, "m1": TRACK_Y[10] - 8.0, "m2": TRACK_Y[10] - 6.0,
              "m3": TRACK_Y[10] - 4.0}
 MIR_Y = TRACK_Y[10] - 12.5 - mirror.fw            # upper row
@@ -549,7 +417,7 @@ for net, xs in risers.items():
 rect(top, "m2", 4.2, MIR_BOTTOM - 1.5, 4.8, MIR_Y - 0.9)
 label(top, "m3", "vdd", mir_x[0] + 1.0, MIR_Y + sum(low) / 2)
 label(top, "m2", "vp", mir_x[0] + 1.0, MIR_Y - 1.2)
-well_tie = pcell("ntap1", w="%gu" % (MIR_END + 1.5), l="1u")
+well_tie = pcell(layout, "ntap1", w="%gu" % (MIR_END + 1.5), l="1u")
 for y in (MIR_BOTTOM - 4.0, MIR_Y - 4.0, MIR_Y + mirror.fw + 1.0):
     place(top, well_tie, -1.5, y)
 rect(top, "m1", -1.5, MIR_BOTTOM - 3.95, -0.5, MIR_Y + mirror.fw + 1.95)
