@@ -25,9 +25,14 @@ test: pytest signoff
 # the drawn core, built from layout/core.py; it prints the replica's source-path report
 gds: $(CORE_GDS)
 
-$(CORE_GDS): layout/core.py
+$(CORE_GDS): layout/core.py layout/draw.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -r layout/core.py -rd out=$@
+
+# the other leaves, each drawn by its own script (layout/ref.py draws caurb_ref)
+build/gds/caurb_%.gds: layout/%.py layout/draw.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -zz -r $< -rd out=$@
 
 # The committed PNGs in doc/, made from what the project builds. doc/tracking.png is
 # not among them: it needs the model's Monte Carlo, so it has a target of its own.
