@@ -22,7 +22,12 @@ xr2 vf g vss rppd w=1u l=19u b=0
 * constant-gm current. The low range therefore also sinks a copy of the bias at
 * vt (LEVEL), rs_lo is long enough to hand that level back at tt, and rs_hi is
 * cut so the high range sits with the low one. On the dc bench R1a/R_s is then
-* near 1/38 and 1/65, with 1.7 mV of level at tt.
+* near 1/38 and 1/65.
+* The unit's drain sensitivity falls as the supply rises, most at cold, while
+* v(d) - v(vrd) grows as 0.208 vdd. With the slope alone the tracking ran from
+* +2.9% at 1.08 V and 85 C to -3.0% at 1.32 V and -40 C. xrv takes a current
+* that follows vrd out of the replica side (SUPPLY TERM), which lowers the offset
+* by about 5 mV/V, and an always-on level sink gives back its share at tt.
 
 * DRAIN SENSE
 xrsense d ds vss rppd w=1u l=76.3u b=0 $ 20 kohm, gate load only, so no DC current from d
@@ -73,9 +78,22 @@ xsink_c vt ncas tv vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150
 * keeps its ports.
 xinv_n rngb rng vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the range decoder's first stage
 xinv_p rngb rng vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the range decoder's first stage
-xlev lx nb vss vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ two sink fingers, 1.8 uA at tt
+xlev lx nb vss vss sg13_lv_nmos w=18.1u l=4u ng=2 as=6.154p ad=3.439p ps=37.56u pd=18.86u $ two fingers of 9.05 um, 2.1 uA at tt
 xlev_sw lc rngb lx vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, about 1 V of gate drive at lx
-xlev_c vt ncas lc vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ the density of xsink_c
+xlev_c vt ncas lc vss sg13_lv_nmos w=18.1u l=1u ng=2 as=6.154p ad=3.439p ps=37.56u pd=18.86u $ the density of xsink_c
+* always on, both ranges
+xlev_all la nb vss vss sg13_lv_nmos w=26.4u l=4u ng=4 as=6.996p ad=5.016p ps=41.72u pd=27.92u $ four fingers of 6.6 um, 3.1 uA at tt
+xlev_all_c vt ncas la vss sg13_lv_nmos w=26.4u l=1u ng=4 as=6.996p ad=5.016p ps=41.72u pd=27.92u $ the density of xsink_c
+
+* SUPPLY TERM
+* About 0.5 V/136 kohm (3.7 uA at tt) leaves sy to ground, so the replica-side
+* follower carries it and the sink at vt falls by as much. vrd, and with it sy,
+* rise as 0.792 vdd. The four sections were fitted with the two level sinks on
+* the dc bench at tt, slow, fast and the four supply-temperature crossings.
+xrv1 sy rv1 vss rppd w=1u l=126.5u b=0 $ 34 kohm a section
+xrv2 rv1 rv2 vss rppd w=1u l=126.5u b=0
+xrv3 rv2 rv3 vss rppd w=1u l=126.5u b=0
+xrv4 rv3 vss vss rppd w=1u l=126.5u b=0
 
 * WIRE LOADS
 xwvp vp vss cparasitic c=20f $ route from the reference
