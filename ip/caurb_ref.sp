@@ -10,7 +10,6 @@ xp2 pd vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=
 * Vsd of xp2 near the 0.25 V of the core cells.
 xrlev pd vp vss rppd w=2u l=13.5u b=0 $ same as xrref
 xcvp vp vdd cap_cmim w=58u l=58u $ 5 pF, top plate on vp
-xwvp vp vss cparasitic c=50f $ route to the core mirror
 
 * START-UP
 * The sense copy xs1 holds run high while the reference runs. If the
@@ -26,7 +25,6 @@ xs8 vp kick vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 
 * OTA BIAS
 xp3 iota vp vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ three cell fingers, 9.4 uA at tt
-xwiota iota vss cparasitic c=20f $ route to the OTA
 
 * SUPPLY DIVIDER
 * vdd - vref is 5 of 24 equal units (0.208 vdd)
@@ -54,5 +52,4 @@ xrd21 tap20 tap21 vss rppd w=1u l=19u b=0
 xrd22 tap21 tap22 vss rppd w=1u l=19u b=0
 xrd23 tap22 tap23 vss rppd w=1u l=19u b=0
 xrd24 tap23 vss vss rppd w=1u l=19u b=0
-xwvref vref vss cparasitic c=20f $ route to the OTA
 .ends caurb_ref

@@ -17,6 +17,4 @@ xon3 vrd rngb m3 vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u p
 xoff1 vss rngt m1 vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xoff2 vss rngt m2 vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xoff3 vss rngt m3 vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-
-xcwrng rngb vss cparasitic c=10f
 .ends caurb_switch
