@@ -3,9 +3,6 @@
 * BIAS
 xbias ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ four 2 um units take the 9.4 uA from caurb_ref
 xtail ota_t ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit, 2.4 uA for the pair in caurb_core
-xwire_a ota_a vss cparasitic c=20f $ route from the pair in the core
-xwire_b ota_b vss cparasitic c=20f $ as xwire_a
-xwire_t ota_t vss cparasitic c=20f $ as xwire_a
 
 * FIRST STAGE
 * The loop already holds the replica's own gain of about 20, so only 1/21 of
