@@ -15,7 +15,7 @@ PLOT_CORES ?= 2
 MODEL_RUNS ?= build/model
 
 .PHONY: all gds plots tracking-plot test pytest signoff core crossings unit ref mismatch \
-	model datasheet breakdown clean
+	crossings-mismatch model datasheet breakdown clean
 
 all: gds
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 0
@@ -100,6 +100,18 @@ mismatch: gds
 	done
 	$(PYTHON) -m caurb.mismatch table $(MISMATCH_SAMPLES) doc/mismatch.md \
 	  $(addprefix build/mismatch/,$(CORNERS))
+
+# 100 fixed-seed samples of the dc bench at the four supply-temperature crossings,
+# into doc/mismatch.md. As in make mismatch, only exit codes other than 1 stop it.
+CROSSING_CORNERS := ss_highv_cold ff_highv_cold ss_lowv_hot ff_lowv_hot
+CROSSING_SAMPLES ?= 100
+crossings-mismatch: gds
+	for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim $(CROSSINGS) dc --corner $$corner --samples $(CROSSING_SAMPLES) \
+	    --out build/crossings-mismatch/$$corner || [ $$? -eq 1 ] || exit 1; \
+	done
+	$(PYTHON) -m caurb.mismatch crossings $(CROSSING_SAMPLES) doc/mismatch.md \
+	  $(addprefix build/crossings-mismatch/,$(CROSSING_CORNERS))
 
 # The model bench at each corner, then 100,000 samples of the model's Monte Carlo a
 # corner against the 500-sample table that `make mismatch` wrote in doc/mismatch.md

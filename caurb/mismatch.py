@@ -119,6 +119,69 @@ def table(run_dirs, samples):
     return "\n".join(lines)
 
 
+# CROSSINGS TABLE
+
+CROSSINGS = "signoff/crossings.toml"
+FIGURES = {"track_hi_pct": "track_hi_pct (%)", "track_lo_pct": "track_lo_pct (%)", "ratio": "ratio"}
+PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+
+
+def sample_figures(log):
+    """The figures that one sample's run printed, each of FIGURES exactly once."""
+    path = Path(log)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise MismatchError(f"{path}: cannot read ({error.strerror})") from None
+    found = {}
+    for name, value in PRINTED.findall(text):
+        if name in FIGURES:
+            if name in found:
+                raise MismatchError(f"{path}: {name} printed twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise MismatchError(f"{path}: {name} = {value} is not a number") from None
+            if not math.isfinite(found[name]):
+                raise MismatchError(f"{path}: {name} is NaN or inf")
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise MismatchError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def samples_of(run_dir, samples):
+    corner = corner_of(run_dir)
+    folder = Path(run_dir) / "spec" / "dc"
+    return [sample_figures(folder / f"{corner}_sample_{index}" / "run.log")
+            for index in range(1, samples + 1)]
+
+
+def crossings(run_dirs, samples):
+    """Mean, sigma and mean +/- 3 sigma of each figure at each crossing, with the worst
+    sample, from the run.log of every sample."""
+    if samples < 2:
+        raise MismatchError("a spread needs at least 2 samples")
+    lines = [
+        f"Run: `signoff sim {CROSSINGS} dc --corner CORNER --samples {samples}` for each"
+        " crossing, fixed seeds.",
+        "",
+        "| Crossing | Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Lowest | Highest |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for run_dir in run_dirs:
+        runs = samples_of(run_dir, samples)
+        for name, label in FIGURES.items():
+            values = [run[name] for run in runs]
+            mean = sum(values) / len(values)
+            sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+            digits = 4 if name == "ratio" else 2
+            cells = (mean, sigma, mean - 3 * sigma, mean + 3 * sigma, min(values), max(values))
+            lines.append(f"| {corner_of(run_dir)} | {label} | "
+                         + " | ".join(f"{v:.{digits}f}" for v in cells) + " |")
+    return "\n".join(lines)
+
+
 # BREAKDOWN
 
 def switch_off(netlist_text, cell, keep):
@@ -396,6 +459,9 @@ def main(argv=None):
         if len(argv) >= 4 and argv[0] == "table":
             samples = int(argv[1])
             splice(argv[2], "table", "mismatch", table(argv[3:], samples))
+        elif len(argv) >= 4 and argv[0] == "crossings":
+            samples = int(argv[1])
+            splice(argv[2], "crossings", "crossings-mismatch", crossings(argv[3:], samples))
         elif len(argv) == 6 and argv[0] == "breakdown":
             _, doc, out_dir, corner, samples, cores = argv
             splice(doc, "breakdown", "breakdown", breakdown(out_dir, corner, int(samples), int(cores)))
@@ -404,6 +470,7 @@ def main(argv=None):
             splice(doc, "sensitivity", "breakdown", sensitivity(out_dir, corner, int(cores)))
         else:
             print("usage: python3 -m caurb.mismatch table SAMPLES DOC RUN_DIR...\n"
+                  "       python3 -m caurb.mismatch crossings SAMPLES DOC RUN_DIR...\n"
                   "       python3 -m caurb.mismatch breakdown DOC OUT_DIR CORNER SAMPLES CORES\n"
                   "       python3 -m caurb.mismatch sensitivity DOC OUT_DIR CORNER CORES",
                   file=sys.stderr)

@@ -147,3 +147,50 @@ def test_splice_without_markers_fails(tmp_path):
     doc.write_text("no markers\n")
     with pytest.raises(mismatch.MismatchError, match="exactly one"):
         mismatch.splice(doc, "table", "mismatch", "new")
+
+
+# CROSSINGS TABLE
+
+CROSSING_CASES = CASES / "crossings"
+
+
+def crossing_rows(text):
+    return {tuple(cell.strip() for cell in line.strip("|").split("|"))[:2]:
+            [float(cell) for cell in line.strip("|").split("|")[2:]]
+            for line in text.splitlines() if line.startswith("| cold |")}
+
+
+def test_crossings_known_answer():
+    rows = crossing_rows(mismatch.crossings([CROSSING_CASES / "cold"], 4))
+    assert rows[("cold", "track_hi_pct (%)")] == pytest.approx(
+        [2.5, 1.29, 2.5 - 3 * 1.291, 2.5 + 3 * 1.291, 1.0, 4.0], abs=0.006)
+    assert rows[("cold", "track_lo_pct (%)")] == pytest.approx(
+        [-1.0, 2.58, -1.0 - 3 * 2.582, -1.0 + 3 * 2.582, -4.0, 2.0], abs=0.006)
+    assert rows[("cold", "ratio")] == pytest.approx(
+        [0.25, 0.0082, 0.2255, 0.2745, 0.24, 0.26], abs=6e-5)
+
+
+def test_crossings_reads_only_the_samples_asked():
+    # the first two samples alone: track_hi 1 and 4
+    rows = crossing_rows(mismatch.crossings([CROSSING_CASES / "cold"], 2))
+    assert rows[("cold", "track_hi_pct (%)")][:2] == pytest.approx([2.5, 2.12], abs=0.006)
+
+
+def test_crossings_missing_sample_fails():
+    with pytest.raises(mismatch.MismatchError, match="cold_sample_5"):
+        mismatch.crossings([CROSSING_CASES / "cold"], 5)
+
+
+def test_crossings_nan_fails():
+    with pytest.raises(mismatch.MismatchError, match="NaN"):
+        mismatch.crossings([CROSSING_CASES / "garbled"], 2)
+
+
+def test_crossings_figure_printed_twice_fails():
+    with pytest.raises(mismatch.MismatchError, match="twice"):
+        mismatch.crossings([CROSSING_CASES / "twice"], 2)
+
+
+def test_crossings_single_sample_fails():
+    with pytest.raises(mismatch.MismatchError, match="at least 2"):
+        mismatch.crossings([CROSSING_CASES / "cold"], 1)
