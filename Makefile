@@ -7,6 +7,9 @@ CORNERS := tt slow fast
 MISMATCH_SAMPLES ?= 500
 KLAYOUT ?= klayout
 CORE_GDS := build/gds/caurb_core.gds
+LEAF_GDS := $(CORE_GDS) $(patsubst %,build/gds/caurb_%.gds,ref ota switch feed)
+TOP_GDS := build/gds/caurb.gds
+TOP_LEF := build/lef/caurb.lef
 # the kit's PCell library, found by klayout on this path
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BREAKDOWN_SAMPLES ?= 200
@@ -22,8 +25,8 @@ all: gds
 
 test: pytest signoff
 
-# the drawn core, built from layout/core.py; it prints the replica's source-path report
-gds: $(CORE_GDS)
+# every drawn leaf, the top and its LEF; the core prints its source-path report
+gds: $(LEAF_GDS) $(TOP_GDS) $(TOP_LEF)
 
 $(CORE_GDS): layout/core.py layout/draw.py
 	mkdir -p $(dir $@)
@@ -33,6 +36,15 @@ $(CORE_GDS): layout/core.py layout/draw.py
 build/gds/caurb_%.gds: layout/%.py layout/draw.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -r $< -rd out=$@
+
+# the top, placed from the five leaves, and its LEF
+
+$(TOP_GDS): layout/caurb.py layout/draw.py $(LEAF_GDS)
+	$(KLAYOUT) -zz -r layout/caurb.py -rd out=$@
+
+$(TOP_LEF): layout/lef.py $(TOP_GDS)
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -zz -r layout/lef.py -rd gds=$(TOP_GDS) -rd out=$@
 
 # The committed PNGs in doc/, made from what the project builds. doc/tracking.png is
 # not among them: it needs the model's Monte Carlo, so it has a target of its own.

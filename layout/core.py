@@ -423,6 +423,46 @@ for y in (MIR_BOTTOM - 4.0, MIR_Y - 4.0, MIR_Y + mirror.fw + 1.0):
 rect(top, "m1", -1.5, MIR_BOTTOM - 3.95, -0.5, MIR_Y + mirror.fw + 1.95)
 rect(top, "nwell", -2.0, MIR_BOTTOM - 4.5, MIR_END + 0.5, MIR_Y + mirror.fw + 2.5)
 
+# PORT EXITS
+# Every port that the top wires reaches the left edge at x = EXIT_X, on Metal3 or Metal5,
+# at the height that layout/caurb.py takes from CORE_EXITS there. s, d and sr keep their
+# bars, which the top labels in place.
+EXIT_X, PAD_W = -61.0, 1.2
+ota_y = {"a": OTA_Y + 6.0, "b": OTA_Y + 8.0, "t": OTA_Y + 0.1, "vref": OTA_Y - 1.4}
+rect(top, "m4", EXIT_X, ota_y["a"], ota_x[0] + 0.5, ota_y["a"] + 0.6)
+via(top, "m4", EXIT_X, ota_y["a"] - 0.1, EXIT_X + PAD_W, ota_y["a"] + 0.7)
+rect(top, "m5", EXIT_X, ota_y["b"], ota_x[1] + 3.5, ota_y["b"] + 0.6)
+rect(top, "m3", EXIT_X, ota_y["t"], ota_x[0] - 0.05, ota_y["t"] + 0.75)
+rect(top, "m2", EXIT_X, ota_y["vref"], ota_x[0] + 0.4, ota_y["vref"] + 0.6)
+via(top, "m2", EXIT_X, ota_y["vref"] - 0.1, EXIT_X + PAD_W, ota_y["vref"] + 0.7)
+
+# vrd on Metal3 onto the replica drain riser
+rect(top, "m3", EXIT_X, 9.6, VRD_RISE[1], 10.4)
+via(top, "m3", VRD_RISE[0], 9.6, VRD_RISE[1], 10.4)
+
+# sr line for 480 uA, replica gate line
+rect(top, "m5", EXIT_X, -29.5, SR_BAR[0] + 0.5, -27.5)
+vgr_y = RPPD_Y - 0.43
+rect(top, "m1", EXIT_X, vgr_y, RPPD_X[0] + 0.02, vgr_y + 0.3)
+stack(top, "m1", "m3", EXIT_X, vgr_y - 0.25, EXIT_X + PAD_W, vgr_y + 0.55)
+
+# mirror drain tracks, vp and vdd
+for net, ty in MIR_TRACK.items():
+    rect(top, "m4", EXIT_X, ty - TRACK_W / 2, min(risers[net]), ty + TRACK_W / 2)
+    via(top, "m4", EXIT_X, ty - TRACK_W / 2, EXIT_X + PAD_W, ty + TRACK_W / 2)
+rect(top, "m2", EXIT_X, MIR_BOTTOM - 1.5, 4.2, MIR_BOTTOM - 0.9)
+via(top, "m2", EXIT_X, MIR_BOTTOM - 1.6, EXIT_X + PAD_W, MIR_BOTTOM - 0.8)
+rect(top, "m3", EXIT_X, MIR_Y + low[0], -1.5, MIR_Y + low[1])
+
+# vss from the row ties, g from the top row's gate bus, d from the drain bar
+rect(top, "m1", EXIT_X, 0.05, -3.0, 0.75)
+stack(top, "m1", "m3", EXIT_X, -0.2, EXIT_X + PAD_W, 1.0)
+rect(top, "m2", EXIT_X, (ROWS - 1) * ROW + G_BUS[0], -6.0, (ROWS - 1) * ROW + G_BUS[1])
+via(top, "m2", EXIT_X, (ROWS - 1) * ROW + G_BUS[0], EXIT_X + PAD_W, (ROWS - 1) * ROW + G_BUS[1])
+D_EXIT = (TOP_BAR[0] + 6.5, TOP_BAR[0] + 8.5)
+via(top, "m4", X0 + 0.1, D_EXIT[0], X0 + 2.1, D_EXIT[1])
+rect(top, "m5", EXIT_X, D_EXIT[0], X0 + 2.1, D_EXIT[1])
+
 # REPORT
 print("driver source path: vias %.3f ohm a unit, mean drop %.3f mV at 24 mA (stripes %.3f mV,"
       " source bar %.3f mV, at most %.3f mV)" % (SOURCE["vias_ohm"], SOURCE["mean_mv"],
