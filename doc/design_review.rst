@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases by hand and reported only faults that they could show. A second set of cases,
 also found by reading the plan, was added later (S1 to S3). The first cut as built was then
-read, run at held-out cases and reviewed again (B1 to B6). The table keeps each case, its
+read, run at held-out cases and reviewed again (B1 to B6), and so was the signed-off design
+(C1 to C3). The table keeps each case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -168,6 +169,31 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - minor
      - A burst of five toggles 2 us apart must settle after the last.
      - row burst in signoff/caurb.toml and signoff/crossings.toml.
+   * - C1
+     - At ss, 1.32 V, -40 C the low-range tracking is -2.96% nominal with a sigma of 2.7%, so
+       100 samples reach about -11% at mean - 3 sigma. The offset's fixed slope does not follow
+       the unit's drain sensitivity over the supply.
+     - serious
+     - A supply term in the gate offset (a resistor from the replica-side follower to ground and
+       an always-on level sink in caurb_feed), fitted at the three corners and the four
+       supply-temperature crossings: nominal tracking within -1.06% to +1.01% there.
+     - ``make crossings-mismatch`` (doc/mismatch.md); rows track_hi, track_lo and ratio of
+       signoff/crossings.toml.
+   * - C2
+     - Four of the five leaves were schematics with estimated wire loads, and there was no top,
+       no LVS of the whole and no LEF.
+     - serious
+     - Each leaf drawn by its own script under layout/, with its own analog configuration and
+       row; the top placed and wired by layout/caurb.py, with its LEF from layout/lef.py.
+     - signoff/ref.toml, ota.toml, switch.toml, feed.toml and top.toml; the layout keys of
+       signoff/caurb.toml and signoff/crossings.toml.
+   * - C3
+     - The drawn drain carries about 1.2 pF of wiring, and S21 fell by about 2 dB.
+     - serious
+     - Output match retuned to the drawn drain (C_out 7.8 pF, L_out 1.3 nH), 6.04 dB at tt. The
+       aim of 7 dB is not met: with both ports matched the loss is the drain capacitance, which
+       was not changed (doc/failures.md).
+     - sp bench: goal s21_spread_db, rows k_min_hi and k_min_lo; signoff/pending.
 
 Drain-voltage sensitivity of the driver unit
 --------------------------------------------

@@ -90,7 +90,7 @@ The crossings hold their nominal rows, but at ss, 1.32 V, -40 C the low-range tr
 
 Cause: the unit's gate-referred drain sensitivity falls with the supply (step gain 0.0189 in the low range at ss, 1.32 V, -40 C against 0.0241 at slow), while the transconductor's R1a/R_s is fixed. At the locked corners the supply and temperature terms happen to cancel.
 
-Fix: not made yet. A transconductor gain that follows the unit's sensitivity over supply is the next step. The case is listed in signoff/pending. On the extracted core with the low range's level sink (below), the same 100 samples give a nominal of -2.96%, a mean of -3.03%, a sigma of 2.71% and a lowest sample of -8.62%, so -11.15% at 3 sigma (`signoff sim signoff/crossings.toml dc --corner ss_highv_cold --samples 100`).
+Fix: a supply term in the gate offset (the next entry). Before it, the case was listed in signoff/pending. On the extracted core with the low range's level sink (below), the same 100 samples give a nominal of -2.96%, a mean of -3.03%, a sigma of 2.71% and a lowest sample of -8.62%, so -11.15% at 3 sigma (`signoff sim signoff/crossings.toml dc --corner ss_highv_cold --samples 100`).
 
 ## Mirror units drawn with 20 um fingers carried 30% less
 
@@ -220,3 +220,47 @@ Every crossing now holds the ratio (0.2484 to 0.2519), with phase margins of at 
 30 samples at slow give track_lo from -9.35% to +9.20% (against -9.31% to +9.12% before) and the
 ratio from 0.2416 to 0.2593, so ratio_mismatch still misses at slow: its 3 sigma of 0.0089 is
 wider than the half-window of 0.0075, centred or not. It is met at tt and fast.
+
+## Gate offset without a supply term
+
+With the sensed slope and the low range's level alone, the nominal tracking on the extracted
+core ran from +2.93% (low range, ss, 1.08 V, 85 C) to -2.96% (low range, ss, 1.32 V, -40 C), and
+100 samples at ss, 1.32 V, -40 C reached -11.15% at mean - 3 sigma (entry above).
+
+Cause: v(d) - v(vrd) grows as 0.208 vdd, while the unit's drain sensitivity falls as the supply
+rises, most at cold. The offset therefore rose with the supply by about 5 mV/V more than the
+driver needs.
+
+Fix, attempt 1: a resistor from the replica-side follower's source sy to ground, which takes a
+current that follows vrd out of the sink at vt, and an always-on level sink (four fingers of
+6.6 um, 3.1 uA at tt) that gives its share back at tt. The low range's level sink grew from two
+fingers of 8 um to two of 9.05 um. The three values were fitted by Newton steps on the dc bench
+at tt, slow, fast and the four crossings (17 cases, nominal, extracted core). A first try took
+the resistor from vrd itself, which drew about 3 uA from the replica drain and moved the range
+ratio to 0.238, so it was moved to sy, whose current the follower carries. The nominal tracking
+is now within -1.06% to +1.01% at the three corners and the four crossings, the ratio within
+0.2467 to 0.2534 over every case of signoff/crossings.toml, and the PA-supply and choke cases
+within -2.20% to +1.64% (`signoff sim signoff/caurb.toml dc --corner tt,slow,fast` and
+`signoff sim signoff/crossings.toml dc`, extracted core, the other blocks as schematics).
+`make crossings-mismatch` gives every crossing within 10% at mean +/- 3 sigma, the worst
+-8.48% at ss, 1.32 V, -40 C (doc/mismatch.md).
+
+## Output match on the drawn drain
+
+On the extracted core S21 at 2.4 GHz was 5.60 dB at tt with the schematic's output match
+(C_out 10.1 pF, L_out 1.67 nH), against an aim of at least 7 dB.
+
+Attempt 1: C_out from 56 um to 82 um square and L_out from 1.0 nH to 1.67 nH, the choke kept at
+1.64 nH and 2.47 ohm (`signoff sim signoff/caurb.toml sp --corner tt --at ...`, extracted core,
+15 points). The best was C_out 7.8 pF (72 um) and L_out 1.3 nH, 6.04 dB at tt, with S11 at
+-21 dB and S22 at -18 dB. It is kept: 5.27 dB (slow) to 6.52 dB (fast), a spread of 1.25 dB,
+and k_min of at least 1.33 at the corners and every crossing that signoff/crossings.toml runs it at.
+
+Attempt 2: the input match around that point (C_in 66 um and 88 um square, L_in 0.65 nH and
+0.95 nH): at most 5.97 dB, so the input match stays.
+
+Cause, from attempt 1: with both ports matched S21 is near the transducer gain that this driver
+gives into Q = 10 coils, and the drain's 1.2 pF of wiring lowers it. A match cannot recover it.
+The remaining lever is the drain capacitance of the drawn core (the drain and source metal of 500
+fingers side by side), which was not changed here. The aim stays listed in signoff/pending with
+its best figure.

@@ -30,6 +30,31 @@ fast and misses at slow, 0.2425 to 0.2585 against 0.2425 to 0.2575, with its mea
 Before the low range got its level sink (doc/failures.md) the low range at slow reached 8.74%
 and the ratio there 0.2394 to 0.2553.
 
+## Supply-temperature crossings
+
+The four crossings of supply and temperature run 100 fixed-seed samples each. The gate offset
+carries a supply term since these runs (doc/failures.md), and every crossing holds the main
+figure within 10% at mean +/- 3 sigma.
+
+<!-- BEGIN crossings: written by `make crossings-mismatch` (python3 -m caurb.mismatch crossings) -->
+Run: `signoff sim signoff/crossings.toml dc --corner CORNER --samples 100` for each crossing, fixed seeds.
+
+| Crossing | Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Lowest | Highest |
+|---|---|---|---|---|---|---|---|
+| ss_highv_cold | track_hi_pct (%) | -1.09 | 1.72 | -6.27 | 4.08 | -4.91 | 3.07 |
+| ss_highv_cold | track_lo_pct (%) | -0.05 | 2.81 | -8.48 | 8.37 | -6.06 | 6.62 |
+| ss_highv_cold | ratio | 0.2526 | 0.0029 | 0.2440 | 0.2612 | 0.2462 | 0.2600 |
+| ff_highv_cold | track_hi_pct (%) | -1.12 | 1.47 | -5.54 | 3.30 | -4.41 | 2.46 |
+| ff_highv_cold | track_lo_pct (%) | -0.81 | 2.42 | -8.08 | 6.46 | -6.03 | 5.19 |
+| ff_highv_cold | ratio | 0.2508 | 0.0025 | 0.2432 | 0.2584 | 0.2450 | 0.2576 |
+| ss_lowv_hot | track_hi_pct (%) | 0.96 | 1.14 | -2.46 | 4.38 | -1.51 | 3.81 |
+| ss_lowv_hot | track_lo_pct (%) | 0.83 | 1.85 | -4.71 | 6.38 | -3.04 | 5.31 |
+| ss_lowv_hot | ratio | 0.2497 | 0.0019 | 0.2441 | 0.2553 | 0.2453 | 0.2543 |
+| ff_lowv_hot | track_hi_pct (%) | -0.41 | 0.97 | -3.33 | 2.51 | -2.57 | 2.17 |
+| ff_lowv_hot | track_lo_pct (%) | -0.94 | 1.59 | -5.70 | 3.81 | -4.28 | 3.08 |
+| ff_lowv_hot | ratio | 0.2487 | 0.0016 | 0.2437 | 0.2536 | 0.2448 | 0.2528 |
+<!-- END crossings -->
+
 ## Model Monte Carlo against the transistors
 
 The model (caurb/model.py) draws, for each sample, the replica's and the driver's threshold and
