@@ -8,7 +8,12 @@ xr1b vt vf vss rppd w=1u l=19.2u b=0 $ 5 kohm, with R1a 5.9 kohm for a time cons
 * noise at 1 MHz is the replica loop's, passed by the feed, so C1 was doubled and
 * R1b and R2 kept. Halving both at 20 pF raised the noise at tt from 11.1 to
 * 12.7 nV/rtHz (doc/failures.md).
-xc1 vf vss cap_cmim w=115.4u l=115.4u $ 20 pF, R1 C1 near 0.14 us at slow
+* C1 is drawn as four quarters, because the kit allows at most 5625 um2 of MIM a
+* device (MIM.g), and LVS compares the summed area and perimeter.
+xc1a vf vss cap_cmim w=57.7u l=57.7u $ 20 pF in all, R1 C1 near 0.14 us at slow
+xc1b vf vss cap_cmim w=57.7u l=57.7u
+xc1c vf vss cap_cmim w=57.7u l=57.7u
+xc1d vf vss cap_cmim w=57.7u l=57.7u
 xr2 vf g vss rppd w=1u l=19u b=0
 
 * GATE OFFSET
@@ -94,9 +99,5 @@ xrv1 sy rv1 vss rppd w=1u l=126.5u b=0 $ 34 kohm a section
 xrv2 rv1 rv2 vss rppd w=1u l=126.5u b=0
 xrv3 rv2 rv3 vss rppd w=1u l=126.5u b=0
 xrv4 rv3 vss vss rppd w=1u l=126.5u b=0
-
-* WIRE LOADS
-xwvp vp vss cparasitic c=20f $ route from the reference
-xwd ds vss cparasitic c=10f $ route from the driver drain
 
 .ends caurb_feed
