@@ -38,7 +38,6 @@ build/gds/caurb_%.gds: layout/%.py layout/draw.py
 	$(KLAYOUT) -zz -r $< -rd out=$@
 
 # the top, placed from the five leaves, and its LEF
-
 $(TOP_GDS): layout/caurb.py layout/draw.py $(LEAF_GDS)
 	$(KLAYOUT) -zz -r layout/caurb.py -rd out=$@
 
@@ -48,10 +47,13 @@ $(TOP_LEF): layout/lef.py $(TOP_GDS)
 
 # The committed PNGs in doc/, made from what the project builds. doc/tracking.png is
 # not among them: it needs the model's Monte Carlo, so it has a target of its own.
-plots: doc/layout.png doc/toggle.png doc/powerup.png doc/loop.png doc/temperature.png
+plots: doc/layout.png doc/caurb.png doc/toggle.png doc/powerup.png doc/loop.png doc/temperature.png
 
 doc/layout.png: $(CORE_GDS) layout/plot.py
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=$(CORE_GDS) -rd out=$@
+
+doc/caurb.png: $(TOP_GDS) layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=$(TOP_GDS) -rd out=$@
 
 # bench and options of each plot's runs
 PLOT_BENCH_toggle := toggle --corner tt,slow,fast
@@ -78,12 +80,14 @@ tracking-plot:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the three configurations run in turn, and any verdict failing fails the target
+# every configuration in turn: each drawn leaf, the top, the whole circuit and the
+# crossings; any verdict failing fails the target
+LEAF_CONFIGS := $(CORE) signoff/ref.toml signoff/ota.toml signoff/switch.toml signoff/feed.toml
 signoff: gds
 	status=0; \
-	$(SIGNOFF) run $(CORE) || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	$(SIGNOFF) run $(CROSSINGS) || status=1; \
+	for config in $(LEAF_CONFIGS) signoff/top.toml $(CONFIG) $(CROSSINGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
 	exit $$status
 
 # DRC, LVS and extraction of the drawn core, and its ratio bench
