@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .measure import MeasureError
-from .mismatch import EXTRACTED, MismatchError, splice
+from .mismatch import MismatchError, netlist_of, splice
 
 CORNERS = ("tt", "slow", "fast")
 LOGS = ("run.log", "post.log", "command.log")
@@ -38,7 +38,7 @@ TABLE = [
 ]
 
 
-SOURCES = {"extracted": "extracted core", "schematic": "schematic"}
+SOURCES = {"IP": "extracted IP", "core": "extracted core", "schematic": "schematic"}
 
 
 def run_folder(root, bench, corner):
@@ -70,7 +70,7 @@ def netlist(folder):
         text = cells.read_text(errors="replace")
     except OSError as error:
         raise MeasureError(f"{cells}: cannot read ({error.strerror})") from None
-    return "extracted" if EXTRACTED.search(text) else "schematic"
+    return netlist_of(text)
 
 
 def number(value, digits):
@@ -91,9 +91,9 @@ def table(root, run):
         return values[name]
 
     lines = [
-        f"Run: {run}. Every figure is from the transistors with caurb_core as extracted and the"
-        " other four blocks as schematics, except the model's rows, which caurb/model.py computes"
-        " from block runs at the same corner (model bench).",
+        f"Run: {run}. Every figure is from the transistors, as the source column names them"
+        " (extracted IP: all five leaves extracted), except the model's rows, which"
+        " caurb/model.py computes from block runs at the same corner (model bench).",
         "",
         "| Parameter | Range | tt | slow | fast | Unit | Source |",
         "|---|---|---|---|---|---|---|",
@@ -104,7 +104,8 @@ def table(root, run):
             if bench != "model":
                 source = SOURCES[cache[bench, "tt"][1]]
             else:
-                source = "model and extracted core" if name.startswith("err_") else "model"
+                source = ("model and " + SOURCES[cache[bench, "tt"][1]]) if name.startswith("err_") \
+                    else "model"
             cells = " | ".join(number(value, digits) for value in values)
             lines.append(f"| {label} | {range_label} | {cells} | {unit} | {source} |")
     return "\n".join(lines)

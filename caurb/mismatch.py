@@ -84,6 +84,17 @@ def corner_of(run_dir):
 
 EXTRACTED = re.compile(r"^\* caurb_core, extracted by Magic$", re.MULTILINE)
 SUBCIRCUIT = re.compile(r"^\.subckt caurb_core\b", re.MULTILINE | re.IGNORECASE)
+LEAVES = ("caurb_core", "caurb_ref", "caurb_ota", "caurb_switch", "caurb_feed")
+
+
+def netlist_of(text):
+    """How a run's cells file took the leaves: "IP" when all five are extracted, "core"
+    when caurb_core alone is, "schematic" when it is not."""
+    extracted = [leaf for leaf in LEAVES
+                 if re.search(rf"^\* {leaf}, extracted by Magic$", text, re.MULTILINE)]
+    if len(extracted) == len(LEAVES):
+        return "IP"
+    return "core" if "caurb_core" in extracted else "schematic"
 
 
 def core_netlist(run_dir):
@@ -96,15 +107,16 @@ def core_netlist(run_dir):
         raise MismatchError(f"{cells}: cannot read ({error.strerror})") from None
     if not SUBCIRCUIT.search(text):
         raise MismatchError(f"{cells}: no subcircuit caurb_core")
-    return "extracted" if EXTRACTED.search(text) else "schematic"
+    return netlist_of(text)
 
 
 def table(run_dirs, samples):
     lines = [
         f"Run: `signoff sim {CONFIG} dc --corner CORNER --samples {samples}` for each corner,"
-        " fixed seeds. The other four blocks are schematics.",
+        " fixed seeds. The netlist column says whether the five leaves (IP) or caurb_core alone"
+        " (core) were extracted.",
         "",
-        "| Corner | Figure | caurb_core | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |",
+        "| Corner | Figure | Extracted | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |",
         "|---|---|---|---|---|---|---|",
     ]
     for run_dir in run_dirs:

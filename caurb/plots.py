@@ -12,7 +12,7 @@ from matplotlib.ticker import MaxNLocator
 
 from . import spice
 from .measure import MeasureError, phase_margin, read_wrdata
-from .mismatch import EXTRACTED, SUBCIRCUIT
+from .mismatch import SUBCIRCUIT, netlist_of
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red"}
@@ -80,13 +80,13 @@ def core_of(folder):
     text = read_text(cells)
     if not SUBCIRCUIT.search(text):
         raise PlotError(f"{cells}: no subcircuit caurb_core")
-    return "extracted" if EXTRACTED.search(text) else "schematic"
+    return netlist_of(text)
 
 
 def core_of_all(folders):
     cores = {core_of(folder) for folder in folders}
     if len(cores) != 1:
-        raise PlotError("the runs mix an extracted and a schematic caurb_core")
+        raise PlotError("the runs mix netlists: " + ", ".join(sorted(cores)))
     return cores.pop()
 
 
@@ -222,8 +222,10 @@ def new_figure(width, height, source_lines=2):
 
 
 def save(figure, png, sources, core, target="plots"):
-    where = "extracted by Magic" if core == "extracted" else "schematic"
-    text = "\n".join([*sources, f"caurb_core {where}, the other four blocks schematic"])
+    where = {"IP": "every leaf extracted by Magic",
+             "core": "caurb_core extracted by Magic, the other four blocks schematic",
+             "schematic": "every leaf schematic"}[core]
+    text = "\n".join([*sources, where])
     figure.text(0.01, 0.01, text, fontsize=6, color="0.35", va="bottom", ha="left")
     figure.savefig(png, dpi=100, metadata={"Software": SOFTWARE[target]})
 
@@ -376,7 +378,7 @@ def tracking_plot(runs, model, samples, png, command):
     grid[0][0].legend(fontsize=6, loc="upper left")
 
     if len(cores) != 1:
-        raise PlotError("the mismatch runs mix an extracted and a schematic caurb_core")
+        raise PlotError("the mismatch runs mix netlists: " + ", ".join(sorted(cores)))
     sources = [f"Transistors: {command}",
                f"Model: {Path(model) / 'montecarlo_CORNER.npz'}"]
     save(figure, png, sources, cores.pop(), target="tracking-plot")

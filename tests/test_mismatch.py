@@ -55,8 +55,20 @@ def corner_run(tmp_path, cells):
 def test_table_rows_per_corner(tmp_path):
     run = corner_run(tmp_path, "* caurb_core, extracted by Magic\n.subckt caurb_core vdd vss\n.ends\n")
     text = mismatch.table([run], 500)
-    assert "| slow | track_hi_pct (%) | extracted | -1.00 | 2.00 | -7.00 | 5.00 |" in text
-    assert "| slow | ratio | extracted | 0.2460 | 0.0020 | 0.2400 | 0.2520 |" in text
+    assert "| slow | track_hi_pct (%) | core | -1.00 | 2.00 | -7.00 | 5.00 |" in text
+    assert "| slow | ratio | core | 0.2460 | 0.0020 | 0.2400 | 0.2520 |" in text
+
+
+def test_table_names_an_extracted_ip(tmp_path):
+    cells = "".join(f"* {leaf}, extracted by Magic\n.subckt {leaf} vdd vss\n.ends\n"
+                    for leaf in mismatch.LEAVES)
+    run = corner_run(tmp_path, cells)
+    assert "| slow | track_lo_pct (%) | IP |" in mismatch.table([run], 500)
+
+
+def test_netlist_with_four_leaves_extracted_is_the_core():
+    cells = "".join(f"* {leaf}, extracted by Magic\n" for leaf in mismatch.LEAVES[:4])
+    assert mismatch.netlist_of(cells) == "core"
 
 
 def test_table_names_a_schematic_core(tmp_path):

@@ -59,8 +59,8 @@ coil is an L in series with R = 2 pi 2.4 GHz L / 10 (Q = 10 at 2.4 GHz).
 | C_in, series to g | cap_cmim 8.8 pF |
 | L_in, pad to ground | 0.8 nH, 1.21 ohm |
 | L_ch, PA supply to d | 1.64 nH, 2.47 ohm |
-| C_out, series from d | cap_cmim 10.1 pF |
-| L_out, output pad to ground | 1.67 nH, 2.52 ohm |
+| C_out, series from d | cap_cmim 7.8 pF |
+| L_out, output pad to ground | 1.3 nH, 1.96 ohm |
 | ports | 50 ohm |
 
 The PA supply that feeds the choke may sit from 50 mV below to 50 mV above vdd, and the
