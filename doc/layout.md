@@ -1,20 +1,102 @@
-# Drawn core
+# Layout
+
+Every leaf of CAURB is drawn by a klayout.db script of its own under layout/, which places the
+kit's PCells and draws the wiring between them with the few helpers of layout/draw.py (boxes,
+cut arrays, via stacks, labels, PCell placement and a fingered MOS with its gate contacts).
+layout/caurb.py places the five leaves into the top, caurb, and wires them with straight tracks,
+and layout/lef.py writes the top's LEF. `make gds` writes every GDS under build/gds/ and the LEF
+under build/lef/. CI builds them from source, and no GDS is committed. `make plots` renders
+doc/caurb.png (the top) and doc/layout.png (the core) from those GDS files (layout/plot.py:
+diffusion, poly, n-well and Metal1 to Metal5 in the kit's colours).
+
+![caurb](caurb.png)
+
+## Top
+
+The top is 386.7 um by 701.1 um (0.271 mm2 of outline, without the coils). The core sits at the
+right. Every port of the core that the top wires leaves its left edge (layout/core.py, PORT
+EXITS) on Metal3 or Metal5. Left of the core runs a bus of vertical Metal4 trunks, one for each
+net (5 um wide for vdd and vss, 1 um for the others), and left of the bus the other four leaves
+stand in one column, from the top: caurb_feed, caurb_ota, caurb_switch and caurb_ref. Each leaf is
+turned by 270 degrees, so the Metal3 pins of its top edge face the bus, and each pin runs
+straight across to its trunk on Metal3. Metal4 is used in the bus only for trunks, and Metal3 and
+Metal5 cross it only horizontally, so no two nets meet there. The script lowers a leaf in steps of
+0.25 um until none of its pin lines comes within 0.3 um of another net's line on Metal3, and stops
+if it finds no such height within 100 um.
+
+| Net | Path |
+|---|---|
+| vp | reference to the mirror array (core exit at the lower gate line) and to the feed's bias |
+| d | the feed's drain sense on a trunk of its own, from a Metal5 exit at the drain bar's left end |
+| g | feed output to the row buses' exit at the top gate row; the IP's g port is labelled there |
+| vgr | OTA output to the feed and to the replica gate resistors |
+| vrd | replica drain to the OTA, the switch and the feed |
+| m0 to m3 | switch to the mirror units' drain tracks |
+| vref, iota, ota_a, ota_b, ota_t | reference and OTA to the core's input pair |
+| vdd, vss, rng | trunks that end at the top's upper edge, where the IP's ports are labelled |
+
+s, d and sr are labelled on the core's source bar, drain bar and sr bar. The LEF gives each of
+the seven ports its labelled shape and one obstruction over the outline on every metal layer that
+the IP uses (Metal1 to Metal5 and TopMetal1).
+
+The top is checked as a whole by signoff/top.toml: the kit's DRC, LVS against ip/caurb.sp with
+the five leaves' schematics as subcircuits, the LEF against the layout, and the high-range driver
+current at tt on the whole extracted flat.
+
+## Leaves
+
+| Leaf | Script | Size (um) | Area (um2) | Its own row (configuration) |
+|---|---|---|---|---|
+| caurb_core | layout/core.py | 190.0 by 176.5 | 33,528 | driver to replica current ratio (signoff/core.toml) |
+| caurb_ref | layout/ref.py | 84.5 by 100.5 | 8,492 | reference current (signoff/ref.toml) |
+| caurb_ota | layout/ota.py | 220.1 by 60.5 | 13,245 | offset in a stand-in replica loop (signoff/ota.toml) |
+| caurb_switch | layout/switch.py | 63.5 by 24.0 | 1,525 | drop across a switch (signoff/switch.toml) |
+| caurb_feed | layout/feed.py | 321.0 by 140.2 | 45,004 | gate-offset gain (signoff/feed.toml) |
+
+Every leaf but the core keeps to Metal1 to Metal3, with its ports as Metal3 pins on its top edge,
+except inside its MIM capacitors, whose plates are Metal5 and TopMetal1. The kit allows at most
+5625 um2 in one MIM (MIM.g), so the feed's 20 pF C1 is four 5 pF quarters, in the schematic too.
+
+signoff does not let a binding row pass on a bench that holds a leaf with no layout, so the OTA's
+and the switch's rows run on benches of their own that hold the block alone (benches/ota_offset.sp
+and benches/switch_drop.sp), and the reference's row reads its current through a copy of xm2
+(benches/ref_current.sp), since probes into devices give nothing on an extracted netlist.
+
+- **caurb_ref.** The 5 pF MIM fills the lower left and the start-up devices stand to its right.
+  The divider runs above the MIM as one row of 24 units with a dummy at each end, then xrlev and
+  xrref side by side in one orientation, then the beta-multiplier pair as B B A B B in pieces of
+  two 2 um fingers with vss dummies at the ends. The PMOS row at the top is xp1 xp2 xp3 xp2 xp1
+  with vdd dummies, so the three share the row's centroid.
+- **caurb_ota.** Five device rows, each over its own tap strip and Metal2 rail, with Metal2 track
+  channels between them, a column of Metal3 lines to the pins at the right, then xrz and the
+  5 pF xcc. The 21:1 loads and their copies share one row: the copies in the middle and the loads
+  in eight pieces mirrored about them (A5 B8 A5 B3, copies, A3 B5 A8 B5), so that each load's
+  centroid falls on its copy within 2 nm. The cascode pairs stand side by side, the mirror pair
+  under the cascode pair, and the slew boost's up and down devices are mirror images about one
+  axis through xdegen and xpbias_p.
+- **caurb_switch.** One PMOS row in a shared n-well: xon_k and xoff_k side by side for each unit,
+  with a dummy of the same size in xon0's off slot. Each unit is wired alike (a Metal3 riser from
+  its pin to xon_k's source and a drain riser into a two-level vrd tree), so m0 to m3 see the same
+  40.8 um of metal and the same eight via arrays, 1.03 mV at 120 uA by hand. The two decoder
+  inverters stand at the right end.
+- **caurb_feed.** C1 and Csense lie along the bottom and the resistors horizontally to their right:
+  R1a, R1b, R2 and xrsense in one row between two dummy rows, R_s and the four supply-term
+  sections below in the same orientation. The l = 4 um NMOS (bias, tails and sink) are two halves
+  each in mirror order, A B C D D C B A, in one row across the top, closed by the level sinks, and
+  their cascodes alike. The PMOS load and copy, their cascodes and the two followers are drawn
+  A B B A.
+
+## Core
 
 caurb_core (the driver with its replica, the mirror units and the OTA input pair) is drawn by
-layout/core.py, a klayout.db script that places the kit's nmos, pmos, rppd, ptap1 and ntap1
-PCells and draws the wiring between them. `make gds` writes build/gds/caurb_core.gds and prints
-the source-path calculation below; CI builds it from source, and no GDS is committed.
-`make plots` renders doc/layout.png from that GDS (layout/plot.py: diffusion, poly, n-well and
-Metal1 to Metal5 in the kit's colours).
+layout/core.py.
 
 ![caurb_core](layout.png)
 
-The other four blocks (caurb_ref, caurb_ota, caurb_switch, caurb_feed) are not drawn and are
-simulated as schematics.
-
 ## Floorplan
 
-The core is 188.0 um by 176.5 um (33,180 um2, from `signoff run signoff/core.toml`).
+The core is 190.0 um by 176.5 um (33,528 um2, from `signoff run signoff/core.toml`), with its port
+exits at the left edge.
 
 | Part | Where | What is drawn |
 |---|---|---|
@@ -151,15 +233,13 @@ Wiring capacitance by net, against the schematic's former estimates:
 Most of the drain capacitance is between the drain and source metal inside the array: Metal1
 strips 0.34 um apart over each finger, Metal2 pads and Metal3 bands over the other net's strips,
 and the Metal4 stripes. Widening the gap between the Metal4 stripes from 0.4 um to 0.7 um took
-150 fF off it; the rest comes with the finger layout. At 2.4 GHz 1 pF is -j66 ohm at the drain, and
-the output match of the specified load was chosen for the schematic, so S21 at tt falls from
-7.70 dB (schematic) to 5.60 dB (extracted, `signoff sim signoff/caurb.toml sp --corner tt`).
-The specification binds the S21 spread over corners and the Rollett factor, not S21 itself; an
-application retunes L_ch and C_out for the drawn drain.
+150 fF off it; the rest comes with the finger layout. At 2.4 GHz 1 pF is -j66 ohm at the drain,
+so S21 at tt fell from 7.70 dB (schematic) to 5.60 dB (extracted) with the schematic's output
+match. The match is now tuned to the drawn drain, 6.04 dB at tt (doc/failures.md).
 
 ## Simulation time
 
-Wall time of each bench's nominal run per corner in the clean-clone CI of commit 6ca96c2 (8 cores,
+These times are from before the other leaves were drawn. Wall time of each bench's nominal run per corner in the clean-clone CI of commit 6ca96c2 (8 cores,
 all runs of a configuration side by side), on the extracted core with the other blocks as
 schematics. dc is the sum over its 31 runs per corner (nominal and 30 mismatch samples).
 
