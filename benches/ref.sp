@@ -26,9 +26,18 @@ xc8 dall vp vcs vcs sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u p
 viota iota ndio 0
 xdio ndio ndio 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* XM2 COPY
+* An extracted block has no device probes, so the branch current is that of a copy of
+* xm2 held at the block's own gate, drain and source voltages. Unlike the voltage across
+* xrref, this reads the true current when the resistor is drawn at another width.
+egate ng 0 xref.vn 0 1
+edrain nd 0 vp 0 1
+esource ns 0 xref.vs 0 1
+vsense nd ndc 0
+xcopy ndc ng ns 0 sg13_lv_nmos w=16u l=0.26u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+
 .control
-save v(vdd) v(vp) v(vref) v(xref.vs) i(vsup) i(vd1) i(vd2) i(viota)
-+ @n.xref.xm2.nsg13_lv_nmos[ids] @n.xref.xs8.nsg13_lv_nmos[ids] @n.xref.xs1.nsg13_lv_pmos[ids]
+save v(vdd) v(vp) v(vref) v(xref.vs) i(vsup) i(vd1) i(vd2) i(viota) i(vsense)
 
 * OPERATING POINT
 op
@@ -39,9 +48,7 @@ let vsg_cell_mv = 1000*(v(vdd) - v(vp))
 * POWER-UP RAMP
 tran 20n 40u
 let icell = -i(vd1)
-let iref = @n.xref.xm2.nsg13_lv_nmos[ids]
-* the start-up current is the kick plus the sense branch
-let istart = abs(@n.xref.xs8.nsg13_lv_nmos[ids]) + abs(@n.xref.xs1.nsg13_lv_pmos[ids])
+let iref = i(vsense)
 let itotal = -i(vsup)
 let iota = i(viota)
 let drop = v(vdd) - v(vref)
@@ -52,7 +59,6 @@ meas tran iref_avg avg iref from=35u to=40u
 meas tran vr_avg avg vr from=35u to=40u
 meas tran drop_avg avg drop from=35u to=40u
 meas tran iota_avg avg iota from=35u to=40u
-meas tran istart_avg avg istart from=35u to=40u
 meas tran itotal_avg avg itotal from=35u to=40u
 meas tran icell_end find icell at=40u
 let level = 0.9*icell_end
@@ -62,7 +68,6 @@ let iref_ua = 1e6*iref_avg
 let vr_mv = 1e3*vr_avg
 let vref_drop_mv = 1e3*drop_avg
 let iota_ua = 1e6*iota_avg
-let istart_ua = 1e6*istart_avg
 let itotal_ua = 1e6*itotal_avg
 let icell_ua = 1e6*icell_end
 let t_run_us = 1e6*t_run
@@ -71,7 +76,6 @@ echo "iref_ua = $&iref_ua"
 echo "vr_mv = $&vr_mv"
 echo "vref_drop_mv = $&vref_drop_mv"
 echo "iota_ua = $&iota_ua"
-echo "istart_ua = $&istart_ua"
 echo "itotal_ua = $&itotal_ua"
 echo "icell_ua = $&icell_ua"
 echo "t_run_us = $&t_run_us"
