@@ -161,7 +161,11 @@ class Runner:
 
     def noise(self):
         self.bench("noise", "noise.sp", ["vn_1meg_nv"])
-        return noise_groups(read_raw(self.folder / "noise.raw"))
+        try:
+            cells = Path(self.netlist).read_text(errors="replace")
+        except OSError as error:
+            raise MeasureError(f"{self.netlist}: cannot read ({error.strerror})") from None
+        return noise_groups(read_raw(self.folder / "noise.raw"), feed_resistors(cells))
 
     def circuit(self):
         names = ["idrv_hi_ma", "idrv_lo_ma", "track_hi_pct", "track_lo_pct", "ratio"]
@@ -216,9 +220,10 @@ def read_raw(path):
 
 # NOISE GROUPS
 
-# the first group whose pattern matches a device's path takes its contribution
+# the first group whose pattern matches a device's path takes its contribution; feed_r
+# takes the feed's R1a, R1b and R2, whatever their names (feed_resistors)
 NOISE_GROUPS = {
-    "feed_r": r"xdut\.xfeed\.xr(1a|1b|2)\.",
+    "feed_r": None,
     "offset": r"xdut\.xfeed\.",
     "core": r"xdut\.xcore\.",
     "ref": r"xdut\.xref\.",
@@ -226,6 +231,24 @@ NOISE_GROUPS = {
     "switch": r"xdut\.xsw\.",
     "load": r"",
 }
+FEED_R_ENDS = ({"vgr", "vt"}, {"vt", "vf"}, {"vf", "g"})
+
+
+def feed_resistors(cells_text):
+    """Instance names of R1a, R1b and R2 in the cells' caurb_feed, found by their ends, since
+    an extracted netlist renumbers its devices but keeps the nets' names."""
+    body = re.search(r"^\.subckt\s+caurb_feed\b(.*?)^\.ends", cells_text, re.S | re.M | re.I)
+    if not body:
+        raise MeasureError("the cells hold no subcircuit caurb_feed")
+    found = []
+    for line in body[1].splitlines():
+        tokens = line.lower().split()
+        if len(tokens) > 4 and tokens[0].startswith("x") and "rppd" in tokens[3:5] \
+                and set(tokens[1:3]) in FEED_R_ENDS:
+            found.append(tokens[0])
+    if len(found) != len(FEED_R_ENDS):
+        raise MeasureError(f"caurb_feed has {len(found)} resistors between vgr, vt, vf and g, 3 expected")
+    return found
 
 
 def device_totals(vectors):
@@ -239,16 +262,21 @@ def device_totals(vectors):
     return totals
 
 
-def noise_groups(vectors):
+def noise_groups(vectors, feed_r):
     if "onoise_spectrum" not in vectors:
         raise MeasureError("the noise run has no onoise_spectrum")
-    groups = {name: 0.0 for name in NOISE_GROUPS}
+    patterns = dict(NOISE_GROUPS,
+                    feed_r=r"xdut\.xfeed\.(%s)\." % "|".join(re.escape(name) for name in feed_r))
+    groups = {name: 0.0 for name in patterns}
     totals = device_totals(vectors)
     if not totals:
         raise MeasureError("the noise run has no device contributions")
     for name, value in totals.items():
-        group = next(group for group, pattern in NOISE_GROUPS.items() if re.search(pattern, name))
+        group = next(group for group, pattern in patterns.items() if re.search(pattern, name))
         groups[group] += value ** 2
+    if groups["feed_r"] == 0:
+        raise MeasureError("no noise contribution of the feed's R1a, R1b and R2: "
+                           + ", ".join(feed_r))
     groups = {name: math.sqrt(power) for name, power in groups.items()}
     return groups, vectors["onoise_spectrum"]
 

@@ -190,7 +190,7 @@ def test_raw_file_garbled_or_missing_fails(name):
 
 def test_noise_groups_count_each_device_once():
     vectors = modelbench.read_raw(CASES / "model_raw_point.txt")
-    groups, spectrum = modelbench.noise_groups(vectors)
+    groups, spectrum = modelbench.noise_groups(vectors, ["xr1a", "xr1b", "xr2"])
     # R1a's total, not its total plus its parts
     assert groups["feed_r"] == pytest.approx(3e-9)
     assert groups["ref"] == pytest.approx(4e-9)
@@ -200,7 +200,37 @@ def test_noise_groups_count_each_device_once():
 
 def test_noise_without_spectrum_fails():
     with pytest.raises(MeasureError):
-        modelbench.noise_groups({"onoise_r.xdut.xref.xr1": 1e-9})
+        modelbench.noise_groups({"onoise_r.xdut.xref.xr1": 1e-9}, ["xr1a"])
+
+
+def test_noise_without_the_feed_resistors_fails():
+    vectors = modelbench.read_raw(CASES / "model_raw_point.txt")
+    with pytest.raises(MeasureError, match="R1a, R1b and R2"):
+        modelbench.noise_groups(vectors, ["x7", "x8", "x9"])
+
+
+FEED_CELLS = """.subckt caurb_feed vdd vss rng vp vrd d vgr vf g
+X105 vt vgr vss rppd l=3.39u w=1u b=0
+X170 vf vt vss rppd l=19.2u w=1u b=0
+X162 g vf vss rppd l=19u w=1u b=0
+X36 d ds vss rppd l=76.3u w=1u b=0
+X27 vss vss vss rppd l=126.5u w=1u b=0
+.ends
+"""
+
+
+def test_feed_resistors_found_by_their_ends():
+    assert modelbench.feed_resistors(FEED_CELLS) == ["x105", "x170", "x162"]
+
+
+def test_feed_resistors_missing_one_fails():
+    with pytest.raises(MeasureError, match="2 resistors"):
+        modelbench.feed_resistors(FEED_CELLS.replace("X162 g vf", "X162 g vx"))
+
+
+def test_feed_resistors_without_the_feed_fails():
+    with pytest.raises(MeasureError, match="no subcircuit caurb_feed"):
+        modelbench.feed_resistors(".subckt caurb_ref vdd vss\n.ends\n")
 
 
 def test_pair_differences_need_every_pair(monkeypatch):

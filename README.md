@@ -6,7 +6,8 @@ an ESD-merged match: a series MIM capacitor to the gate and a shunt coil from th
 Behind that capacitor the gate has no DC path, so CAURB injects the bias there through a
 filtered resistor feed. The bias comes from a replica of the driver, one fiftieth of its width,
 that a two-stage OTA holds at the current of a constant-gm reference. The range pin selects
-24 mA or 6 mA. Nothing is trimmed.
+24 mA or 6 mA. Nothing is trimmed. Every block is drawn, and the top, caurb, is placed from the
+five drawn leaves and comes with a LEF for the integrator.
 
 The reference is gm-matched: the NMOS pair of the beta multiplier is drawn from the driver's own
 finger length (l = 0.26 um), so it holds the driver's transconductance, not its current, nearly
@@ -83,7 +84,10 @@ from `make unit`). Part of R_s is shorted in the high range, because one value c
 densities. The low range also sinks a copy of the transconductor's bias at vt (1.8 uA at tt), a
 level that grows with the constant-gm current, because the low range's offset must grow with it
 to keep the range ratio centred over the corners. The offset follows the PA supply, the choke
-drop and vdd together.
+drop and vdd together. The unit's drain sensitivity falls as the supply rises, most at cold, so a
+resistor from the replica-side follower to ground takes a current that follows vrd out of the
+sink, and an always-on level sink gives its share back at tt. This supply term keeps the nominal
+tracking within about +/-1% at the three corners and the four supply-temperature crossings.
 
 The range pin steers three of the four mirror units between the replica and ground, and the
 fourth passes an always-on switch of the same size, so vp never moves. A slow linear loop is
@@ -150,24 +154,25 @@ signoff/pending.
 | Path | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, joined by ip/caurb.sp |
-| layout/ | layout/core.py, which draws caurb_core with the kit's PCells, and layout/plot.py, which renders it |
+| layout/ | one klayout.db script a leaf (core.py, ref.py, ota.py, switch.py, feed.py) on the helpers of draw.py, the top's placement (caurb.py), its LEF writer (lef.py) and the renderer (plot.py) |
 | benches/ | ngspice testbenches, the block benches of the model, and the application fixture (benches/load.sp) |
 | caurb/ | measurement code called by the benches, the model (model.py), its bench (modelbench.py) and Monte Carlo (montecarlo.py), the mismatch tables, the plots and the datasheet's table |
 | tests/ | pytest tests of the measurement code, the model and the stb bench's wiring, planted faults |
-| signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | the datasheet, the drawn core (layout.md), mismatch tables, plots, design review table and design failures |
+| signoff/ | sign-off configurations (one a drawn leaf, top.toml for the top, caurb.toml and crossings.toml for the whole circuit), the locked limits and the pending list |
+| doc/ | the datasheet, the layout of the top and the leaves (layout.md), mismatch tables, plots, design review table and design failures |
 
 ## Running
 
 | Command | What it does |
 |---|---|
 | `make` | the dc bench at tt |
-| `make test` | pytest, then the drawn core, then `signoff run` on signoff/core.toml, signoff/caurb.toml and signoff/crossings.toml (what CI runs through `.ci/run`) |
-| `make gds` | draws build/gds/caurb_core.gds (klayout with the kit's PCells) and prints the source-path calculation |
+| `make test` | pytest, then every GDS and the LEF, then `signoff run` on each configuration in signoff/: core, ref, ota, switch, feed, top, caurb and crossings (what CI runs through `.ci/run`) |
+| `make gds` | draws every leaf and the top into build/gds/ and writes build/lef/caurb.lef (klayout with the kit's PCells); the core prints its source-path calculation |
 | `make core` | `signoff run signoff/core.toml` alone: DRC, LVS, extraction and the ratio bench of the drawn core, and its layout fault |
-| `make plots` | renders doc/layout.png from the GDS, and draws doc/toggle.png, doc/powerup.png, doc/loop.png and doc/temperature.png from runs of the toggle, ramp, stb and dc benches at tt, slow and fast that it starts in build/plots (caurb/plots.py, about 7 minutes on 2 cores) |
+| `make plots` | renders doc/caurb.png (the top) and doc/layout.png (the core) from the GDS, and draws doc/toggle.png, doc/powerup.png, doc/loop.png and doc/temperature.png from runs of the toggle, ramp, stb and dc benches at tt, slow and fast that it starts in build/plots (caurb/plots.py, about 7 minutes on 2 cores) |
 | `make tracking-plot` | histograms of track_hi_pct, track_lo_pct and ratio at each corner, the samples of `make mismatch` against the model's Monte Carlo (build/model), into doc/tracking.png. It needs both and starts neither |
 | `make crossings` | `signoff run signoff/crossings.toml` alone |
+| `make crossings-mismatch` | 100 fixed-seed samples of the dc bench at the four supply-temperature crossings, into doc/mismatch.md |
 | `make unit` | the driver unit's drain-voltage sensitivity at each corner |
 | `make ref` | the reference block's bench at each corner |
 | `make mismatch` | 500 fixed-seed samples of the dc bench at each corner, into doc/mismatch.md (about 33 minutes on 8 cores) |

@@ -89,44 +89,44 @@ Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs
 its first line.
 
 <!-- BEGIN electrical: written by `make datasheet` (python3 -m caurb.datasheet) -->
-Run: `signoff run signoff/caurb.toml` in `.ci/run` on a clean clone of commit 69e189f. Every figure is from the transistors with caurb_core as extracted and the other four blocks as schematics, except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
+Run: `signoff run signoff/caurb.toml` in `.ci/run` on a clean clone of commit 98d0c61. Every figure is from the transistors, as the source column names them (extracted IP: all five leaves extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
 
 | Parameter | Range | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| Driver current | high | 23.75 | 14.29 | 36.26 | mA | extracted core |
-| Driver current | low | 5.95 | 3.58 | 9.08 | mA | extracted core |
-| Driver current, model | high | 23.72 | 14.28 | 36.25 | mA | model |
-| Driver current, model | low | 5.95 | 3.58 | 9.07 | mA | model |
-| Model against transistors | high | -0.11 | -0.09 | -0.03 | % | model and extracted core |
-| Model against transistors | low | 0.00 | 0.05 | -0.10 | % | model and extracted core |
-| Tracking, driver against 50 replicas | high | 0.67 | -0.22 | 0.76 | % | extracted core |
-| Tracking, driver against 50 replicas | low | 0.85 | -0.05 | 0.89 | % | extracted core |
-| Tracking, model | high | 0.58 | -0.27 | 0.63 | % | model |
-| Tracking, model | low | 0.87 | 0.03 | 0.69 | % | model |
-| Low to high range ratio |  | 0.2504 | 0.2504 | 0.2503 |  | extracted core |
-| Gate offset, replica gate to driver gate | high | 5.55 | 5.40 | 5.23 | mV | extracted core |
-| Gate offset, replica gate to driver gate | low | 5.56 | 4.75 | 6.19 | mV | extracted core |
-| Replica current | high | 471.8 | 286.4 | 719.7 | uA | extracted core |
-| Replica current | low | 118.0 | 71.6 | 179.9 | uA | extracted core |
-| Driver gate current |  | -0.15 | 0.12 | -4.68 | nA | extracted core |
-| S21 at 2.4 GHz |  | 5.60 | 4.82 | 6.20 | dB | extracted core |
-| Lowest Rollett factor, 0.1 GHz to 20 GHz | high | 1.43 | 1.44 | 1.43 |  | extracted core |
-| Lowest Rollett factor, 0.1 GHz to 20 GHz | low | 1.36 | 1.44 | 1.33 |  | extracted core |
-| Replica loop phase margin | high | 87.0 | 87.7 | 86.0 | deg | extracted core |
-| Replica loop phase margin | low | 86.6 | 87.3 | 85.9 | deg | extracted core |
-| Replica loop unity-gain frequency | high | 0.46 | 0.34 | 0.66 | MHz | extracted core |
-| Replica loop unity-gain frequency | low | 0.69 | 0.50 | 0.96 | MHz | extracted core |
-| Settling to 2% from the start of a 10 us supply ramp | high | 10.60 | 10.74 | 10.42 | us | extracted core |
-| Settling to 2% from the start of a 10 us supply ramp | low | 10.70 | 10.84 | 10.52 | us | extracted core |
-| Settling to 2% after the range pin falls |  | 1.11 | 1.29 | 0.97 | us | extracted core |
-| Settling to 2% after the range pin rises |  | 1.16 | 1.32 | 1.03 | us | extracted core |
-| Settling to 2% after five toggles 2 us apart |  | 1.16 | 1.32 | 1.03 | us | extracted core |
-| Replica gate shift under -5 dBm at 2.4 GHz | high | 0.020 | 0.035 | 0.034 | mV | extracted core |
-| Replica gate shift under -5 dBm at 2.4 GHz | low | 0.049 | 0.032 | 0.053 | mV | extracted core |
-| Bias current excluding the driver |  | 0.738 | 0.451 | 1.121 | mA | extracted core |
-| Gate noise at 1 MHz, from .noise |  | 10.0 | 8.4 | 12.0 | nV/rtHz | extracted core |
-| of it the feed's R1a, R1b and R2 |  | 7.1 | 6.1 | 8.0 | nV/rtHz | model |
-| of it the reference and mirror |  | 6.1 | 5.2 | 7.8 | nV/rtHz | model |
+| Driver current | high | 23.69 | 14.36 | 35.84 | mA | extracted IP |
+| Driver current | low | 5.92 | 3.62 | 8.90 | mA | extracted IP |
+| Driver current, model | high | 23.66 | 14.35 | 35.83 | mA | model |
+| Driver current, model | low | 5.92 | 3.62 | 8.90 | mA | model |
+| Model against transistors | high | -0.11 | -0.10 | -0.03 | % | model and extracted IP |
+| Model against transistors | low | 0.01 | 0.02 | -0.06 | % | model and extracted IP |
+| Tracking, driver against 50 replicas | high | 0.40 | 0.28 | -0.39 | % | extracted IP |
+| Tracking, driver against 50 replicas | low | 0.42 | 1.00 | -1.06 | % | extracted IP |
+| Tracking, model | high | 0.31 | 0.22 | -0.52 | % | model |
+| Tracking, model | low | 0.45 | 1.06 | -1.22 | % | model |
+| Low to high range ratio |  | 0.2500 | 0.2518 | 0.2483 |  | extracted IP |
+| Gate offset, replica gate to driver gate | high | 5.74 | 5.15 | 6.29 | mV | extracted IP |
+| Gate offset, replica gate to driver gate | low | 5.75 | 4.42 | 7.29 | mV | extracted IP |
+| Replica current | high | 471.8 | 286.4 | 719.7 | uA | extracted IP |
+| Replica current | low | 118.0 | 71.6 | 179.9 | uA | extracted IP |
+| Driver gate current |  | -0.15 | 0.12 | -4.75 | nA | extracted IP |
+| S21 at 2.4 GHz |  | 6.03 | 5.26 | 6.51 | dB | extracted IP |
+| Lowest Rollett factor, 0.1 GHz to 20 GHz | high | 1.49 | 1.51 | 1.50 |  | extracted IP |
+| Lowest Rollett factor, 0.1 GHz to 20 GHz | low | 1.42 | 1.49 | 1.39 |  | extracted IP |
+| Replica loop phase margin | high | 80.7 | 82.1 | 79.0 | deg | extracted IP |
+| Replica loop phase margin | low | 78.3 | 79.8 | 77.0 | deg | extracted IP |
+| Replica loop unity-gain frequency | high | 0.42 | 0.30 | 0.59 | MHz | extracted IP |
+| Replica loop unity-gain frequency | low | 0.58 | 0.42 | 0.82 | MHz | extracted IP |
+| Settling to 2% from the start of a 10 us supply ramp | high | 10.53 | 10.62 | 10.36 | us | extracted IP |
+| Settling to 2% from the start of a 10 us supply ramp | low | 10.64 | 10.77 | 10.47 | us | extracted IP |
+| Settling to 2% after the range pin falls |  | 1.13 | 1.32 | 0.99 | us | extracted IP |
+| Settling to 2% after the range pin rises |  | 1.17 | 1.34 | 1.03 | us | extracted IP |
+| Settling to 2% after five toggles 2 us apart |  | 1.17 | 1.34 | 1.03 | us | extracted IP |
+| Replica gate shift under -5 dBm at 2.4 GHz | high | 0.027 | 0.032 | 0.002 | mV | extracted IP |
+| Replica gate shift under -5 dBm at 2.4 GHz | low | 0.004 | 0.028 | 0.001 | mV | extracted IP |
+| Bias current excluding the driver |  | 0.744 | 0.456 | 1.130 | mA | extracted IP |
+| Gate noise at 1 MHz, from .noise |  | 9.8 | 8.4 | 11.7 | nV/rtHz | extracted IP |
+| of it the feed's R1a, R1b and R2 |  | 0.0 | 0.0 | 0.0 | nV/rtHz | model |
+| of it the reference and mirror |  | 5.9 | 5.2 | 7.4 | nV/rtHz | model |
 <!-- END electrical -->
 
 The driver current follows the constant-gm reference, so it moves from 14.29 mA (slow) to
