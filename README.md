@@ -117,37 +117,46 @@ contributions of the gate noise by block, as an estimate.
 ## Results
 
 doc/datasheet.md gives every figure per corner and range, with its source and run, and the plots.
-The figures below are from the clean-clone CI run of commit 69e189f (extracted core, the other four
-blocks as schematics) unless a line names another run.
+The figures below are from the clean-clone CI run of commit 98d0c61, with all five leaves
+extracted (capacitance only) in every full-circuit row, unless a line names another run.
 
-- **Tracking under mismatch**, the main figure (`make mismatch`, 500 fixed-seed samples, extracted
-  core): mean +/- 3 sigma within -5.84% to +5.48% in the high range and -8.69% to +8.76% in the low range over the three corners. The worst case is the low range at slow, +8.76% at mean + 3 sigma, which leaves
-  1.24% under the specification's 10%.
-- **Model**: within 0.12% of the transistors on driver current at every corner and range,
-  and its Monte Carlo sigma is 0.91 to 0.96 of the 500-sample runs' (doc/mismatch.md).
-- **Range ratio**: 0.2503 to 0.2504 nominal at tt, slow and fast. Under mismatch (stretch row
-  ratio_mismatch) it is met at tt and fast and missed at slow, where the ratio's sigma alone
-  (0.0027) is wider than a sixth of the window (doc/failures.md).
-- **Driver current** at tt, high range: 23.75 mA (idrv_typ, 21.6 mA to 26.4 mA). Over the
-  corners it follows the constant-gm reference, 14.29 mA (slow) to 36.26 mA (fast),
-  the trade for a flat S21 (spread 1.38 dB).
-- **Stability and settling**: phase margin at least 85.9 deg, range toggles within
-  1.32 us, power-up within 10.84 us of the ramp start, Rollett factor at least
-  1.33 from 0.1 GHz to 20 GHz.
-- **Rectification** at most 0.053 mV against 3 mV, **bias current** 0.738 mA at tt,
-  **gate noise** at 1 MHz at most 12.0 nV/rtHz (stretch row, 15 nV/rtHz).
+- **Tracking under mismatch**, the main figure (30 fixed-seed samples at each corner): mean
+  +/- 3 sigma within -4.98% to +5.67% in the high range and -7.05% to +9.42% in the low range.
+  The worst case is the low range at slow, +9.42%, which leaves 0.58% under the specification's
+  10%. The 500-sample tables of doc/mismatch.md are older runs, each labelled with its netlist.
+- **Supply-temperature crossings** (`make crossings-mismatch`, 100 samples, doc/mismatch.md):
+  every crossing within 10% at mean +/- 3 sigma, the worst -8.48% in the low range at ss,
+  1.32 V, -40 C. Those runs took the core extracted and the other four blocks as schematics.
+- **Model**: within 0.11% of the transistors on driver current at every corner and range.
+- **Range ratio**: 0.2483 to 0.2518 nominal at tt, slow and fast. Under mismatch (stretch row
+  ratio_mismatch) it is missed at slow, 0.2438 to 0.2599 in 30 samples (doc/failures.md).
+- **Driver current** at tt, high range: 23.69 mA (idrv_typ, 21.6 mA to 26.4 mA). Over the
+  corners it follows the constant-gm reference, 14.36 mA (slow) to 35.84 mA (fast),
+  the trade for a flat S21 (5.26 dB to 6.51 dB, spread 1.25 dB).
+- **Stability and settling**: phase margin at least 77.0 deg, range toggles within 1.34 us,
+  power-up within 10.77 us of the ramp start, Rollett factor at least 1.39 from 0.1 GHz to
+  20 GHz.
+- **Rectification** at most 0.032 mV against 3 mV, **bias current** 0.744 mA at tt,
+  **gate noise** at 1 MHz at most 11.7 nV/rtHz (stretch row, 15 nV/rtHz).
+- **Crossings without mismatch** (signoff/crossings.toml): nominal tracking within -2.20% to
+  +1.64% and the ratio within 0.2467 to 0.2534 over the supply, temperature, passive, PA-supply
+  and choke cases; phase margin at least 76.1 deg, settling within 1.51 us, Rollett factor at
+  least 1.33.
 
-The drawn core passes the kit's DRC and LVS, and its own bench, on the core extracted with wire
-resistance, puts the driver 0.42% (high range) and 0.17% (low range) above 50 replicas at equal
-gate and drain voltages: the replica's source lines copy the driver's source path within that
-(`signoff run signoff/core.toml`, doc/layout.md). The full-circuit rows take the core with
-capacitance only.
+Each drawn leaf and the top pass the kit's DRC and LVS, in configurations of their own:
 
-The crossings run without mismatch. At ss, 1.32 V, -40 C, 100 fixed-seed samples on the
-extracted core (`signoff sim signoff/crossings.toml dc --corner ss_highv_cold --samples 100`)
-give low-range tracking of -11.15% at mean - 3 sigma (mean -3.03%, sigma 2.71%, lowest sample -8.62%), because the gate offset follows the unit's drain
-sensitivity less well at that supply than at the locked corners. This is listed in
-signoff/pending.
+| Configuration | Cell | Area (um2) | Its row, worst over tt, slow and fast |
+|---|---|---|---|
+| signoff/core.toml | caurb_core | 33,528 | driver to 50 replicas at equal drain voltages, 50.21 (480 uA) and 50.09 (120 uA), extracted with wire resistance |
+| signoff/ref.toml | caurb_ref | 8,492 | branch current 37.1 uA (slow) to 89.3 uA (fast) |
+| signoff/ota.toml | caurb_ota | 13,245 | offset -0.47 mV to +0.96 mV |
+| signoff/switch.toml | caurb_switch | 1,525 | drop across a switch at most 13.98 mV (slow) |
+| signoff/feed.toml | caurb_feed | 45,004 | gate-offset gain 0.0258 to 0.0271 |
+| signoff/top.toml | caurb | 271,100 | driver current 23.69 mA at tt on the whole extracted flat, and its LEF |
+
+The core's source-path residual (0.42% high and 0.17% low against 50 replicas) is seen only by
+its own bench with wire resistance; the full-circuit rows take capacitance only. The aim of S21
+at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pending.
 
 ## Files
 
@@ -180,13 +189,18 @@ signoff/pending.
 | `make datasheet` | the datasheet's electrical table, from the logs of the last `make signoff` |
 | `make breakdown` | the low-range sigma at slow split into its sources, into doc/mismatch.md (about 20 minutes on 8 cores) |
 
-`.ci/run` on a clean clone with an empty HOME took 16 min 19 s on 8 cores, with `make plots` running beside it on 2 of them on 8 cores (commit 69e189f), with every
-row on the extracted core. CI ends with SIGNOFF PASS for all three configurations
-(signoff/core.toml, signoff/caurb.toml and signoff/crossings.toml). The four planted faults are caught: the beta
-multiplier's rppd at half its width drops the driver current at tt to 10.08 mA (idrv_typ,
-and the model predicts 10.07 mA), the Miller capacitor at a tenth drops pm_lo to
-40.1 deg to 46.0 deg, the swapped range decoder moves the ratio to 4.03 to 4.24, and sr strapped to s
-inside the drawn core fails LVS of caurb_core (the ports s and sr are shorted).
+`.ci/run` on a clean clone with an empty HOME took CI_TIME on 8 cores (commit CI_COMMIT), with
+every full-circuit row on the extracted IP. It ends with SIGNOFF PASS for all eight
+configurations: the five leaves (signoff/core.toml, ref.toml, ota.toml, switch.toml and
+feed.toml), the top (signoff/top.toml), the whole circuit (signoff/caurb.toml) and the crossings
+(signoff/crossings.toml). Most of the time goes to signoff/caurb.toml (its rows about 16 min, most
+of it the rectification bench, and its faults about 3 min) and signoff/crossings.toml (about
+7 min); each leaf's configuration takes well under a minute and the top's about half a minute.
+The four planted faults are caught. Three are slips drawn in both the schematic and the layout,
+so LVS still matches and the extracted netlist carries them: the beta multiplier's rppd at half
+its width drops the driver current at tt to 10.31 mA (idrv_typ), the Miller capacitor at a tenth
+drops pm_lo to 38.9 deg to 41.1 deg, and the swapped range decoder moves the ratio to 4.05 to
+4.24. The fourth, sr strapped to s inside the drawn core, fails LVS of caurb_core.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice, KLayout and the IHP SG13G2 kit under $PDK_ROOT, and Python with NumPy and matplotlib.

@@ -8,7 +8,8 @@ current of a constant-gm reference. A range pin selects 24 mA or 6 mA of driver 
 typical corner. Nothing is trimmed.
 
 - Driver current tracks 50 times the replica current within +/-10% at mean +/- 3 sigma of
-  mismatch at tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C), on the extracted core.
+  mismatch at tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) and at the four
+  supply-temperature crossings, on the extracted IP.
 - Two ranges, 4:1, switched by current steering, settled to 2% within 1.4 us.
 - The constant-gm reference is drawn from the driver's own finger (l = 0.26 um), so the driver's
   transconductance, and with it S21, moves little over the corners.
@@ -137,7 +138,8 @@ three corners is 1.38 dB. The high range at tt is held to 21.6 mA to 26.4 mA
 ## Mismatch
 
 The main figure is the tracking under mismatch, untrimmed. The table gives 500 fixed-seed
-samples of the dc bench at each corner on the extracted core (`make mismatch`) and 100,000
+samples of the dc bench at each corner (`make mismatch`, on the extracted core with the other
+blocks as schematics and before the gate offset had its supply term) and 100,000
 samples of the model's Monte Carlo (`make model`), both from doc/mismatch.md.
 
 | Corner | Figure | Transistors, 500 samples, mean +/- 3 sigma | Model, 100,000 samples, mean +/- 3 sigma | Limit |
@@ -170,8 +172,8 @@ give, and no lever of a 1:50 replica at the driver's length was found that gives
 ## Performance plots
 
 All plots are made by `make plots` (`make tracking-plot` for the histograms) from the benches'
-own output, with caurb_core extracted and the other blocks as schematics. Each names its run at
-its foot.
+own output. They were drawn before the other blocks were drawn, with caurb_core extracted and
+the other blocks as schematics, and were not drawn again. Each names its run at its foot.
 
 ![Range toggle](toggle.png)
 
@@ -238,10 +240,9 @@ operating point.
 
 Every open item is in signoff/pending, which CI prints. At the time of writing there is one:
 
-- The crossings run without mismatch. At ss, 1.32 V, -40 C, 100 fixed-seed samples on the
-  extracted core give low-range tracking of -11.15% at mean - 3 sigma (mean -3.03%, sigma
-  2.71%), against -10%, because the gate offset's slope does not follow the driver unit's drain
-  sensitivity over the supply at cold.
+- S21 at 2.4 GHz is 6.03 dB at tt on the drawn IP, against an aim of 7 dB. The output match is
+  retuned to the drawn drain and both ports are matched, so the loss is the drain's 1.2 pF of
+  wiring (doc/failures.md).
 
 The stretch row ratio_mismatch misses at slow (above). Stretch rows gate nothing and are not
 listed there.
