@@ -198,7 +198,8 @@ of it the rectification bench, and its faults about 3 min) and signoff/crossings
 7 min); each leaf's configuration takes well under a minute and the top's about half a minute.
 The four planted faults are caught. Three are slips drawn in both the schematic and the layout,
 so LVS still matches and the extracted netlist carries them: the beta multiplier's rppd at half
-its width drops the driver current at tt to 10.31 mA (idrv_typ), the Miller capacitor at a tenth
+its width drops the driver current at tt to 10.31 mA (idrv_typ; the model bench on a patched
+copy, `signoff sim signoff/caurb.toml model --corner tt`, predicts 10.30 mA), the Miller capacitor at a tenth
 drops pm_lo to 38.9 deg to 41.1 deg, and the swapped range decoder moves the ratio to 4.05 to
 4.24. The fourth, sr strapped to s inside the drawn core, fails LVS of caurb_core.
 
