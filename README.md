@@ -117,7 +117,7 @@ contributions of the gate noise by block, as an estimate.
 ## Results
 
 doc/datasheet.md gives every figure per corner and range, with its source and run, and the plots.
-The figures below are from the clean-clone CI run of commit 98d0c61, with all five leaves
+The figures below are from the clean-clone CI run of commit 6230017, with all five leaves
 extracted (capacitance only) in every full-circuit row, unless a line names another run.
 
 - **Tracking under mismatch**, the main figure (30 fixed-seed samples at each corner): mean
@@ -189,8 +189,9 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 | `make datasheet` | the datasheet's electrical table, from the logs of the last `make signoff` |
 | `make breakdown` | the low-range sigma at slow split into its sources, into doc/mismatch.md (about 20 minutes on 8 cores) |
 
-`.ci/run` on a clean clone with an empty HOME took CI_TIME on 8 cores (commit CI_COMMIT), with
-every full-circuit row on the extracted IP. It ends with SIGNOFF PASS for all eight
+`.ci/run` on a clean clone with an empty HOME took 34 min 33 s on 8 cores (commit 6230017), with
+every full-circuit row on the extracted IP, while a 500-sample mismatch run used 3 of the cores at
+a lower priority. That is past the aim of 30 min; the same run on commit 98d0c61 took 29 min 8 s. It ends with SIGNOFF PASS for all eight
 configurations: the five leaves (signoff/core.toml, ref.toml, ota.toml, switch.toml and
 feed.toml), the top (signoff/top.toml), the whole circuit (signoff/caurb.toml) and the crossings
 (signoff/crossings.toml). Most of the time goes to signoff/caurb.toml (its rows about 16 min, most

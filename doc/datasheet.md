@@ -90,7 +90,7 @@ Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs
 its first line.
 
 <!-- BEGIN electrical: written by `make datasheet` (python3 -m caurb.datasheet) -->
-Run: `signoff run signoff/caurb.toml` in `.ci/run` on a clean clone of commit 98d0c61. Every figure is from the transistors, as the source column names them (extracted IP: all five leaves extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
+Run: `signoff run signoff/caurb.toml` in `.ci/run` on a clean clone of commit 6230017. Every figure is from the transistors, as the source column names them (extracted IP: all five leaves extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
 
 | Parameter | Range | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ Run: `signoff run signoff/caurb.toml` in `.ci/run` on a clean clone of commit 98
 | Replica gate shift under -5 dBm at 2.4 GHz | low | 0.004 | 0.028 | 0.001 | mV | extracted IP |
 | Bias current excluding the driver |  | 0.744 | 0.456 | 1.130 | mA | extracted IP |
 | Gate noise at 1 MHz, from .noise |  | 9.8 | 8.4 | 11.7 | nV/rtHz | extracted IP |
-| of it the feed's R1a, R1b and R2 |  | 0.0 | 0.0 | 0.0 | nV/rtHz | model |
+| of it the feed's R1a, R1b and R2 |  | 7.1 | 6.1 | 8.0 | nV/rtHz | model |
 | of it the reference and mirror |  | 5.9 | 5.2 | 7.4 | nV/rtHz | model |
 <!-- END electrical -->
 
