@@ -30,11 +30,19 @@ fast and misses at slow, 0.2425 to 0.2585 against 0.2425 to 0.2575, with its mea
 Before the low range got its level sink (doc/failures.md) the low range at slow reached 8.74%
 and the ratio there 0.2394 to 0.2553.
 
+On the extracted IP (all five leaves extracted, the supply term in the gate offset) the 500
+samples were run again at tt only (`signoff sim signoff/caurb.toml dc --corner tt --samples
+500`, commit 6230017): track_hi_pct -3.61% to +4.47% (sigma 1.35%), track_lo_pct -6.00% to
++6.97% (sigma 2.16%) and the ratio 0.2438 to 0.2564 at mean +/- 3 sigma. The runs at slow and
+fast were not repeated on the extracted IP for lack of time; in CI their 30-sample rows give
+track_lo -7.05% to +9.42% at slow.
+
 ## Supply-temperature crossings
 
-The four crossings of supply and temperature run 100 fixed-seed samples each. The gate offset
-carries a supply term since these runs (doc/failures.md), and every crossing holds the main
-figure within 10% at mean +/- 3 sigma.
+The four crossings of supply and temperature run 100 fixed-seed samples each, with the supply
+term in the gate offset (doc/failures.md). Every crossing holds the main figure within 10% at
+mean +/- 3 sigma. These runs took the core extracted and the other four blocks as schematics,
+before those were drawn, and were not repeated on the extracted IP.
 
 <!-- BEGIN crossings: written by `make crossings-mismatch` (python3 -m caurb.mismatch crossings) -->
 Run: `signoff sim signoff/crossings.toml dc --corner CORNER --samples 100` for each crossing, fixed seeds.
