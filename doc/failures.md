@@ -264,3 +264,25 @@ gives into Q = 10 coils, and the drain's 1.2 pF of wiring lowers it. A match can
 The remaining lever is the drain capacitance of the drawn core (the drain and source metal of 500
 fingers side by side), which was not changed here. The aim stays listed in signoff/pending with
 its best figure.
+
+## Drawing the other leaves
+
+- **The feed's C1 broke the kit's largest MIM.** The first DRC of caurb_feed failed MIM.g (at
+  most 5625 um2 in one MIM) at the single 115.4 um C1. C1 is now four abutted 57.7 um quarters
+  under one TopMetal1 sheet, and the schematic splits xc1 the same way, since the kit's LVS adds
+  the area and perimeter of parallel MIMs.
+- **Switch sources left open.** The first LVS of caurb_switch failed because each off-switch's
+  source pad had Metal2 but no Via1. It is drawn with its pad now.
+- **Switch wiring at slow.** With wire resistance, in a scratch configuration outside CI, the
+  first cut of caurb_switch added 2.5 mV at 480 uA and reached 16.39 mV at slow against the
+  15 mV that the design allows. Wider tracks and more vias brought the wiring to 1.03 mV, 15.00 mV
+  at slow at 120 uA a unit. The capacitance-only row gives 13.98 mV, and in the replica loop a unit
+  carries about 71 uA at slow.
+- **Device probes on extracted blocks.** benches/ref.sp read the branch current as
+  @n.xref.xm2...[ids], which an extracted netlist, whose devices are renumbered, does not have.
+  The model bench then failed. The bench now reads a copy of xm2 held at the block's own node
+  voltages. For the same reason the model's noise grouping gave 0.0 nV/rtHz for the feed's
+  resistors on the extracted feed. It now finds R1a, R1b and R2 by their nets and fails when it
+  finds none.
+- **Binding rows on undrawn blocks.** signoff fails a binding row whose bench holds a leaf with no
+  layout, so the OTA's and the switch's own rows run on benches that hold the block alone.
