@@ -16,9 +16,9 @@ GDS = os.path.dirname(OUT)
 # the bus. Metal3 and Metal5 cross the bus horizontally; nothing else uses Metal4 there.
 CORE_EXIT_X = -61.0
 BUS_RIGHT = CORE_EXIT_X - 2.0
-TRUNK_PITCH = 2.5
-SIGNAL_W = 1.0
-SUPPLY_W = 5.0
+TRUNK_PITCH = 2.5              # 1.5 um between trunks, room for via landings
+SIGNAL_W = 1.0                 # vrd, the largest signal, carries 480 uA
+SUPPLY_W = 5.0                 # by hand, under 5 mV along vdd at the bias current of 0.74 mA
 SUPPLIES = ("vdd", "vss")
 # left to right; the supplies take a wider pitch
 TRUNKS = ["vdd", "vss", "rng", "vp", "iota", "vref", "vgr", "vrd", "ota_a", "ota_b", "ota_t",
