@@ -18,7 +18,7 @@ CORE_EXIT_X = -61.0
 BUS_RIGHT = CORE_EXIT_X - 2.0
 TRUNK_PITCH = 2.5              # 1.5 um between trunks, room for via landings
 SIGNAL_W = 1.0                 # vrd, the largest signal, carries 480 uA
-SUPPLY_W = 5.0                 # by hand, under 5 mV along vdd at the bias current of 0.74 mA
+SUPPLY_W = 5.0                 # by hand, about 5 mV from the vdd port down to the core at 0.48 mA
 SUPPLIES = ("vdd", "vss")
 # left to right; the supplies take a wider pitch
 TRUNKS = ["vdd", "vss", "rng", "vp", "iota", "vref", "vgr", "vrd", "ota_a", "ota_b", "ota_t",
