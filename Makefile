@@ -5,7 +5,9 @@ CROSSINGS := signoff/crossings.toml
 CORE := signoff/core.toml
 CORNERS := tt slow fast
 MISMATCH_SAMPLES ?= 500
-KLAYOUT ?= klayout
+# The kit's PCell library writes its preprocessed modules to fixed names in the temporary
+# folder, so klayout runs side by side (the fault builds) get a folder each.
+KLAYOUT ?= TMPDIR=$$(mktemp -d) klayout
 CORE_GDS := build/gds/caurb_core.gds
 LEAF_GDS := $(CORE_GDS) $(patsubst %,build/gds/caurb_%.gds,ref ota switch feed)
 TOP_GDS := build/gds/caurb.gds

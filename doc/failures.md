@@ -286,3 +286,15 @@ its best figure.
   finds none.
 - **Binding rows on undrawn blocks.** signoff fails a binding row whose bench holds a leaf with no
   layout, so the OTA's and the switch's own rows run on benches that hold the block alone.
+
+## Fault builds racing in the temporary folder
+
+In one clean-clone CI run (commit 11a5d5f) the range_decoder fault's build failed, so signoff
+counted it as no catch: klayout stopped with "No such file or directory:
+'/tmp/via_stack_code_pre.py'". The same fault was caught in the two runs before it.
+
+Cause: the kit's PCell library writes each preprocessed module to a fixed name in the
+temporary folder and deletes it after loading, and signoff builds the three faults side by side.
+
+Fix: the Makefile gives every klayout run a temporary folder of its own (TMPDIR). It was
+checked by rebuilding the switch, the top and the LEF, but not yet by a clean-clone CI run.
