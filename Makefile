@@ -9,9 +9,10 @@ MISMATCH_SAMPLES ?= 500
 # folder, so klayout runs side by side (the fault builds) get a folder each.
 KLAYOUT ?= TMPDIR=$$(mktemp -d) klayout
 CORE_GDS := build/gds/caurb_core.gds
-LEAF_GDS := $(CORE_GDS) $(patsubst %,build/gds/caurb_%.gds,ref ota switch feed)
+LEAF_GDS := $(CORE_GDS) $(patsubst %,build/gds/caurb_%.gds,ref ota switch feed scale trim)
 TOP_GDS := build/gds/caurb.gds
 TOP_LEF := build/lef/caurb.lef
+TRIM_GDS := build/trim/flow/results/ihp-sg13g2/trim/base/6_final.gds
 # the kit's PCell library, found by klayout on this path
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BREAKDOWN_SAMPLES ?= 200
@@ -20,7 +21,7 @@ PLOT_CORES ?= 2
 MODEL_RUNS ?= build/model
 
 .PHONY: all gds plots tracking-plot test pytest signoff core crossings unit ref mismatch \
-	crossings-mismatch model datasheet breakdown clean
+	crossings-mismatch trim-mismatch model datasheet breakdown clean
 
 all: gds
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 0
@@ -28,7 +29,7 @@ all: gds
 test: pytest signoff
 
 # every drawn leaf, the top and its LEF; the core prints its source-path report
-gds: $(LEAF_GDS) $(TOP_GDS) $(TOP_LEF)
+gds: $(LEAF_GDS) $(TOP_GDS) $(TOP_LEF) build/trim/caurb_trim.sp
 
 $(CORE_GDS): layout/core.py layout/draw.py
 	mkdir -p $(dir $@)
@@ -39,8 +40,8 @@ build/gds/caurb_%.gds: layout/%.py layout/draw.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -r $< -rd out=$@
 
-# the top, placed from the five leaves, and its LEF
-$(TOP_GDS): layout/caurb.py layout/draw.py $(LEAF_GDS)
+# the top, placed from the six drawn leaves and the routed trim register, and its LEF
+$(TOP_GDS): layout/caurb.py layout/draw.py $(LEAF_GDS) $(TRIM_GDS)
 	$(KLAYOUT) -zz -r layout/caurb.py -rd out=$@
 
 $(TOP_LEF): layout/lef.py $(TOP_GDS)
@@ -82,12 +83,15 @@ tracking-plot:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in turn: each drawn leaf, the top, the whole circuit and the
-# crossings; any verdict failing fails the target
-LEAF_CONFIGS := $(CORE) signoff/ref.toml signoff/ota.toml signoff/switch.toml signoff/feed.toml
+# every configuration in turn: each drawn leaf, the register, the top, the whole circuit,
+# the crossings and the trimmed range; any verdict failing fails the target
+LEAF_CONFIGS := $(CORE) signoff/ref.toml signoff/ota.toml signoff/switch.toml signoff/feed.toml \
+	signoff/scale.toml
+TRIM := signoff/trim.toml
 signoff: gds
 	status=0; \
-	for config in $(LEAF_CONFIGS) signoff/top.toml $(CONFIG) $(CROSSINGS); do \
+	for config in $(LEAF_CONFIGS) signoff/register.toml signoff/top.toml $(CONFIG) $(CROSSINGS) \
+	    $(TRIM); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	exit $$status
@@ -144,6 +148,17 @@ datasheet:
 	$(PYTHON) -m caurb.datasheet doc/datasheet.md build/signoff/caurb \
 	  "\`signoff run signoff/caurb.toml\` (make signoff)"
 
+# 100 fixed-seed samples of the trim steps, all 16 codes through the register, at each
+# corner, into doc/mismatch.md. As in make mismatch, only exit codes other than 1 stop it.
+TRIM_SAMPLES ?= 100
+trim-mismatch: gds
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(TRIM) step --corner $$corner --samples $(TRIM_SAMPLES) \
+	    --out build/trim-mismatch/$$corner || [ $$? -eq 1 ] || exit 1; \
+	done
+	$(PYTHON) -m caurb.mismatch trim $(TRIM_SAMPLES) doc/mismatch.md \
+	  $(addprefix build/trim-mismatch/,$(CORNERS))
+
 # low-range sigma at slow split into its sources, in scratch copies under build/
 breakdown:
 	$(PYTHON) -m caurb.mismatch sensitivity doc/mismatch.md build/breakdown/sensitivity slow 0
@@ -152,3 +167,36 @@ breakdown:
 
 clean:
 	rm -rf build .pytest_cache
+
+# TRIM REGISTER
+# RTL benches, the stock OpenROAD flow on rtl/caurb_trim.sv with its figures, and the
+# routed netlist as kit cell instances for ngspice and LVS. The flow starts afresh
+# whenever a source changes, because ORFS does not rerun a stage when a script that
+# config.mk names has changed.
+TRIM_ODB := build/trim/flow/results/ihp-sg13g2/trim/base/6_final.odb
+TRIM_FLOW_SOURCES := rtl/caurb_trim.sv flow/trim/run.sh flow/trim/config.mk \
+	flow/trim/constraint.sdc $(filter-out flow/trim/figures.tcl,$(wildcard flow/trim/*.tcl))
+
+.PHONY: rtl-test trim-flow
+
+rtl-test:
+	$(PYTHON) tests/rtl/run_trim.py
+
+$(TRIM_ODB): $(TRIM_FLOW_SOURCES)
+	rm -rf build/trim/flow
+	flow/trim/run.sh
+
+# the flow's merged GDS comes out of the same run
+$(TRIM_GDS): $(TRIM_ODB)
+	test -f $@
+
+# the routed register with its ports labelled as in its netlist
+build/gds/caurb_trim.gds: layout/trim.py $(TRIM_GDS)
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -zz -r layout/trim.py -rd source=$(TRIM_GDS) -rd out=$@
+
+trim-flow: $(TRIM_ODB)
+	$(PYTHON) flow/trim/figures.py
+
+build/trim/caurb_trim.sp: $(TRIM_ODB) flow/trim/spice.py
+	$(PYTHON) flow/trim/spice.py $@

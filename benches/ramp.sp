@@ -12,14 +12,22 @@ rrng rng_src rng 1k
 vs s 0 0
 vsr sr 0 0
 
-xdut vdd 0 rng g d s sr caurb
+xdut vdd 0 rng g d s sr t0 t1 t2 t3 ld rst_n caurb
+* trim register held in reset (code 8), its inputs low through 1 kohm
+vlogic logic_lo 0 0
+rt0 logic_lo t0 1k
+rt1 logic_lo t1 1k
+rt2 logic_lo t2 1k
+rt3 logic_lo t3 1k
+rld logic_lo ld 1k
+rrst logic_lo rst_n 1k
 xload rfin rfout g d vpa 0 caurb_load
 rpin rfin 0 50
 rpout rfout 0 50
 
 * KLU in place of the default sparse solver, about 1.7 times faster on the extracted core;
 * at tt it gave the same figures as the sparse solver within 0.1 ns (doc/failures.md)
-.options klu
+.options klu rshunt=1e14
 
 .control
 set wr_singlescale

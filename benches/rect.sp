@@ -14,7 +14,15 @@ rrng rng_src rng 1k
 vs s 0 0
 vsr sr 0 0
 
-xdut vdd 0 rng g d s sr caurb
+xdut vdd 0 rng g d s sr t0 t1 t2 t3 ld rst_n caurb
+* trim register held in reset (code 8), its inputs low through 1 kohm
+vlogic logic_lo 0 0
+rt0 logic_lo t0 1k
+rt1 logic_lo t1 1k
+rt2 logic_lo t2 1k
+rt3 logic_lo t3 1k
+rld logic_lo ld 1k
+rrst logic_lo rst_n 1k
 xload rfin rfout g d vpa 0 caurb_load
 rpout rfout 0 50
 
@@ -40,7 +48,7 @@ rrf rf_src rfin 50
 * settings the bench resolves about 0.5 mV, a sixth of the 3 mV row.
 * KLU in place of the default sparse solver: a 0.1 us run of the high range on the
 * extracted core took 46 s against 76 s, with the averaged gate level equal within 2 nV.
-.options reltol=1e-3 klu
+.options reltol=1e-3 klu rshunt=1e14
 
 .control
 set num_threads=1

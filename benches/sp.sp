@@ -10,7 +10,15 @@ rrng rng_src rng 1k
 vs s 0 0
 vsr sr 0 0
 
-xdut vdd 0 rng g d s sr caurb
+xdut vdd 0 rng g d s sr t0 t1 t2 t3 ld rst_n caurb
+* trim register held in reset (code 8), its inputs low through 1 kohm
+vlogic logic_lo 0 0
+rt0 logic_lo t0 1k
+rt1 logic_lo t1 1k
+rt2 logic_lo t2 1k
+rt3 logic_lo t3 1k
+rld logic_lo ld 1k
+rrst logic_lo rst_n 1k
 xload rfin rfout g d vpa 0 caurb_load
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50

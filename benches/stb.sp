@@ -10,11 +10,21 @@ vs s 0 0
 vsr sr 0 0
 
 * LEAVES, WIRED AS IN CAURB
-xcore vdd 0 vp m0 m1 m2 m3 vrd vgr g d s sr vref ota_a ota_b ota_t caurb_core
+xcore vdd 0 vp2 m0 m1 m2 m3 vrd vgr g d s sr vref ota_a ota_b ota_t caurb_core
 xref vdd 0 vp vref iota caurb_ref
 xota vdd 0 iota vref vrd ota_a ota_b ota_t vgr_o caurb_ota
 xsw vdd 0 rng m0 m1 m2 m3 vrd caurb_switch
 xfeed vdd 0 rng vp vrd d vgr vf g caurb_feed
+xscale vdd 0 vp vp2 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 caurb_scale
+xtrim vdd 0 t0 t1 t2 t3 ld rst_n th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 caurb_trim
+* trim register held in reset (code 8), its inputs low through 1 kohm
+vlogic logic_lo 0 0
+rt0 logic_lo t0 1k
+rt1 logic_lo t1 1k
+rt2 logic_lo t2 1k
+rt3 logic_lo t3 1k
+rld logic_lo ld 1k
+rrst logic_lo rst_n 1k
 
 * APPLICATION
 xload rfin rfout g d vpa 0 caurb_load

@@ -30,6 +30,7 @@ GROUPS = {
         "caurb_core": r"xmir\w+",
         "caurb_ref": r"x\w+",
         "caurb_switch": r"x\w+",
+        "caurb_scale": r"x\w+",
     },
 }
 
@@ -134,12 +135,18 @@ def table(run_dirs, samples):
 # CROSSINGS TABLE
 
 CROSSINGS = "signoff/crossings.toml"
+TRIM = "signoff/trim.toml"
+TRIM_FIGURES = {"step_min_pct": "smallest step (%)", "step_max_pct": "largest step (%)",
+                "settle_max_us": "settling (us)", "scale0_pct": "code 0 (% of code 8)",
+                "scale15_pct": "code 15 (% of code 8)"}
+# the rows of signoff/trim.toml: 3.125% +/- 0.5 LSB, settled within 5 us
+STEP_LOW, STEP_HIGH, SETTLE_MAX_US = 1.5625, 4.6875, 5.0
 FIGURES = {"track_hi_pct": "track_hi_pct (%)", "track_lo_pct": "track_lo_pct (%)", "ratio": "ratio"}
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
-def sample_figures(log):
-    """The figures that one sample's run printed, each of FIGURES exactly once."""
+def sample_figures(log, figures=FIGURES):
+    """The figures that one sample's run printed, each of figures exactly once."""
     path = Path(log)
     try:
         text = path.read_text(errors="replace")
@@ -147,7 +154,7 @@ def sample_figures(log):
         raise MismatchError(f"{path}: cannot read ({error.strerror})") from None
     found = {}
     for name, value in PRINTED.findall(text):
-        if name in FIGURES:
+        if name in figures:
             if name in found:
                 raise MismatchError(f"{path}: {name} printed twice")
             try:
@@ -156,7 +163,7 @@ def sample_figures(log):
                 raise MismatchError(f"{path}: {name} = {value} is not a number") from None
             if not math.isfinite(found[name]):
                 raise MismatchError(f"{path}: {name} is NaN or inf")
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in figures if name not in found]
     if missing:
         raise MismatchError(f"{path}: no {', '.join(missing)}")
     return found
@@ -167,6 +174,44 @@ def samples_of(run_dir, samples):
     folder = Path(run_dir) / "spec" / "dc"
     return [sample_figures(folder / f"{corner}_sample_{index}" / "run.log")
             for index in range(1, samples + 1)]
+
+
+def trim_samples_of(run_dir, samples):
+    corner = corner_of(run_dir)
+    folder = Path(run_dir) / "spec" / "step"
+    return [sample_figures(folder / f"{corner}_sample_{index}" / "post.log", TRIM_FIGURES)
+            for index in range(1, samples + 1)]
+
+
+def trim(run_dirs, samples):
+    """Spread of the trim step figures at each corner, with the samples that miss a step row
+    or the settling row, from the post.log of every sample."""
+    if samples < 2:
+        raise MismatchError("a spread needs at least 2 samples")
+    lines = [
+        f"Run: `signoff sim {TRIM} step --corner CORNER --samples {samples}` for each corner,"
+        " fixed seeds, all 16 codes loaded through the register in each sample.",
+        "",
+        "| Corner | Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Lowest | Highest |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    misses = []
+    for run_dir in run_dirs:
+        runs = trim_samples_of(run_dir, samples)
+        for name, label in TRIM_FIGURES.items():
+            values = [run[name] for run in runs]
+            mean = sum(values) / len(values)
+            sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+            cells = (mean, sigma, mean - 3 * sigma, mean + 3 * sigma, min(values), max(values))
+            lines.append(f"| {corner_of(run_dir)} | {label} | "
+                         + " | ".join(f"{v:.3f}" for v in cells) + " |")
+        missed = [index for index, run in enumerate(runs, 1)
+                  if not (STEP_LOW <= run["step_min_pct"] and run["step_max_pct"] <= STEP_HIGH
+                          and run["settle_max_us"] <= SETTLE_MAX_US)]
+        misses.append(f"{corner_of(run_dir)}: {len(missed)} of {samples}"
+                      + (f" (samples {', '.join(map(str, missed))})" if missed else ""))
+    lines += ["", "Samples that miss a step or settling row: " + "; ".join(misses) + "."]
+    return "\n".join(lines)
 
 
 def crossings(run_dirs, samples):
@@ -236,6 +281,12 @@ def scratch_copy(root, target, keep_cells=None):
     if target.exists():
         shutil.rmtree(target)
     shutil.copytree(root, target, ignore=shutil.ignore_patterns(".git", "build", "__pycache__"))
+    # the register's netlist, which every configuration lists, is built by the flow
+    register = root / "build" / "trim" / "caurb_trim.sp"
+    if not register.is_file():
+        raise MismatchError(f"{register} is missing (make build/trim/caurb_trim.sp)")
+    (target / "build" / "trim").mkdir(parents=True)
+    shutil.copy(register, target / "build" / "trim" / register.name)
     if keep_cells is None:
         return
     for path in (target / "ip").glob("caurb_*.sp"):
@@ -474,6 +525,9 @@ def main(argv=None):
         elif len(argv) >= 4 and argv[0] == "crossings":
             samples = int(argv[1])
             splice(argv[2], "crossings", "crossings-mismatch", crossings(argv[3:], samples))
+        elif len(argv) >= 4 and argv[0] == "trim":
+            samples = int(argv[1])
+            splice(argv[2], "trim", "trim-mismatch", trim(argv[3:], samples))
         elif len(argv) == 6 and argv[0] == "breakdown":
             _, doc, out_dir, corner, samples, cores = argv
             splice(doc, "breakdown", "breakdown", breakdown(out_dir, corner, int(samples), int(cores)))
@@ -483,6 +537,7 @@ def main(argv=None):
         else:
             print("usage: python3 -m caurb.mismatch table SAMPLES DOC RUN_DIR...\n"
                   "       python3 -m caurb.mismatch crossings SAMPLES DOC RUN_DIR...\n"
+                  "       python3 -m caurb.mismatch trim SAMPLES DOC RUN_DIR...\n"
                   "       python3 -m caurb.mismatch breakdown DOC OUT_DIR CORNER SAMPLES CORES\n"
                   "       python3 -m caurb.mismatch sensitivity DOC OUT_DIR CORNER CORES",
                   file=sys.stderr)

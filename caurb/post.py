@@ -102,7 +102,54 @@ def rect():
     return figures
 
 
-BENCHES = {"toggle": toggle, "burst": burst, "ramp": ramp, "stb": stb, "rect": rect}
+# benches/trim_step.sp: code k is loaded at TRIM_FIRST + k TRIM_PERIOD
+TRIM_FIRST = 1 * US
+TRIM_PERIOD = 6 * US
+TRIM_CODES = 16
+TRIM_CENTRE = 8
+TRIM_FINAL = 0.5 * US          # each code's settled current, the mean over the last 0.5 us
+TRIM_TOL = 0.02
+
+
+def trim_codes(t, idrv):
+    """Settled current and settling time of every code, in load order."""
+    if t[-1] < TRIM_FIRST + TRIM_CODES * TRIM_PERIOD - 0.1 * US:
+        raise MeasureError(f"the record ends at {t[-1] / US:.4g} us, before the last code settled")
+    finals, times = [], []
+    for code in range(TRIM_CODES):
+        start = TRIM_FIRST + code * TRIM_PERIOD
+        end = min(start + TRIM_PERIOD, t[-1])
+        # from the last point at or before the load
+        first = t[max(np.searchsorted(t, start, side="right") - 1, 0)]
+        window = (t >= first) & (t <= end)
+        tail = window & (t >= end - TRIM_FINAL)
+        if tail.sum() < 2:
+            raise MeasureError(f"code {code}: no points in its last 0.5 us")
+        final = float(np.mean(idrv[tail]))
+        finals.append(final)
+        times.append(settling_time(t[window], idrv[window], final, start, tol=TRIM_TOL,
+                                   hold=TRIM_FINAL))
+    return np.array(finals), np.array(times)
+
+
+def trim():
+    data = load("trim.dat")
+    t, idrv = columns(data, "time", "idrv")
+    finals, times = trim_codes(t, idrv)
+    centre = finals[TRIM_CENTRE]
+    steps = 100 * np.diff(finals) / centre
+    figures = {
+        "step_min_pct": worst(steps, "min"),
+        "step_max_pct": worst(steps, "max"),
+        "settle_max_us": worst(times, "max") / US,
+        "scale0_pct": 100 * finals[0] / centre,
+        "scale15_pct": 100 * finals[-1] / centre,
+        "idrv_c8_ma": 1e3 * centre,
+    }
+    return figures
+
+
+BENCHES = {"toggle": toggle, "trim": trim, "burst": burst, "ramp": ramp, "stb": stb, "rect": rect}
 
 
 def main(argv=None):

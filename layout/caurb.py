@@ -4,16 +4,19 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import LAYERS, TEXT, label, new_layout, rect, via  # noqa: E402
+from draw import LAYERS, TEXT, label, new_layout, rect, snap, stack, via  # noqa: E402
 
 OUT = globals().get("out", "build/gds/caurb.gds")
 GDS = os.path.dirname(OUT)
+TRIM = globals().get("trim", "build/trim/flow/results/ihp-sg13g2/trim/base/6_final.gds")
 
 # FLOORPLAN
 # The core sits at the origin. Its ports leave its left edge at CORE_EXIT_X (layout/core.py,
 # PORT EXITS). A bus of vertical Metal4 trunks runs beside it, and the other leaves stand in
 # a column left of the bus, turned by 270 degrees so that the pins of their top edge face
 # the bus. Metal3 and Metal5 cross the bus horizontally; nothing else uses Metal4 there.
+# The trim stage stands right of the bus under the core, turned by 90 degrees, and the
+# trim register sits beside its th edge at the right edge of the IP.
 CORE_EXIT_X = -61.0
 BUS_RIGHT = CORE_EXIT_X - 2.0
 TRUNK_PITCH = 2.5              # 1.5 um between trunks, room for via landings
@@ -21,11 +24,12 @@ SIGNAL_W = 1.0                 # vrd, the largest signal, carries 480 uA
 SUPPLY_W = 5.0                 # by hand, about 5 mV from the vdd port down to the core at 0.48 mA
 SUPPLIES = ("vdd", "vss")
 # left to right; the supplies take a wider pitch
-TRUNKS = ["vdd", "vss", "rng", "vp", "iota", "vref", "vgr", "vrd", "ota_a", "ota_b", "ota_t",
+TRUNKS = ["vdd", "vss", "rng", "vp", "vp2", "iota", "vref", "vgr", "vrd", "ota_a", "ota_b", "ota_t",
           "m0", "m1", "m2", "m3", "g", "d"]
 GAP = 4.0                      # between the bus and the leaves, and between leaves
 
-# layer, centre y and height of each exit of the core, as layout/core.py draws them
+# layer, centre y and height of each exit of the core, as layout/core.py draws them; the
+# core's vp exit carries the trimmed vp2
 CORE_EXITS = {
     "d": ("m5", 81.5, 2.0),
     "g": ("m3", 71.13, 1.2),
@@ -41,7 +45,7 @@ CORE_EXITS = {
     "vgr": ("m3", -58.78, 0.8),
     "m0": ("m5", -59.5, 0.8),
     "vdd": ("m3", -68.0, 3.2),
-    "vp": ("m3", -84.2, 0.8),
+    "vp2": ("m3", -84.2, 0.8),
 }
 
 # leaves from the top of the column down, with the nets of the pins whose names differ
@@ -58,7 +62,7 @@ def read_leaves(layout):
     options = pya.LoadLayoutOptions()
     options.cell_conflict_resolution = pya.LoadLayoutOptions.CellConflictResolution.RenameCell
     cells = {}
-    for name in ["caurb_core"] + [leaf for leaf, _ in COLUMN]:
+    for name in ["caurb_core", "caurb_scale"] + [leaf for leaf, _ in COLUMN]:
         path = os.path.join(GDS, name + ".gds")
         if not os.path.exists(path):
             raise RuntimeError("%s is missing: draw the leaves first (make gds)" % path)
@@ -71,22 +75,59 @@ def read_leaves(layout):
 
 
 def pins(cell):
-    """Metal3 pins of a leaf: name, centre x and width along its top edge."""
+    """Metal3 pins of a leaf on its top and bottom edges: name, centre x and width."""
     layout = cell.layout()
     metal = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["m3"]))).merged()
-    top_y = cell.dbbox().top
-    found = {}
+    box = cell.dbbox()
+    edges = {"top": (box.top - 0.5, box.top), "bottom": (box.bottom, box.bottom + 0.5)}
+    found = {edge: {} for edge in edges}
     for shape in cell.shapes(layout.layer(*TEXT["m3"])).each():
         if not shape.is_text():
             continue
         point = shape.text.trans.disp
         hit = metal.interacting(pya.Region(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-        edge = hit & pya.Region(pya.DBox(cell.dbbox().left, top_y - 0.5, cell.dbbox().right, top_y).to_itype(layout.dbu))
-        if edge.is_empty():
-            raise RuntimeError("pin %s of %s does not reach the top edge" % (shape.text.string, cell.name))
-        box = edge.bbox().to_dtype(layout.dbu)
-        found[shape.text.string] = (box.center().x, box.width())
+        for edge, (y1, y2) in edges.items():
+            strip = hit & pya.Region(pya.DBox(box.left, y1, box.right, y2).to_itype(layout.dbu))
+            if not strip.is_empty():
+                pin = strip.bbox().to_dtype(layout.dbu)
+                found[edge][shape.text.string] = (pin.center().x, pin.width())
+                break
+        else:
+            raise RuntimeError("pin %s of %s reaches neither the top nor the bottom edge"
+                               % (shape.text.string, cell.name))
     return found
+
+
+def read_trim(layout):
+    """The routed trim register from the flow's GDS and the boxes of its labelled pins."""
+    if not os.path.exists(TRIM):
+        raise RuntimeError("%s is missing: run the trim flow first (make trim-flow)" % TRIM)
+    options = pya.LoadLayoutOptions()
+    options.cell_conflict_resolution = pya.LoadLayoutOptions.CellConflictResolution.RenameCell
+    layout.read(TRIM, options)
+    cell = layout.cell("caurb_trim")
+    if cell is None:
+        raise RuntimeError("%s holds no cell caurb_trim" % TRIM)
+    found = {}
+    for metal in ("m3", "m4"):
+        # unmerged, so that a pin is not taken together with the route that leaves it
+        shapes = pya.Region(cell.shapes(layout.layer(*LAYERS[metal])))
+        shapes.merged_semantics = False
+        for shape in cell.shapes(layout.layer(*TEXT[metal])).each():
+            if not shape.is_text():
+                continue
+            point = shape.text.trans.disp
+            hit = shapes.interacting(pya.Region(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+            if hit.is_empty():
+                raise RuntimeError("label %s of caurb_trim lies over no %s" % (shape.text.string, metal))
+            found[shape.text.string] = hit.bbox().to_dtype(layout.dbu)
+    # The flow labels its ports t[0] and VDD where the netlist has t0 and vdd. The top's
+    # ports are labelled in the top cell only, so the register keeps no port text.
+    for index in layout.layer_indexes():
+        texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+        for shape in texts:
+            cell.shapes(index).erase(shape)
+    return cell, found
 
 
 layout, top = new_layout("caurb")
@@ -145,7 +186,7 @@ for name, renamed in COLUMN:
         raise RuntimeError("%s does not start at its origin" % name)
     width, height = box.right, box.top
     x_right = BUS_LEFT - GAP
-    leaf_pins = [(renamed.get(pin, pin), pin_x, pin_w) for pin, (pin_x, pin_w) in pins(cell).items()]
+    leaf_pins = [(renamed.get(pin, pin), pin_x, pin_w) for pin, (pin_x, pin_w) in pins(cell)["top"].items()]
     for step in range(STEPS):
         plans = [planned("m3", net, x_right - 0.5, y_top - pin_x,
                          pin_w if net in SUPPLIES else min(pin_w, 2.0))
@@ -161,6 +202,93 @@ for name, renamed in COLUMN:
     for plan in plans:
         draw(plan)
     y_top -= width + GAP
+
+# TRIM STAGE
+# caurb_scale under the core, right of the bus, turned by 90 degrees: its top edge faces
+# the bus and its th edge faces right. It is lowered as the column leaves are.
+scale = leaves["caurb_scale"]
+scale_box = scale.dbbox()
+scale_pins = pins(scale)
+X_EDGE = leaves["caurb_core"].dbbox().right
+PORT_LENGTH = 2.0              # register's input pins to the IP's right edge
+TRACK_W, TRACK_PITCH = 0.5, 1.2
+FIRST_TRACK = 2.5              # th stacks lie between the stage and the first track
+CHANNEL = FIRST_TRACK + 14 * TRACK_PITCH + TRACK_W + 1.7    # 1.7 um from the last track to the register
+trim, trim_pins = read_trim(layout)
+trim_box = trim.dbbox()
+trim_x = X_EDGE - PORT_LENGTH - trim_box.width()
+scale_right = trim_x - CHANNEL
+scale_left = scale_right - scale_box.top
+y_low = leaves["caurb_core"].dbbox().bottom - GAP - scale_box.right
+for step in range(STEPS):
+    plans = [planned("m3", net, scale_left + 0.5, y_low + pin_x,
+                     pin_w if net in SUPPLIES else min(pin_w, 2.0))
+             for net, (pin_x, pin_w) in scale_pins["top"].items()]
+    if not any(clashes(plan) for plan in plans):
+        break
+    y_low -= STEP
+else:
+    raise RuntimeError("no free height for caurb_scale within %d steps" % STEPS)
+# R90 takes (x, y) to (-y, x): the top edge becomes the left edge, the th edge the right one
+top.insert(pya.DCellInstArray(scale.cell_index(), pya.DTrans(1, False, scale_right, y_low)))
+placed["caurb_scale"] = (scale_left, y_low, scale_right, y_low + scale_box.right)
+for plan in plans:
+    draw(plan)
+
+# TRIM REGISTER
+# Mirrored in x, so that out0 to out14 face the stage's th pins across a channel and the
+# six inputs reach the IP's right edge. The span of its out pins is centred on that of
+# the th pins.
+th_pins = {name: y_low + pin_x for name, (pin_x, _) in scale_pins["bottom"].items()}
+outs = [trim_pins["out[%d]" % k].center().y for k in range(15)]
+trim_y = snap((min(th_pins.values()) + max(th_pins.values()) - min(outs) - max(outs)) / 2)
+top.insert(pya.DCellInstArray(trim.cell_index(), pya.DTrans(2, True, trim_x + trim_box.width(), trim_y)))
+placed["caurb_trim"] = (trim_x, trim_y, trim_x + trim_box.width(), trim_y + trim_box.height())
+
+# out_k to th_k: Metal3 from the register, a Metal4 track in the channel, Metal5 to a
+# stack on the th pin's end. The Metal3 lines overlap the register's pins by 0.5 um.
+for k in range(15):
+    pin = trim_pins["out[%d]" % k]
+    y_out, y_th = trim_y + pin.center().y, th_pins["th%d" % k]
+    x = scale_right + FIRST_TRACK + k * TRACK_PITCH
+    rect(top, "m3", x, y_out - 0.2, trim_x + 0.5, y_out + 0.2)
+    via(top, "m3", x, y_out - 0.25, x + TRACK_W, y_out + 0.25)
+    rect(top, "m4", x, min(y_out, y_th) - 0.25, x + TRACK_W, max(y_out, y_th) + 0.25)
+    via(top, "m4", x, y_th - 0.25, x + TRACK_W, y_th + 0.25)
+    rect(top, "m5", scale_right + 0.7, y_th - 0.25, x + TRACK_W, y_th + 0.25)
+    rect(top, "m3", scale_right - 0.5, y_th - 0.25, scale_right + 1.5, y_th + 0.25)
+    stack(top, "m3", "m5", scale_right + 0.7, y_th - 0.4, scale_right + 1.5, y_th + 0.4)
+
+# The ring takes vdd and vss from the ends of the stage's Metal3 trunks. The ring is
+# symmetric, so the piece labelled on the flow's west side lands on the channel side.
+ring_x = {}
+for net, name in (("vdd", "VDD"), ("vss", "VSS")):
+    piece = trim_pins[name]
+    mirrored = pya.DBox(trim_box.width() - piece.right, piece.bottom, trim_box.width() - piece.left, piece.top)
+    if pya.Region(trim.shapes(layout.layer(*LAYERS["m4"]))).interacting(
+            pya.Region(mirrored.to_itype(layout.dbu))).is_empty():
+        raise RuntimeError("the %s ring of caurb_trim is not symmetric" % name)
+    ring_x[net] = (trim_x + piece.left, trim_x + piece.right, trim_y + piece.bottom, trim_y + piece.top)
+for net, (pin_x, pin_w) in scale_pins["top"].items():
+    if net not in SUPPLIES:
+        continue
+    x1, x2, ring_bottom, ring_top = ring_x[net]
+    y1, y2 = y_low + pin_x - pin_w / 2, y_low + pin_x + pin_w / 2
+    rect(top, "m3", scale_right - 0.5, y1, x2, y2)
+    via(top, "m3", x1, y1, x2, y2)
+    if net == "vdd":
+        rect(top, "m4", x1, y1, x2, ring_bottom + 1.0)
+    else:
+        rect(top, "m4", x1, ring_top - 1.0, x2, y2)
+
+# inputs to the right edge
+TRIM_PORTS = {"t[0]": "t0", "t[1]": "t1", "t[2]": "t2", "t[3]": "t3", "ld": "ld", "rst_n": "rst_n"}
+trim_right = trim_x + trim_box.width()
+for name, port in TRIM_PORTS.items():
+    pin = trim_pins[name]
+    y = trim_y + pin.center().y
+    rect(top, "m3", trim_right - 0.5, y - 0.2, X_EDGE, y + 0.2)
+    label(top, "m3", port, X_EDGE - 0.5, y)
 
 # TRUNKS
 for net, spans in taps.items():

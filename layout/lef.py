@@ -8,7 +8,7 @@ OUT = globals().get("out", "build/lef/caurb.lef")
 # GDS layer, text layer and LEF name of each metal
 METALS = [((8, 0), (8, 25), "Metal1"), ((10, 0), (10, 25), "Metal2"), ((30, 0), (30, 25), "Metal3"),
           ((50, 0), (50, 25), "Metal4"), ((67, 0), (67, 25), "Metal5"), ((126, 0), (126, 25), "TopMetal1")]
-DIRECTION = {"rng": "INPUT"}
+DIRECTION = {port: "INPUT" for port in ("rng", "t0", "t1", "t2", "t3", "ld", "rst_n")}
 USE = {"vdd": "POWER", "vss": "GROUND"}
 
 layout = pya.Layout()

@@ -206,3 +206,51 @@ def test_crossings_figure_printed_twice_fails():
 def test_crossings_single_sample_fails():
     with pytest.raises(mismatch.MismatchError, match="at least 2"):
         mismatch.crossings([CROSSING_CASES / "cold"], 1)
+
+
+# TRIM TABLE
+
+def write_trim_samples(root, corner, samples):
+    for index, (low, high, settle) in enumerate(samples, 1):
+        folder = root / corner / "spec" / "step" / f"{corner}_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(
+            f"step_min_pct = {low}\nstep_max_pct = {high}\nsettle_max_us = {settle}\n"
+            "scale0_pct = 75.5\nscale15_pct = 121.2\n")
+    return root / corner
+
+
+def trim_rows(text, corner):
+    return {line.strip("|").split("|")[1].strip(): [float(c) for c in line.strip("|").split("|")[2:]]
+            for line in text.splitlines() if line.startswith(f"| {corner} |")}
+
+
+def test_trim_known_answer(tmp_path):
+    run = write_trim_samples(tmp_path, "slow", [(3.0, 3.1, 1.0), (2.0, 3.3, 2.0), (3.5, 4.0, 0.5)])
+    text = mismatch.trim([run], 3)
+    rows = trim_rows(text, "slow")
+    assert rows["smallest step (%)"][:2] == pytest.approx([2.8333, 0.7638], abs=1e-3)
+    assert rows["smallest step (%)"][4:] == pytest.approx([2.0, 3.5])
+    assert rows["largest step (%)"][5] == pytest.approx(4.0)
+    assert "slow: 0 of 3." in text
+
+
+def test_trim_lists_the_samples_that_miss(tmp_path):
+    # a step too small, a step too large and slow settling, each in one sample
+    run = write_trim_samples(tmp_path, "fast", [(1.5, 3.1, 1.0), (3.0, 3.2, 1.0),
+                                                (3.0, 4.7, 1.0), (3.0, 3.2, 5.1)])
+    assert "fast: 3 of 4 (samples 1, 3, 4)" in mismatch.trim([run], 4)
+
+
+def test_trim_missing_figure_fails(tmp_path):
+    run = write_trim_samples(tmp_path, "tt", [(3.0, 3.1, 1.0), (3.0, 3.1, 1.0)])
+    log = run / "spec" / "step" / "tt_sample_2" / "post.log"
+    log.write_text(log.read_text().replace("settle_max_us", "settle"))
+    with pytest.raises(mismatch.MismatchError, match="no settle_max_us"):
+        mismatch.trim([run], 2)
+
+
+def test_trim_missing_sample_fails(tmp_path):
+    run = write_trim_samples(tmp_path, "tt", [(3.0, 3.1, 1.0), (3.0, 3.1, 1.0)])
+    with pytest.raises(mismatch.MismatchError, match="tt_sample_3"):
+        mismatch.trim([run], 3)

@@ -222,3 +222,73 @@ def test_unknown_bench_is_refused(capsys):
 def test_failure_exits_non_zero(run_dir, capsys):
     assert post.main(["toggle"]) == 1
     assert "error" in capsys.readouterr().err
+
+
+# TRIM STEPS
+
+def trim_record(currents, tau=0.3 * US):
+    """Driver current through the loads of benches/trim_step.sp, each code settling as
+    one exponential from the last; the register starts at code 8."""
+    t = np.linspace(0, 97 * US, 97001)
+    idrv = np.full_like(t, currents[8])
+    for code, final in enumerate(currents):
+        start = post.TRIM_FIRST + code * post.TRIM_PERIOD
+        after = t >= start
+        idrv[after] = final + (idrv[after][0] - final) * np.exp(-(t[after] - start) / tau)
+    return {"time": t, "idrv": idrv}
+
+
+def test_trim_known_steps(run_dir):
+    currents = [24e-3 * (24 + code) / 32 for code in range(16)]
+    write_wrdata(run_dir / "trim.dat", trim_record(currents))
+    figures = post.trim()
+
+    assert figures["step_min_pct"] == pytest.approx(3.125, rel=1e-3)
+    assert figures["step_max_pct"] == pytest.approx(3.125, rel=1e-3)
+    assert figures["scale0_pct"] == pytest.approx(75, rel=1e-3)
+    assert figures["scale15_pct"] == pytest.approx(100 * 39 / 32, rel=1e-3)
+    assert figures["idrv_c8_ma"] == pytest.approx(24, rel=1e-3)
+    # the first load falls 25% from code 8, the largest step in the record
+    assert figures["settle_max_us"] == pytest.approx(0.3 * np.log(0.25 / 0.75 / 0.02), rel=1e-2)
+
+
+def test_trim_swapped_codes_give_a_negative_step(run_dir):
+    currents = [24e-3 * (24 + code) / 32 for code in range(16)]
+    currents[6], currents[7] = currents[7], currents[6]
+    write_wrdata(run_dir / "trim.dat", trim_record(currents))
+    figures = post.trim()
+    assert figures["step_min_pct"] == pytest.approx(-3.125, rel=1e-3)
+    assert figures["step_max_pct"] == pytest.approx(6.25, rel=1e-3)
+
+
+def test_trim_double_step_is_seen(run_dir):
+    currents = [24e-3 * (24 + code + (code >= 12)) / 32 for code in range(16)]
+    write_wrdata(run_dir / "trim.dat", trim_record(currents))
+    figures = post.trim()
+    assert figures["step_max_pct"] == pytest.approx(2 * 3.125, rel=1e-3)
+
+
+def test_trim_settling_follows_the_time_constant(run_dir):
+    currents = [24e-3 * (24 + code) / 32 for code in range(16)]
+    write_wrdata(run_dir / "trim.dat", trim_record(currents, tau=0.3 * US))
+    fast = post.trim()["settle_max_us"]
+    write_wrdata(run_dir / "trim.dat", trim_record(currents, tau=1.5 * US))
+    slow = post.trim()["settle_max_us"]
+    assert 4 < slow / fast < 6
+
+
+def test_trim_short_record_fails(run_dir):
+    currents = [24e-3 * (24 + code) / 32 for code in range(16)]
+    record = trim_record(currents)
+    keep = record["time"] < 60 * US
+    write_wrdata(run_dir / "trim.dat", {name: values[keep] for name, values in record.items()})
+    with pytest.raises(post.MeasureError, match="before the last code"):
+        post.trim()
+
+
+def test_trim_missing_column_fails(run_dir):
+    currents = [24e-3 * (24 + code) / 32 for code in range(16)]
+    record = trim_record(currents)
+    write_wrdata(run_dir / "trim.dat", {"time": record["time"], "ipa": record["idrv"]})
+    with pytest.raises(post.MeasureError, match="no column idrv"):
+        post.trim()

@@ -3,7 +3,8 @@
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = {"caurb_core", "caurb_ref", "caurb_ota", "caurb_switch", "caurb_feed"}
+LEAVES = {"caurb_core", "caurb_ref", "caurb_ota", "caurb_switch", "caurb_feed", "caurb_scale",
+          "caurb_trim"}
 
 
 def logical_lines(path):
@@ -59,3 +60,21 @@ def test_stb_wires_leaves_as_the_top_level():
 
     # exactly one pin moves, the OTA output, onto the probe's far side
     assert probed == [("xota", "vgr", "vgr_o")]
+
+
+def test_trim_dc_wires_leaves_as_the_top_level():
+    ports, top = top_subcircuit()
+    bench = leaf_instances(logical_lines(ROOT / "benches" / "trim_dc.sp"))
+
+    # the register is replaced by sources on th0 to th14, and the trim stage's supply
+    # goes through an ammeter
+    assert set(bench) == set(top) - {"xtrim"}
+    rename = bench_nets(ports)
+    moved = []
+    for name, (cell, nets) in bench.items():
+        top_cell, top_nets = top[name]
+        assert cell == top_cell
+        expected = [rename.get(net, net) for net in top_nets]
+        assert len(nets) == len(expected)
+        moved += [(name, want, got) for want, got in zip(expected, nets) if want != got]
+    assert moved == [("xscale", "vdd", "vdd_scale")]
