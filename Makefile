@@ -3,6 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/caurb.toml
 CROSSINGS := signoff/crossings.toml
 CORE := signoff/core.toml
+TRIM := signoff/trim.toml
 CORNERS := tt slow fast
 MISMATCH_SAMPLES ?= 500
 # The kit's PCell library writes its preprocessed modules to fixed names in the temporary
@@ -50,7 +51,8 @@ $(TOP_LEF): layout/lef.py $(TOP_GDS)
 
 # The committed PNGs in doc/, made from what the project builds. doc/tracking.png is
 # not among them: it needs the model's Monte Carlo, so it has a target of its own.
-plots: doc/layout.png doc/caurb.png doc/toggle.png doc/powerup.png doc/loop.png doc/temperature.png
+plots: doc/layout.png doc/caurb.png doc/toggle.png doc/powerup.png doc/loop.png doc/temperature.png \
+	doc/trim.png
 
 doc/layout.png: $(CORE_GDS) layout/plot.py
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=$(CORE_GDS) -rd out=$@
@@ -64,6 +66,12 @@ PLOT_BENCH_powerup := ramp --corner tt,slow,fast
 PLOT_BENCH_loop := stb --corner tt,slow,fast
 PLOT_BENCH_temperature := dc --corner tt,slow,fast --samples 0 --at temp=-40,-15,10,35,60,85
 PLOT_SIM = $(SIGNOFF) sim $(CONFIG) $(PLOT_BENCH_$*) -j $(PLOT_CORES) --out $(PLOT_RUNS)/$*
+
+# the trim steps, codes 0 to 15 loaded through the register (signoff/trim.toml)
+doc/trim.png: $(CORE_GDS) caurb/plots.py caurb/post.py benches/trim_step.sp $(TRIM)
+	$(SIGNOFF) sim $(TRIM) step --corner tt,slow,fast -j $(PLOT_CORES) --out $(PLOT_RUNS)/trim
+	$(PYTHON) -m caurb.plots trim $@ --runs $(PLOT_RUNS)/trim \
+	  --command "$(SIGNOFF) sim $(TRIM) step --corner tt,slow,fast"
 
 # signoff sim exits 1 when a row misses at a corner where it is not locked
 # (idrv_typ away from tt), so caurb/plots.py judges each run by what it wrote.
@@ -87,7 +95,6 @@ pytest:
 # the crossings and the trimmed range; any verdict failing fails the target
 LEAF_CONFIGS := $(CORE) signoff/ref.toml signoff/ota.toml signoff/switch.toml signoff/feed.toml \
 	signoff/scale.toml
-TRIM := signoff/trim.toml
 signoff: gds
 	status=0; \
 	for config in $(LEAF_CONFIGS) signoff/register.toml signoff/top.toml $(CONFIG) $(CROSSINGS) \

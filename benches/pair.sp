@@ -6,6 +6,9 @@ CAURB unit pairs under mismatch
 * gate voltages of the two range densities, the replica drain's drop below vdd and the
 * mirror cell's source-gate voltage, all from the nominal block runs
 .param vg_hi=0.37 vg_lo=0.30 vdrop=0.25 vsg_cell=0.5
+* the trim stage's diode node nd and the drain ne of its NMOS mirror input at code 8,
+* from the trim stage's block run
+.param vnd=0.38 vne=0.34
 .csparam vgate_lo={vg_lo}
 
 vsup vdd 0 {vdd}
@@ -14,6 +17,9 @@ vgn gn 0 {vg_hi}
 vgp gp 0 {vdd-vsg_cell}
 vdp dp 0 {vdd-vdrop}
 vdr dr 0 {vdd-vdrop}
+vdt dt 0 {vnd}
+vgm gm 0 {vnd}
+vdm dm 0 {vne}
 
 * PAIRS
 * replica piece, two fingers of 8 um
@@ -40,6 +46,16 @@ vsa@ dr sa@ 0
 xsa@ sa@ 0 0 rppd w=1u l=80u b=0
 vsb@ dr sb@ 0
 xsb@ sb@ 0 0 rppd w=1u l=80u b=0
+* trim cell
+vta@ vdd ta@ 0
+xta@ dt gp ta@ vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
+vtb@ vdd tb@ 0
+xtb@ dt gp tb@ vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
+* NMOS mirror device of the trim stage
+vna@ na@ 0 0
+xna@ dm gm na@ 0 sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+vnb@ nb@ 0 0
+xnb@ dm gm nb@ 0 sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * END PAIRS
 
 * KLU with 10 fS from every node to ground: the sparse solver's gmin and source stepping

@@ -24,6 +24,7 @@ xscale vdd_scale 0 vp vp2 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12
 vscale vdd vdd_scale 0
 
 * THERMOMETER CODE
+* code 8 to start with, as from reset
 .param code=8
 .func bit(k) {code > k ? vdd : 0}
 vth0 th0_src 0 {bit(0)}
@@ -65,35 +66,59 @@ rpout rfout 0 50
 .options klu rshunt=1e14
 
 .control
+* Each code is set by altering the sources, not by a reset, so every operating point starts from
+* the one before. After alterparam and reset, one of 30 samples at tt lost its operating point
+* at code 15, high range (doc/failures.md).
 * CODE 8
 op
 let idrv_hi_c8 = -i(vpa)
 let added = i(vscale)
+let level = v(vdd)
 set opplot = $curplot
 setplot const
 let idrv_hi_c8 = {$opplot}.idrv_hi_c8
 let added = {$opplot}.added
+let level = {$opplot}.level
 
-* CODES 0 AND 15, BOTH RANGES
-foreach c 0 15
-  alterparam code = $c
-  reset
-  op
-  let idrv = -i(vpa)
-  let irep = i(vsr)
-  set opplot = $curplot
-  setplot const
-  let idrv_hi_c$c = {$opplot}.idrv
-  let irep_hi_c$c = {$opplot}.irep
-  alter vrng dc = 0
-  op
-  let idrv = -i(vpa)
-  let irep = i(vsr)
-  set opplot = $curplot
-  setplot const
-  let idrv_lo_c$c = {$opplot}.idrv
-  let irep_lo_c$c = {$opplot}.irep
+* CODE 0, HIGH THEN LOW RANGE
+foreach k 0 1 2 3 4 5 6 7
+  alter vth$k dc = 0
 end
+op
+let idrv_hi_c0 = -i(vpa)
+let irep_hi_c0 = i(vsr)
+set opplot = $curplot
+setplot const
+let idrv_hi_c0 = {$opplot}.idrv_hi_c0
+let irep_hi_c0 = {$opplot}.irep_hi_c0
+alter vrng dc = 0
+op
+let idrv_lo_c0 = -i(vpa)
+let irep_lo_c0 = i(vsr)
+set opplot = $curplot
+setplot const
+let idrv_lo_c0 = {$opplot}.idrv_lo_c0
+let irep_lo_c0 = {$opplot}.irep_lo_c0
+
+* CODE 15, LOW THEN HIGH RANGE
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  alter vth$k dc = $&level
+end
+op
+let idrv_lo_c15 = -i(vpa)
+let irep_lo_c15 = i(vsr)
+set opplot = $curplot
+setplot const
+let idrv_lo_c15 = {$opplot}.idrv_lo_c15
+let irep_lo_c15 = {$opplot}.irep_lo_c15
+alter vrng dc = $&level
+op
+let idrv_hi_c15 = -i(vpa)
+let irep_hi_c15 = i(vsr)
+set opplot = $curplot
+setplot const
+let idrv_hi_c15 = {$opplot}.idrv_hi_c15
+let irep_hi_c15 = {$opplot}.irep_hi_c15
 
 * ROW FIGURES
 let track_hi_c0_pct = 100*(idrv_hi_c0/(50*irep_hi_c0) - 1)

@@ -85,11 +85,12 @@ def corner_of(run_dir):
 
 EXTRACTED = re.compile(r"^\* caurb_core, extracted by Magic$", re.MULTILINE)
 SUBCIRCUIT = re.compile(r"^\.subckt caurb_core\b", re.MULTILINE | re.IGNORECASE)
-LEAVES = ("caurb_core", "caurb_ref", "caurb_ota", "caurb_switch", "caurb_feed")
+LEAVES = ("caurb_core", "caurb_ref", "caurb_ota", "caurb_switch", "caurb_feed", "caurb_scale",
+          "caurb_trim")
 
 
 def netlist_of(text):
-    """How a run's cells file took the leaves: "IP" when all five are extracted, "core"
+    """How a run's cells file took the leaves: "IP" when every leaf is extracted, "core"
     when caurb_core alone is, "schematic" when it is not."""
     extracted = [leaf for leaf in LEAVES
                  if re.search(rf"^\* {leaf}, extracted by Magic$", text, re.MULTILINE)]

@@ -13,6 +13,9 @@ def mirror_ratio(i_cell, i_ref):
 def cell_current(i_ref, ratio, gds_id, v_sd, v_sd_bench):
     return ratio * i_ref * (1 + gds_id * (v_sd - v_sd_bench))  # I_cell = m I_ref (1 + g_p (V_sd - V_sd,bench))
 
+def trimmed_cell(i_cell, gain_reset):
+    return gain_reset * i_cell  # the units sit on vp2, which the trim stage sets at code 8
+
 def replica_current(i_cell, cells):
     return cells * i_cell  # I_rep = n_cells I_cell
 
@@ -100,8 +103,8 @@ def solve(ref, ota, load, ratio, cells_gds_id, rng):
     load the PA supply and the choke. The drain voltage and the current are solved together."""
     v_rd = replica_drain(load["vdd"], ref["divider_drop"], ota["offset"])
     v_sd = cell_drop(ref["divider_drop"], ota["offset"], ota["switch_drop"])
-    i_cell = cell_current(ref["i_ref"], mirror_ratio(ref["i_cell"], ref["i_ref"]), cells_gds_id,
-                          v_sd, ref["cell_drop"])
+    i_cell = trimmed_cell(cell_current(ref["i_ref"], mirror_ratio(ref["i_cell"], ref["i_ref"]),
+                                       cells_gds_id, v_sd, ref["cell_drop"]), ref["gain8"])
     i_rep = replica_current(i_cell, rng.cells)
 
     i_drv = ratio * i_rep
@@ -165,3 +168,85 @@ def montecarlo(nominal, spread, samples, seed):
 def summary(values):
     mean, sigma = float(np.mean(values)), float(np.std(values))
     return {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+
+
+# TRIM STAGE
+
+TRIM_FIXED = 24  # xc0..xc23, always into nd
+TRIM_STEERED = 15  # xt0..xt14, into nd while th_k is high
+TRIM_CELLS = TRIM_FIXED + TRIM_STEERED
+TRIM_RESET = 8  # caurb_trim's code after reset
+
+
+def trim_cells(code):
+    return TRIM_FIXED + code  # n(k) = 24 + k cells into nd
+
+
+def nd_currents(cells):
+    """Current into nd at codes 0 to 15, in nominal cells. cells holds every cell's current
+    over the nominal one along its last axis, the fixed cells first, then xt0 to xt14."""
+    cells = np.asarray(cells, dtype=float)
+    if cells.ndim < 1 or cells.shape[-1] != TRIM_CELLS:
+        raise MeasureError(f"the trim stage has {TRIM_CELLS} cells, not {cells.shape[-1:]}")
+    if not np.all(np.isfinite(cells)):
+        raise MeasureError("a trim cell current is NaN or inf")
+    fixed = cells[..., :TRIM_FIXED].sum(axis=-1, keepdims=True)
+    steered = np.cumsum(cells[..., TRIM_FIXED:], axis=-1)
+    return np.concatenate([fixed, fixed + steered], axis=-1)  # sum of the 24 + k cells
+
+
+def code_currents(i_reset, cells, mirror_gain=1.0):
+    """I(k) = I(8) sum(cells into nd at k) / 32 g_m, at every code k, with I(8) the nominal
+    current at the reset code and g_m the NMOS mirror's gain."""
+    gain = np.asarray(mirror_gain, dtype=float)[..., np.newaxis]
+    return i_reset * nd_currents(cells) / trim_cells(TRIM_RESET) * gain
+
+
+def trim_steps(currents):
+    """step(k) = (I(k) - I(k-1)) / I(8) for codes 1 to 15, each against its own I(8)."""
+    currents = np.asarray(currents, dtype=float)
+    return np.diff(currents, axis=-1) / currents[..., TRIM_RESET:TRIM_RESET + 1]
+
+
+def monotonic(steps):
+    return np.all(np.asarray(steps) > 0, axis=-1)  # every step positive
+
+
+def code_prediction(i_reset, gain_code, gain_reset):
+    """Driver current at another code from the trim stage's block run: I(k) = I(8) g(k) / g(8)."""
+    if not all(math.isfinite(value) and value > 0 for value in (i_reset, gain_code, gain_reset)):
+        raise MeasureError("the trim prediction needs positive, finite currents and gains")
+    return i_reset * gain_code / gain_reset
+
+
+def trim_montecarlo(cell_sigma, nmos_sigma, samples, seed):
+    """Steps and code ratios of `samples` trim stages. Each cell draws its own relative error
+    with the trim cell's sigma, and xnd and xnm draw theirs with the NMOS mirror device's.
+    The cascodes, the steering switches and xpd are left out."""
+    if not (cell_sigma >= 0 and nmos_sigma >= 0) or samples < 1:
+        raise MeasureError("the trim Monte Carlo needs sigmas of 0 or more and one sample or more")
+    generator = np.random.default_rng(seed)
+    cells = 1 + cell_sigma * generator.standard_normal((samples, TRIM_CELLS))
+    nd, nm = 1 + nmos_sigma * generator.standard_normal((2, samples))
+    currents = code_currents(1.0, cells, nm / nd)
+
+    # The mirror moves every code alike, so it shows in I(8) and drops out of the steps.
+    steps = trim_steps(currents)
+    return {"steps": steps, "monotonic": monotonic(steps), "c8": currents[:, TRIM_RESET],
+            "c0": currents[:, 0] / currents[:, TRIM_RESET],
+            "c15": currents[:, -1] / currents[:, TRIM_RESET]}
+
+
+def trim_summary(result):
+    """Worst steps over every code and sample, and the spread of I(0)/I(8), I(8) against its
+    nominal value and I(15)/I(8), all in percent."""
+    steps = result["steps"]
+    pooled = summary(steps)
+    out = {"step_min_pct": 100 * float(np.min(steps)), "step_max_pct": 100 * float(np.max(steps)),
+           "step_low_pct": 100 * pooled["low"], "step_high_pct": 100 * pooled["high"],
+           "monotonic_pct": 100 * float(np.mean(result["monotonic"]))}
+    for name in ("c0", "c8", "c15"):
+        stats = summary(result[name])
+        out[f"{name}_mean_pct"] = 100 * stats["mean"]
+        out[f"{name}_sigma_pct"] = 100 * stats["sigma"]
+    return out

@@ -11,6 +11,7 @@ import numpy as np
 
 from . import model
 from .measure import MeasureError, read_wrdata
+from .montecarlo import SAMPLES, SEED
 from .spice import ROOT, deck, figures, given_file, run, setting, spice_number
 
 BENCHES = ROOT / "benches"
@@ -18,8 +19,8 @@ BENCHES = ROOT / "benches"
 # pairs a run of the pair deck; 400 pairs give each sigma within about 3.5%
 PAIRS = 400
 RANGES = ("hi", "lo")
-# replica pieces, wide devices, mirror cells, R1a, R_s
-PAIR_KINDS = ("p", "u", "c", "r", "s")
+# replica pieces, wide devices, mirror cells, R1a, R_s, trim cells, trim mirror NMOS
+PAIR_KINDS = ("p", "u", "c", "r", "s", "t", "n")
 UNIT_WIDTH = 40e-6  # benches/unit.sp: one driver unit, 5 fingers of 8 um
 REF_CELL_DROP = 0.25  # benches/ref.sp: the mirror cell's drain, 0.25 V under the supply
 
@@ -129,7 +130,14 @@ class Runner:
             raise MeasureError(f"feed_{rng}.dat: the drain sweep is not rising")
         return drains, offsets
 
-    def pairs(self, v_gs_hi, v_gs_lo, v_drop, v_sg_cell):
+    def scale(self, i_ref):
+        """The trim stage alone with its diode at the reference current."""
+        names = ["gain0", "gain8", "gain15", "vnd8_v", "vne8_v"]
+        out = self.bench("scale", "scale.sp", names, {"iref": i_ref})
+        return {"gain0": out["gain0"], "gain8": out["gain8"], "gain15": out["gain15"],
+                "v_nd": out["vnd8_v"], "v_ne": out["vne8_v"]}
+
+    def pairs(self, v_gs_hi, v_gs_lo, v_drop, v_sg_cell, v_nd, v_ne):
         """Currents of every pair kind in both ranges. Each kind runs in a deck of its own, with
         a seed of its own: one deck of every kind at the slow corner fell back to a transient
         operating point after gmin and source stepping failed, which each kind alone never did."""
@@ -140,7 +148,8 @@ class Runner:
         head, rest = template.split(begin)
         block, tail = rest.split(end)
         header = self.header.read_text()
-        params = {"vg_hi": v_gs_hi, "vg_lo": v_gs_lo, "vdrop": v_drop, "vsg_cell": v_sg_cell}
+        params = {"vg_hi": v_gs_hi, "vg_lo": v_gs_lo, "vdrop": v_drop, "vsg_cell": v_sg_cell,
+                  "vnd": v_nd, "vne": v_ne}
 
         currents = {rng: {} for rng in RANGES}
         for number, kind in enumerate(PAIR_KINDS, start=1):
@@ -170,6 +179,10 @@ class Runner:
     def circuit(self):
         names = ["idrv_hi_ma", "idrv_lo_ma", "track_hi_pct", "track_lo_pct", "ratio"]
         return self.bench("dc", "dc.sp", names)
+
+    def trim_circuit(self):
+        names = ["idrv_hi_c0_ma", "idrv_hi_c8_ma", "idrv_hi_c15_ma", "scale0_pct", "scale15_pct"]
+        return self.bench("trim_dc", "trim_dc.sp", names)
 
 
 def mismatch_sections(header_text, seed_offset):
@@ -229,6 +242,8 @@ NOISE_GROUPS = {
     "ref": r"xdut\.xref\.",
     "ota": r"xdut\.xota\.",
     "switch": r"xdut\.xsw\.",
+    "scale": r"xdut\.xscale\.",
+    "trim": r"xdut\.xtrim\.",
     "load": r"",
 }
 FEED_R_ENDS = ({"vgr", "vt"}, {"vt", "vf"}, {"vf", "g"})
@@ -315,6 +330,8 @@ PIECE = (16e-6, 0.26e-6)  # benches/pair.sp, replica piece
 WIDE = (320e-6, 0.26e-6)  # benches/pair.sp, wide device
 AREA_UM2 = lambda size: size[0] * size[1] * 1e12
 OTA_PAIR_SIDE_UM2 = 16.0  # caurb_core: two halves of 8 um by 1 um a side
+TRIM_CELL = (4.2e-6, 2e-6)  # benches/pair.sp, trim cell
+TRIM_NMOS = (20e-6, 4e-6)  # benches/pair.sp, trim mirror NMOS
 
 
 def spread_of(stats, devices, units):
@@ -353,9 +370,33 @@ def spread_of(stats, devices, units):
     return spread, report
 
 
+def trim_spread(stats):
+    """Sigma of one trim cell and of one mirror NMOS, with the Pelgrom coefficient of each.
+    Each kind is run at one size only, so the per-instance part stays inside a."""
+    spread = {"cell": math.sqrt(stats["t"]["var_hi"]), "nmos": math.sqrt(stats["n"]["var_hi"])}
+    report = {"sigma_trim_cell_pct": 100 * spread["cell"],
+              "a_trim_cell_pct_um": 100 * spread["cell"] * math.sqrt(AREA_UM2(TRIM_CELL)),
+              "sigma_trim_nmos_pct": 100 * spread["nmos"],
+              "a_trim_nmos_pct_um": 100 * spread["nmos"] * math.sqrt(AREA_UM2(TRIM_NMOS)),
+              "sigma_trim_mirror_pct": 100 * math.sqrt(2) * spread["nmos"]}
+    return spread, report
+
+
+def trim(runner, scale, i_reset, pairs):
+    """The trim stage at codes 0 and 15: the model, its Monte Carlo and the transistors."""
+    spread, report = trim_spread(pairs)
+    result = model.trim_montecarlo(spread["cell"], spread["nmos"], SAMPLES, SEED)
+    return {"model_c0": model.code_prediction(i_reset, scale["gain0"], scale["gain8"]),
+            "model_c15": model.code_prediction(i_reset, scale["gain15"], scale["gain8"]),
+            "circuit": runner.trim_circuit(), "spread": spread, "report": report,
+            "montecarlo": model.trim_summary(result)}
+
+
 def corner(runner, vdd):
     load = application(vdd)
     ref = runner.reference()
+    scale = runner.scale(ref["i_ref"])
+    ref["gain8"] = scale["gain8"]
     ota = runner.ota()
     devices = core_devices(runner.netlist.read_text())
     ratio = devices["s"]["width"] / devices["sr"]["width"]
@@ -379,10 +420,13 @@ def corner(runner, vdd):
 
     circuit = runner.circuit()
     pairs = pair_statistics(runner.pairs(units["hi"]["v_gs"], units["lo"]["v_gs"],
-                                         vdd - nominal["hi"]["v_rd"], ref["v_sg_cell"]))
+                                         vdd - nominal["hi"]["v_rd"], ref["v_sg_cell"],
+                                         scale["v_nd"], scale["v_ne"]))
     spread, report = spread_of(pairs, devices, units)
+    trimmed = dict(trim(runner, scale, nominal["hi"]["i_drv"], pairs), scale=scale)
     noise = runner.noise()
-    return load, ref, ota, devices, ratio, units, curves, nominal, circuit, spread, report, noise
+    return (load, ref, ota, devices, ratio, units, curves, nominal, circuit, spread, report,
+            noise, trimmed)
 
 
 def main():
@@ -393,7 +437,7 @@ def main():
         vdd = float(setting("SIGNOFF_VDD"))
         runner = Runner(folder, header, netlist)
         (load, ref, ota, devices, ratio, units, curves, nominal, circuit, spread,
-         report, noise) = corner(runner, vdd)
+         report, noise, trimmed) = corner(runner, vdd)
     except (MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -414,6 +458,19 @@ def main():
     printed["model_ratio"] = nominal["lo"]["i_drv"] / nominal["hi"]["i_drv"]
     printed["ratio"] = circuit["ratio"]
     printed.update(report)
+
+    # TRIM
+    printed["gain8"] = trimmed["scale"]["gain8"]
+    printed["idrv_c8_ma"] = trimmed["circuit"]["idrv_hi_c8_ma"]
+    for code in ("c0", "c15"):
+        model_ma = trimmed[f"model_{code}"] * 1e3
+        circuit_ma = trimmed["circuit"][f"idrv_hi_{code}_ma"]
+        printed[f"model_{code}_ma"] = model_ma
+        printed[f"idrv_{code}_ma"] = circuit_ma
+        printed[f"err_{code}_pct"] = 100 * (model_ma / circuit_ma - 1)
+    printed.update({f"mc_{name}": value for name, value in trimmed["montecarlo"].items()})
+    printed.update(trimmed["report"])
+
     groups, spectrum = noise
     for name, value in groups.items():
         printed[f"vn_{name}_nv"] = 1e9 * value
@@ -424,7 +481,7 @@ def main():
 
     inputs = {"vdd": vdd, "load": load, "ref": ref, "ota": ota, "devices": devices,
               "ratio": ratio, "units": units, "spread": spread, "report": report,
-              "nominal": nominal, "circuit": circuit,
+              "nominal": nominal, "circuit": circuit, "trim": trimmed,
               "noise": {name: float(value) for name, value in noise[0].items()},
               "curves": {rng: [list(map(float, c)) for c in curves[rng]] for rng in RANGES}}
     (folder / "model.json").write_text(json.dumps(inputs, indent=1, default=float))

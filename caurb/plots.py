@@ -10,7 +10,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
-from . import spice
+from . import post, spice
 from .measure import MeasureError, phase_margin, read_wrdata
 from .mismatch import SUBCIRCUIT, netlist_of
 
@@ -384,10 +384,35 @@ def tracking_plot(runs, model, samples, png, command):
     save(figure, png, sources, cores.pop(), target="tracking-plot")
 
 
+def trim_plot(runs, png, command):
+    folders = {corner: run_folder(runs, "step", corner) for corner in CORNERS}
+    figure = new_figure(9, 3.4)
+    panels = figure.subplots(1, len(folders), sharey=True)
+    codes = np.arange(post.TRIM_CODES)
+    ideal = 100 * (24 + codes) / 32
+    for axes, (corner, folder) in zip(panels, folders.items()):
+        data = record(folder, "trim.dat", ("time", "idrv"), "tran")
+        try:
+            finals, _ = post.trim_codes(data["time"], data["idrv"])
+        except MeasureError as error:
+            raise PlotError(f"{folder}: {error}") from None
+        share = 100 * finals / finals[post.TRIM_CENTRE]
+        axes.step(codes, ideal, where="mid", color="0.6", label="(24 + code)/32")
+        axes.plot(codes, share, "o", markersize=3.5, color=COLOURS[corner],
+                  label=f"{1e3 * finals[post.TRIM_CENTRE]:.2f} mA at code 8")
+        axes.set_title(corner_label(corner, folder), fontsize=9)
+        axes.set_xlabel("Trim code")
+        axes.set_xticks(range(0, 16, 3))
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7, loc="upper left")
+    panels[0].set_ylabel("Driver current, % of code 8")
+    save(figure, png, [f"Data: {command}"], core_of_all(folders.values()))
+
+
 # COMMAND LINE
 
 PLOTS = {"toggle": toggle_plot, "powerup": powerup_plot, "loop": loop_plot,
-         "temperature": temperature_plot}
+         "temperature": temperature_plot, "trim": trim_plot}
 
 
 def main(argv=None):

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases by hand and reported only faults that they could show. A second set of cases,
 also found by reading the plan, was added later (S1 to S3). The first cut as built was then
 read, run at held-out cases and reviewed again (B1 to B6), and so was the signed-off design
-(C1 to C3). The table keeps each case, its
+(C1 to C3) with the plan for the trimmed range (D1 to D4). The table keeps each case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -194,6 +194,33 @@ severity, the fix or the reason for none, and the test or run that covers it.
        aim of 7 dB is not met: with both ports matched the loss is the drain capacitance, which
        was not changed (doc/failures.md).
      - sp bench: goal s21_spread_db, rows k_min_hi and k_min_lo; signoff/pending.
+   * - D1
+     - A 1/32 trim cell in a range unit is 1.25 fingers in the low range, so whole fingers put
+       the reset ratio at 0.2375 or 0.2875.
+     - serious
+     - The trim acts one stage upstream of the mirror (caurb_scale), and the range units stay
+       whole.
+     - rows ratio_c0 and ratio_c15 of signoff/trim.toml, and the ratio row at code 8.
+   * - D2
+     - Always-on trim cells in the range units would add 105 uA at every code.
+     - serious
+     - The upstream stage: 40 cells of 0.92 uA and a 30 uA diode branch, 67 uA at tt and code 8.
+     - row added of signoff/trim.toml.
+   * - D3
+     - A feed biased from the reference would leave the gate offset at the untrimmed density.
+     - serious
+     - Tried as planned, with the feed on vp2: the nominal tracking then moved with the code, to
+       +3.5% at code 0 and -2.0% at code 15 (low range, tt), and 30 samples reached +12.9% at
+       slow. The needed offset follows the drain step, not the density, so the feed keeps vp:
+       -1.41% to +1.38% over both codes, ranges and corners (doc/failures.md).
+     - rows track_*_c0 and track_*_c15 of signoff/trim.toml, nominal and 30 samples.
+   * - D4
+     - 16 codes by 101 samples by 3 corners of transients do not fit in CI.
+     - serious
+     - Linearity under mismatch from the model (100,000 samples a corner); on transistors one
+       transient a corner through the register; the 100-sample run as ``make trim-mismatch``.
+     - rows step_min, step_max and step_settle of signoff/trim.toml; the model bench's trim
+       figures; doc/mismatch.md.
 
 Drain-voltage sensitivity of the driver unit
 --------------------------------------------

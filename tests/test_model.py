@@ -63,7 +63,7 @@ def test_offset_terms_and_signs():
 
 # NOMINAL SOLVE
 
-REF = {"i_ref": 60e-6, "i_cell": 60e-6, "divider_drop": 0.25, "cell_drop": 0.25}
+REF = {"i_ref": 60e-6, "i_cell": 60e-6, "divider_drop": 0.25, "cell_drop": 0.25, "gain8": 1.0}
 OTA = {"offset": 0.0, "switch_drop": 0.0}
 
 
@@ -78,6 +78,14 @@ def test_solve_without_errors_gives_fifty_replicas():
     assert hi["i_drv"] == pytest.approx(24e-3)
     assert lo["i_drv"] == pytest.approx(6e-3)
     assert lo["i_drv"] / hi["i_drv"] == pytest.approx(0.25)
+
+
+def test_solve_takes_the_trim_stage_gain_at_code_8():
+    load = {"vdd": 1.2, "v_pa": 1.2, "r_choke": 0.0}
+    for gain in (0.98, 1.03):
+        point = model.solve(dict(REF, gain8=gain), OTA, load, 50, 0.0,
+                            model.Range(8, 15.0, 0.0, flat(0.0)))
+        assert point["i_drv"] == pytest.approx(24e-3 * gain)
 
 
 def test_solve_holds_the_choke_drop_and_the_offset():

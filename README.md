@@ -6,8 +6,9 @@ an ESD-merged match: a series MIM capacitor to the gate and a shunt coil from th
 Behind that capacitor the gate has no DC path, so CAURB injects the bias there through a
 filtered resistor feed. The bias comes from a replica of the driver, one fiftieth of its width,
 that a two-stage OTA holds at the current of a constant-gm reference. The range pin selects
-24 mA or 6 mA. Nothing is trimmed. Every block is drawn, and the top, caurb, is placed from the
-five drawn leaves and comes with a LEF for the integrator.
+24 mA or 6 mA at code 8 of a 4-bit trim register, which scales both ranges from 75% to 121.9%
+and resets to code 8. Every block is drawn, and the top, caurb, is placed from the six drawn
+leaves and the routed register, and comes with a LEF for the integrator.
 
 The reference is gm-matched: the NMOS pair of the beta multiplier is drawn from the driver's own
 finger length (l = 0.26 um), so it holds the driver's transconductance, not its current, nearly
@@ -19,23 +20,25 @@ the S21 spread over the corners (1.4 dB on the extracted core) shows that the tr
 ## Block diagram
 
 ```
- vdd ──┬────────────────┬──────────────────────────────────────────────┐
-       │                │                                              │
-  ┌────┴─────┐   vp  ┌──┴───────────┐                                  │
-  │ ref      ├──┬───►│ mirror units │                                  │
-  │ β-mult.  │  │    │ 4 always on  │                                  │
-  │ start-up │  │    └──┬───────────┘                                  │
-  │ divider  │  │  rng ►│ steering                                     │
-  └─┬────────┘  │       │ vrd                                          │
-    │vref       │       ▼                                              │
-    │           │    replica ◄──┐ vgr                                  │
-    │           │    1:50, 5    │                                      │
-    │           │    pieces     │                                      │
-    │     ┌─────┴───────────────┴─┐     ┌─────────────────────────┐ g  │
-    └────►│ OTA, two-stage Miller ├────►│ feed R1a, R1b, C1, R2   ├───►│ driver gate
-          │ with slew boost       │ vgr │ offset sink at vt,      │    │ (behind C_in)
-          └───────────────────────┘     │ sensing v(d) - v(vrd)   │◄── d driver drain
-                                        └─────────────────────────┘   driver, 100 units
+ vdd ──┬──────────────────────────────────┬────────────────────────────┐
+       │                                  │                            │
+  ┌────┴─────┐  vp  ┌────────────┐ vp2  ┌─┴────────────┐               │
+  │ ref      ├──┬──►│ trim stage ├─────►│ mirror units │               │
+  │ β-mult.  │  │   │ 39 cells,  │      │ 4 always on  │               │
+  │ start-up │  │   │ cascoded   │      └─┬────────────┘               │
+  │ divider  │  │   │ mirror     │   rng ►│ steering                   │
+  └─┬────────┘  │   └─────▲──────┘        │ vrd                        │
+    │vref       │         │ th0..th14     ▼                            │
+    │           │   ┌─────┴──────┐     replica ◄──┐ vgr                │
+    │           │   │ register   │     1:50, 5    │                    │
+    │           │   └─────▲──────┘     pieces     │                    │
+    │           │   t0..t3, ld, rst_n             │                    │
+    │     ┌─────┴─────────────────────────────────┴─┐   ┌──────────────┐ g
+    └────►│ OTA, two-stage Miller, slew boost       ├──►│ feed R1a,    ├──► driver gate
+          └─────────────────────────────────────────┘vgr│ R1b, C1, R2, │   (behind C_in)
+                                                        │ offset sink, │◄── d driver drain
+                                                        │ v(d) - v(vrd)│   driver, 100 units
+                                                        └──────────────┘
 ```
 
 ## Ports
@@ -49,6 +52,29 @@ the S21 spread over the corners (1.4 dB on the extracted core) shows that the tr
 | d | inout | driver drain, to the RF choke and output match, also sensed by the feed |
 | s | inout | driver source, RF ground |
 | sr | inout | replica source, tied to s at the driver's source pad |
+| t0 to t3 | input | trim code, CMOS levels, t3 the most significant bit |
+| ld | input | the code is taken on the rising edge |
+| rst_n | input | active low, asynchronous: sets code 8, the untrimmed current |
+
+## Trimmed range
+
+The trim code scales the driver current of both ranges by (24 + code)/32, from 75% at code 0 to
+121.9% at code 15 in steps of 3.125%. Code 8 is the untrimmed current, so with rst_n held low
+the IP behaves as an untrimmed one. The low range stays a quarter of the high range at every
+code.
+
+| Code | Driver current, share of code 8 |
+|---|---|
+| 0 | 75.0% |
+| 4 | 87.5% |
+| 8 | 100% (reset) |
+| 12 | 112.5% |
+| 15 | 121.9% |
+
+The register (rtl/caurb_trim.sv) holds the code as a 15-bit thermometer word in flip-flops,
+so a load never glitches the trim stage's switches. It goes through the kit's stock OpenROAD
+flow (flow/trim) and is placed in the top as its routed layout; in every simulation it runs as
+the kit's standard cells.
 
 ## Application
 
@@ -92,6 +118,15 @@ tracking within about +/-1% at the three corners and the four supply-temperature
 The range pin steers three of the four mirror units between the replica and ground, and the
 fourth passes an always-on switch of the same size, so vp never moves. A slow linear loop is
 helped by a slew boost in the OTA that acts only on errors beyond about 0.1 V at vrd.
+
+The trim stage, caurb_scale, sits between the reference's gate line vp and the range units'
+gate line vp2. It has 39 equal PMOS cells on vp: 24 always go to an NMOS diode and 15 are
+steered to it or dumped by the register's thermometer word. Every cell stays on, so the
+reference never sees a load. A cascoded 1:1 mirror copies the diode's current into a PMOS diode,
+half of the reference's own diode with two copies of its level resistor, whose gate is vp2. At
+code 8 vp2 therefore equals vp. Only the range units take vp2. The OTA and the feed keep the
+reference's vp, because the gate offset that the driver needs follows the drain step and not
+the density (doc/failures.md).
 
 Each driver unit has an rppd of 306 ohm in its gate, and each replica piece the same resistance
 times fingers. The gate of a 4 mm driver is nearly lossless, and without these resistors the
@@ -163,11 +198,13 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 | Path | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, joined by ip/caurb.sp |
-| layout/ | one klayout.db script a leaf (core.py, ref.py, ota.py, switch.py, feed.py) on the helpers of draw.py, the top's placement (caurb.py), its LEF writer (lef.py) and the renderer (plot.py) |
+| rtl/ | the trim register, caurb_trim.sv |
+| flow/trim/ | the register's run of the stock OpenROAD flow (config.mk, constraints, pins and grid), its figures script and the writer of its transistor netlist (spice.py) |
+| layout/ | one klayout.db script a leaf (core.py, ref.py, ota.py, switch.py, feed.py, scale.py) on the helpers of draw.py, the register's port labels (trim.py), the top's placement (caurb.py), its LEF writer (lef.py) and the renderer (plot.py) |
 | benches/ | ngspice testbenches, the block benches of the model, and the application fixture (benches/load.sp) |
 | caurb/ | measurement code called by the benches, the model (model.py), its bench (modelbench.py) and Monte Carlo (montecarlo.py), the mismatch tables, the plots and the datasheet's table |
-| tests/ | pytest tests of the measurement code, the model and the stb bench's wiring, planted faults |
-| signoff/ | sign-off configurations (one a drawn leaf, top.toml for the top, caurb.toml and crossings.toml for the whole circuit), the locked limits and the pending list |
+| tests/ | pytest tests of the measurement code, the model and the benches' wiring, the register's testbench and reset test (tests/rtl), planted faults |
+| signoff/ | sign-off configurations (one a drawn leaf, register.toml for the register's benches and flow, top.toml for the top, caurb.toml and crossings.toml for the whole circuit, trim.toml for the trimmed range), the locked limits and the pending list |
 | doc/ | the datasheet, the layout of the top and the leaves (layout.md), mismatch tables, plots, design review table and design failures |
 
 ## Running
@@ -181,6 +218,9 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 | `make plots` | renders doc/caurb.png (the top) and doc/layout.png (the core) from the GDS, and draws doc/toggle.png, doc/powerup.png, doc/loop.png and doc/temperature.png from runs of the toggle, ramp, stb and dc benches at tt, slow and fast that it starts in build/plots (caurb/plots.py, about 7 minutes on 2 cores) |
 | `make tracking-plot` | histograms of track_hi_pct, track_lo_pct and ratio at each corner, the samples of `make mismatch` against the model's Monte Carlo (build/model), into doc/tracking.png. It needs both and starts neither |
 | `make crossings` | `signoff run signoff/crossings.toml` alone |
+| `make rtl-test` | the register's self-checking testbench and reset test in Icarus |
+| `make trim-flow` | the register through the stock OpenROAD flow, with its figures (about 1 minute) |
+| `make trim-mismatch` | 100 fixed-seed samples of the trim steps, all 16 codes through the register, at each corner, into doc/mismatch.md |
 | `make crossings-mismatch` | 100 fixed-seed samples of the dc bench at the four supply-temperature crossings, into doc/mismatch.md |
 | `make unit` | the driver unit's drain-voltage sensitivity at each corner |
 | `make ref` | the reference block's bench at each corner |

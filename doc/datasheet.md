@@ -5,7 +5,8 @@ sits behind the series MIM capacitor of an ESD-merged input match, so it has no 
 CAURB injects the bias there through a filtered rppd feed that does not load the match. The bias
 comes from a replica of the driver, one fiftieth of its width, that a two-stage OTA holds at the
 current of a constant-gm reference. A range pin selects 24 mA or 6 mA of driver current at the
-typical corner. Nothing is trimmed.
+typical corner at code 8 of a 4-bit trim register, to which it resets. The code scales both ranges
+from 75% to 121.9% in steps of 3.125%.
 
 - Driver current tracks 50 times the replica current within +/-10% at mean +/- 3 sigma of
   mismatch at tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) and at the four

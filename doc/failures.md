@@ -298,3 +298,48 @@ temporary folder and deletes it after loading, and signoff builds the three faul
 
 Fix: the Makefile gives every klayout run a temporary folder of its own (TMPDIR). It was
 checked by rebuilding the switch, the top and the LEF, but not yet by a clean-clone CI run.
+
+## Trim stage mirror and noise
+
+The first cut of caurb_scale took the trimmed current through a plain NMOS mirror at
+l = 1 um, with nd near 0.28 V in weak inversion. The mirror's output drain sits on vp2, near
+0.75 V, so the stage ran 29% high at code 15 at tt, and the gain moved with the supply.
+
+Fix: a low-voltage cascode (xndc, xnc) with its gate from one more cell through copies of
+xndc and xnd. Code 8 now gives 1.004 (tt), 1.024 (slow) and 1.002 (fast) of the untrimmed unit
+current on the schematic, and 0.6% over 1.08 V to 1.32 V at tt.
+
+With xpd at a quarter of the reference's diode (15 uA), the noise bench gave 11.6, 9.6 and
+14.2 nV/rtHz at tt, slow and fast, against 9.8, 8.4 and 11.7 nV/rtHz without the stage. xpd was
+the largest part of the stage's share (5.1 nV/rtHz at fast), because its noise reaches vp2
+unfiltered: a 5 pF cap on vp2 puts the pole near 8 MHz, and an RC filter's own resistor noise
+would exceed what it removes. xpd and the mirror now run at 30 uA (half of xp2, two copies of
+xrlev), which gave 11.1, 9.4 and 13.3 nV/rtHz (scratch configuration, feed on vp2, schematic
+trim stage). The added current at tt is 67 uA of the 100 uA budget.
+
+## Feed bias on the trimmed line
+
+The plan biased the feed from vp2, so that the gate offset follows the trimmed density. On the
+extracted IP with the schematic trim stage, the nominal tracking then moved with the code:
+track_lo was +3.50% at code 0 and -2.04% at code 15 at tt (+3.68% and -1.52% at slow, +2.22% and
+-3.63% at fast), against +0.37% at code 8. The 30-sample runs reached +12.93% (track_lo, code 0,
+slow) and +10.20% (tt) at mean + 3 sigma, over the 10% row.
+
+Cause: the gate offset that the unit needs is set by the drain step (0.208 vdd and the choke
+drop) and barely changes with density, while a feed biased from vp2 scales its level sinks with
+the code.
+
+Fix: the feed keeps the reference's own vp. The nominal tracking at codes 0 and 15 is then within
+-1.41% to +1.38% at the three corners (same netlists).
+
+## Register transients with KLU
+
+With the register's 729 transistors in the IP, the toggle bench with KLU ran for over 10 min at
+tt and was stopped, against 74 s before. With 10 fS shunts (rshunt=1e14) it took 2 min, with the
+same settling times as the sparse solver (4 min 50 s). Every KLU bench now has the shunts.
+
+Each edge in the register still costs the whole circuit picosecond steps, about 15 s at tt.
+A 24 us transient that loaded codes 0 and 15 through the register for the dc rows ran for over
+10 min, so those rows take the thermometer levels from sources at the trim stage's inputs
+(benches/trim_dc.sp), and the one transient a corner (benches/trim_step.sp) loads all 16 codes
+through the register with no edge that the loads do not need and reltol 1e-3: 3 min 13 s at tt.
