@@ -1,4 +1,4 @@
-// Trim register holding the bias trim code as a thermometer word.
+// Trim register holding the bias trim code, decoded to a thermometer word.
 module caurb_trim (
   input  logic [3:0]  t,
   input  logic        ld,
@@ -8,15 +8,19 @@ module caurb_trim (
 
   localparam logic [3:0] RESET_CODE = 4'd8;
 
-  function automatic logic [14:0] thermometer(input logic [3:0] code);
-    for (int k = 0; k < 15; k++)
-      thermometer[k] = code > 4'(k);
-  endfunction
+  logic [3:0] code;
 
-  // DECODE AHEAD OF THE REGISTER
-  // The outputs come straight from flip-flops, so a load never glitches them.
   always_ff @(posedge ld or negedge rst_n)
-    if (!rst_n) out <= thermometer(RESET_CODE);
-    else        out <= thermometer(t);
+    if (!rst_n) code <= RESET_CODE;
+    else        code <= t;
+
+  // THERMOMETER DECODE
+  // The word is decoded after the four flip-flops, so a load can glitch a few outputs for tens
+  // of picoseconds. The trim stage's cells stay on and vp2 carries 5 pF, so such a glitch moves
+  // far less charge than one step; fifteen flip-flops would double the register's transistors,
+  // which every simulation of the IP carries.
+  always_comb
+    for (int k = 0; k < 15; k++)
+      out[k] = code > 4'(k);
 
 endmodule

@@ -39,9 +39,10 @@ def tool(name):
 
 
 def net_name(name):
-    """One name for a bit in both netlists: t[2] and t.2 become t2."""
+    """One name for a bit in both netlists: t[2], t.2 and yosys's t_2_ become t2."""
     name = name.strip().lstrip("\\").strip()
     name = re.sub(r"^(\w+)(?:\[|\.)(\d+)\]?$", r"\1\2", name)
+    name = re.sub(r"^([A-Za-z]\w*?)_(\d+)_$", r"\1\2", name)
     return RENAMES.get(name, name)
 
 

@@ -342,4 +342,36 @@ Each edge in the register still costs the whole circuit picosecond steps, about 
 A 24 us transient that loaded codes 0 and 15 through the register for the dc rows ran for over
 10 min, so those rows take the thermometer levels from sources at the trim stage's inputs
 (benches/trim_dc.sp), and the one transient a corner (benches/trim_step.sp) loads all 16 codes
-through the register with no edge that the loads do not need and reltol 1e-3: 3 min 13 s at tt.
+through the register with no edge that the loads do not need: about 3 min 20 s for the three
+corners side by side.
+
+## Trim steps at fast
+
+Two first cuts of benches/trim_step.sp failed at fast, where tt and slow passed:
+- With the next code's bits changing as ld fell, the run stopped at 2.0003 us with a timestep
+  too small, at reltol 1e-3 and at 1e-4 alike.
+- With the bits moved 0.5 us later and reltol 1e-3, the extracted register loaded codes 7, 8
+  and 9 as 15. The same deck gave the right codes with every leaf as a schematic, and so did
+  the extracted register alone at fast at reltol 1e-4.
+
+Fix: the bits change 1.5 us after each load, and the deck keeps the configuration's reltol of
+1e-4. All 16 codes then come out right at the three corners (steps 3.02% to 3.11%).
+
+## Register size
+
+The first register kept the thermometer word in 15 flip-flops, glitch-free at its outputs. It
+came to 706 transistors, more than half of the 1285 in the five analog leaves, and every
+simulation of the IP carries it. The register now stores the 4-bit code and decodes it after the
+flip-flops: 316 transistors, with the same figures from the flow (no route violation, setup and
+hold slack positive at slow and fast). A load can glitch a few outputs for tens of
+picoseconds, which moves far less charge into vp2's 5 pF than one step.
+
+## Lost operating point at code 15
+
+In a 30-sample run of benches/trim_dc.sp at tt, sample 20 lost its operating point at code 15
+in the high range: dynamic gmin, true gmin and source stepping failed, and the transient
+operating point stopped with "timestep too small". Each code was then set by alterparam and a
+reset, so every operating point started from nothing.
+
+Fix: the deck alters the thermometer sources and the range pin between operating points, so
+each starts from the one before. The nominal figures were unchanged to the last digit printed.
