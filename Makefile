@@ -153,7 +153,8 @@ model: gds
 # the electrical table of doc/datasheet.md, from the logs of the last `make signoff`
 datasheet:
 	$(PYTHON) -m caurb.datasheet doc/datasheet.md build/signoff/caurb \
-	  "\`signoff run signoff/caurb.toml\` (make signoff)"
+	  "\`signoff run signoff/caurb.toml\` (make signoff)" build/signoff/trim \
+	  "\`signoff run signoff/trim.toml\` (make signoff)"
 
 # 100 fixed-seed samples of the trim steps, all 16 codes through the register, at each
 # corner, into doc/mismatch.md. As in make mismatch, only exit codes other than 1 stop it.

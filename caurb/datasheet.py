@@ -35,6 +35,26 @@ TABLE = [
     ("Gate noise at 1 MHz, from .noise", "nV/rtHz", "noise", "vn_1meg_nv", None, 1),
     ("of it the feed's R1a, R1b and R2", "nV/rtHz", "model", "vn_feed_r_nv", None, 1),
     ("of it the reference and mirror", "nV/rtHz", "model", "vn_ref_nv", None, 1),
+    ("of it the trim stage", "nV/rtHz", "model", "vn_scale_nv", None, 1),
+    ("Driver current at trim code 0, model against transistors", "%", "model", "err_c0_pct", None, 2),
+    ("Driver current at trim code 15, model against transistors", "%", "model", "err_c15_pct", None, 2),
+    ("Smallest trim step in 100,000 samples", "%", "model", "mc_step_min_pct", None, 3),
+    ("Largest trim step in 100,000 samples", "%", "model", "mc_step_max_pct", None, 3),
+]
+
+# the trimmed range, from a signoff run of signoff/trim.toml
+TRIM_TABLE = [
+    ("Smallest step between adjacent codes, share of code 8", "%", "step", "step_min_pct", None, 3),
+    ("Largest step between adjacent codes, share of code 8", "%", "step", "step_max_pct", None, 3),
+    ("Settling to 2% after a load, worst of 16", "us", "step", "settle_max_us", None, 2),
+    ("Driver current at code 0, share of code 8", "%", "step", "scale0_pct", None, 2),
+    ("Driver current at code 15, share of code 8", "%", "step", "scale15_pct", None, 2),
+    ("Driver current at code 8", "mA", "step", "idrv_c8_ma", None, 2),
+    ("Tracking at code 0", "%", "trimdc", "track_hi_c0_pct", "track_lo_c0_pct", 2),
+    ("Tracking at code 15", "%", "trimdc", "track_hi_c15_pct", "track_lo_c15_pct", 2),
+    ("Low to high range ratio at code 0", "", "trimdc", "ratio_c0", None, 4),
+    ("Low to high range ratio at code 15", "", "trimdc", "ratio_c15", None, 4),
+    ("Supply current of the trim stage at code 8", "uA", "trimdc", "added_ua", None, 1),
 ]
 
 
@@ -78,7 +98,7 @@ def number(value, digits):
     return text[1:] if re.fullmatch(r"-0\.0*", text) else text
 
 
-def table(root, run):
+def table(root, run, rows=TABLE):
     cache = {}
 
     def figure(bench, corner, name):
@@ -92,13 +112,13 @@ def table(root, run):
 
     lines = [
         f"Run: {run}. Every figure is from the transistors, as the source column names them"
-        " (extracted IP: all five leaves extracted), except the model's rows, which"
+        " (extracted IP: every leaf extracted), except the model's rows, which"
         " caurb/model.py computes from block runs at the same corner (model bench).",
         "",
         "| Parameter | Range | tt | slow | fast | Unit | Source |",
         "|---|---|---|---|---|---|---|",
     ]
-    for label, unit, bench, high, low, digits in TABLE:
+    for label, unit, bench, high, low, digits in rows:
         for range_label, name in (("high", high), ("low", low)) if low else (("", high),):
             values = [figure(bench, corner, name) for corner in CORNERS]
             if bench != "model":
@@ -113,12 +133,16 @@ def table(root, run):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
-        print("usage: python3 -m caurb.datasheet DOC SIGNOFF_RUN_DIR 'RUN COMMAND'", file=sys.stderr)
+    if len(argv) not in (3, 5):
+        print("usage: python3 -m caurb.datasheet DOC SIGNOFF_RUN_DIR 'RUN COMMAND'"
+              " [TRIM_RUN_DIR 'TRIM RUN COMMAND']", file=sys.stderr)
         return 2
-    doc, root, run = argv
+    doc, root, run = argv[:3]
     try:
         splice(doc, "electrical", "datasheet", table(root, run), "python3 -m caurb.datasheet")
+        if len(argv) == 5:
+            splice(doc, "trim", "datasheet", table(argv[3], argv[4], TRIM_TABLE),
+                   "python3 -m caurb.datasheet")
     except (MeasureError, MismatchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -21,23 +21,25 @@ from 75% to 121.9% in steps of 3.125%.
 ## Block diagram
 
 ```
- vdd ──┬────────────────┬──────────────────────────────────────────────┐
-       │                │                                              │
-  ┌────┴─────┐   vp  ┌──┴───────────┐                                  │
-  │ ref      ├──┬───►│ mirror units │                                  │
-  │ β-mult.  │  │    │ 4 always on  │                                  │
-  │ start-up │  │    └──┬───────────┘                                  │
-  │ divider  │  │  rng ►│ steering                                     │
-  └─┬────────┘  │       │ vrd                                          │
-    │vref       │       ▼                                              │
-    │           │    replica ◄──┐ vgr                                  │
-    │           │    1:50, 5    │                                      │
-    │           │    pieces     │                                      │
-    │     ┌─────┴───────────────┴─┐     ┌─────────────────────────┐ g  │
-    └────►│ OTA, two-stage Miller ├────►│ feed R1a, R1b, C1, R2   ├───►│ driver gate
-          │ with slew boost       │ vgr │ offset sink at vt,      │    │ (behind C_in)
-          └───────────────────────┘     │ sensing v(d) - v(vrd)   │◄── d driver drain
-                                        └─────────────────────────┘   driver, 100 units
+ vdd ──┬──────────────────────────────────┬────────────────────────────┐
+       │                                  │                            │
+  ┌────┴─────┐  vp  ┌────────────┐ vp2  ┌─┴────────────┐               │
+  │ ref      ├──┬──►│ trim stage ├─────►│ mirror units │               │
+  │ β-mult.  │  │   │ 39 cells,  │      │ 4 always on  │               │
+  │ start-up │  │   │ cascoded   │      └─┬────────────┘               │
+  │ divider  │  │   │ mirror     │   rng ►│ steering                   │
+  └─┬────────┘  │   └─────▲──────┘        │ vrd                        │
+    │vref       │         │ th0..th14     ▼                            │
+    │           │   ┌─────┴──────┐     replica ◄──┐ vgr                │
+    │           │   │ register   │     1:50, 5    │                    │
+    │           │   └─────▲──────┘     pieces     │                    │
+    │           │   t0..t3, ld, rst_n             │                    │
+    │     ┌─────┴─────────────────────────────────┴─┐   ┌──────────────┐ g
+    └────►│ OTA, two-stage Miller, slew boost       ├──►│ feed R1a,    ├──► driver gate
+          └─────────────────────────────────────────┘vgr│ R1b, C1, R2, │   (behind C_in)
+                                                        │ offset sink, │◄── d driver drain
+                                                        │ v(d) - v(vrd)│   driver, 100 units
+                                                        └──────────────┘
 ```
 
 Every block is drawn (layout/, doc/layout.md) and simulated as extracted.
@@ -61,6 +63,9 @@ Every block is drawn (layout/, doc/layout.md) and simulated as extracted.
 | d | inout | driver drain, to the RF choke and output match, also sensed by the feed |
 | s | inout | driver source, RF ground |
 | sr | inout | replica source, to be tied to s at the driver's source pad |
+| t0 to t3 | input | trim code, CMOS levels, t3 the most significant bit |
+| ld | input | the code is taken on the rising edge |
+| rst_n | input | active low, asynchronous: sets code 8, the untrimmed current |
 
 ## Operating conditions
 
@@ -170,11 +175,44 @@ weights, because its gm/Id differs between the ranges, and it sets the ratio's s
 give, and no lever of a 1:50 replica at the driver's length was found that gives it
 (doc/mismatch.md).
 
+## Trimmed range
+
+A 4-bit code scales the driver current of both ranges by (24 + code)/32, and the register
+resets to code 8. The register (rtl/caurb_trim.sv) takes t0 to t3 on the rising edge of ld,
+stores them in four flip-flops and decodes them to a 15-bit thermometer word. The trim stage
+steers 15 of its 39 equal cells by that word, so the steps are monotonic by construction, and
+every cell stays on, so a load never disturbs the reference. Only the range units follow the
+trimmed line vp2. The OTA and the feed keep the reference's vp.
+
+| Code | Ideal share of code 8 |
+|---|---|
+| 0 | 75.000% |
+| 1 to 7 | 78.125% to 96.875% |
+| 8 | 100% (reset) |
+| 9 to 14 | 103.125% to 118.750% |
+| 15 | 121.875% |
+
+A load takes effect within one ld period. The register meets timing with the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty at a 20 ns ld period with a 5% derate
+(signoff/register.toml, `make trim-flow`).
+
+<!-- BEGIN trim: written by `make datasheet` (python3 -m caurb.datasheet) -->
+<!-- END trim -->
+
+![Trim steps](trim.png)
+
+The steps come out 3% to 3.1% against the ideal 3.125%, because the trim stage's gain falls
+slightly with current. The model's Monte Carlo of the cells' and the mirror's mismatch
+(100,000 samples a corner) keeps every step within 0.5 LSB and every sample monotonic; see the
+model rows of the table above. The 100-sample transistor run of all 16 codes (`make
+trim-mismatch`) has not been made.
+
 ## Performance plots
 
 All plots are made by `make plots` (`make tracking-plot` for the histograms) from the benches'
-own output. They were drawn before the other blocks were drawn, with caurb_core extracted and
-the other blocks as schematics, and were not drawn again. Each names its run at its foot.
+own output. The toggle, power-up, loop and temperature plots were drawn before the other blocks
+were drawn, with caurb_core extracted and the other blocks as schematics, and were not drawn
+again. The trim plot is from the IP with every leaf extracted. Each names its run at its foot.
 
 ![Range toggle](toggle.png)
 
@@ -233,9 +271,12 @@ operating point.
   corners (1.53 us at the crossings), and a burst of five toggles 2 us apart settles as fast.
 - **No DC path at g.** Nothing else may load g at DC. The feed's R1 and R2 (about 11 kohm) drop
   under 0.1 mV with the driver's gate leakage.
-- **Untrimmed spread.** The absolute driver current is not trimmed. Over corners it follows the
-  constant-gm reference (table above). The model's Monte Carlo covers tracking and the ratio,
-  not the absolute current.
+- **Trim.** Hold rst_n low for the untrimmed current. Over corners the driver current follows
+  the constant-gm reference (table above), and the trim code covers -25% to +21.9% of it in
+  3.125% steps. Load a code with t0 to t3 settled around the rising edge of ld. The model's
+  Monte Carlo covers tracking, the ratio and the trim steps, not the absolute current.
+- **Register timing.** ld is the register's only clock. t0 to t3 must be stable from 5 ns
+  before to 2 ns after its rising edge (the input delays of the register's constraints).
 
 ## Open items
 

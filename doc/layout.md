@@ -3,8 +3,8 @@
 Every leaf of CAURB is drawn by a klayout.db script of its own under layout/, which places the
 kit's PCells and draws the wiring between them with the few helpers of layout/draw.py (boxes,
 cut arrays, via stacks, labels, PCell placement and a fingered MOS with its gate contacts).
-layout/caurb.py places the five leaves into the top, caurb, and wires them with straight tracks,
-and layout/lef.py writes the top's LEF. `make gds` writes every GDS under build/gds/ and the LEF
+layout/caurb.py places the six leaves and the routed trim register into the top, caurb, and
+wires them with straight tracks, and layout/lef.py writes the top's LEF. `make gds` writes every GDS under build/gds/ and the LEF
 under build/lef/. CI builds them from source, and no GDS is committed. `make plots` renders
 doc/caurb.png (the top) and doc/layout.png (the core) from those GDS files (layout/plot.py:
 diffusion, poly, n-well and Metal1 to Metal5 in the kit's colours).
@@ -13,7 +13,7 @@ diffusion, poly, n-well and Metal1 to Metal5 in the kit's colours).
 
 ## Top
 
-The top is 386.7 um by 701.1 um (0.271 mm2 of outline, without the coils). The core sits at the
+The top is 389.2 um by 701.1 um (0.273 mm2 of outline, without the coils). The core sits at the
 right. Every port of the core that the top wires leaves its left edge (layout/core.py, PORT
 EXITS) on Metal3 or Metal5. Left of the core runs a bus of vertical Metal4 trunks, one for each
 net (5 um wide for vdd and vss, 1 um for the others), and left of the bus the other four leaves
@@ -26,7 +26,10 @@ if it finds no such height within 100 um.
 
 | Net | Path |
 |---|---|
-| vp | reference to the mirror array (core exit at the lower gate line) and to the feed's bias |
+| vp | reference to the trim stage and to the feed's bias |
+| vp2 | trim stage to the mirror array (core exit at the lower gate line) |
+| th0 to th14 | register outputs to the trim stage, each on its own Metal4 track in a 21.5 um channel, then Metal5 to its pin |
+| t0 to t3, ld, rst_n | register inputs on 2 um Metal3 stubs to the IP's right edge, labelled there |
 | d | the feed's drain sense on a trunk of its own, from a Metal5 exit at the drain bar's left end |
 | g | feed output to the row buses' exit at the top gate row; the IP's g port is labelled there |
 | vgr | OTA output to the feed and to the replica gate resistors |
@@ -35,12 +38,17 @@ if it finds no such height within 100 um.
 | vref, iota, ota_a, ota_b, ota_t | reference and OTA to the core's input pair |
 | vdd, vss, rng | trunks that end at the top's upper edge, where the IP's ports are labelled |
 
+The trim stage (turned by 90 degrees, its pins facing the bus) and the register sit in the space
+under the core, right of the bus. The register's Metal4 supply ring takes vdd and vss from the
+ends of the trim stage's full-height Metal3 trunks. The copy of the register that the top reads
+drops the register's own text labels (t[0], VDD), since only the top's labels name ports.
+
 s, d and sr are labelled on the core's source bar, drain bar and sr bar. The LEF gives each of
-the seven ports its labelled shape and one obstruction over the outline on every metal layer that
+the thirteen ports its labelled shape and one obstruction over the outline on every metal layer that
 the IP uses (Metal1 to Metal5 and TopMetal1).
 
 The top is checked as a whole by signoff/top.toml: the kit's DRC, LVS against ip/caurb.sp with
-the five leaves' schematics as subcircuits, the LEF against the layout, and the high-range driver
+the six leaves' schematics and the register's routed netlist as subcircuits, the LEF against the layout, and the high-range driver
 current at tt on the whole extracted flat.
 
 ## Leaves
@@ -52,6 +60,8 @@ current at tt on the whole extracted flat.
 | caurb_ota | layout/ota.py | 220.1 by 60.5 | 13,245 | offset in a stand-in replica loop (signoff/ota.toml) |
 | caurb_switch | layout/switch.py | 63.5 by 24.0 | 1,525 | drop across a switch (signoff/switch.toml) |
 | caurb_feed | layout/feed.py | 321.0 by 140.2 | 45,004 | gate-offset gain (signoff/feed.toml) |
+| caurb_scale | layout/scale.py | 88.5 by 96.0 | 8,496 | unit current on vp2 against vp at code 8 (signoff/scale.toml) |
+| caurb_trim | stock OpenROAD flow (flow/trim), labels by layout/trim.py | 51.8 by 49.1 | 2,547 | testbench, reset test, route violations and slack (signoff/register.toml) |
 
 Every leaf but the core keeps to Metal1 to Metal3, with its ports as Metal3 pins on its top edge,
 except inside its MIM capacitors, whose plates are Metal5 and TopMetal1. The kit allows at most
@@ -79,6 +89,19 @@ and benches/switch_drop.sp), and the reference's row reads its current through a
   its pin to xon_k's source and a drain riser into a two-level vrd tree), so m0 to m3 see the same
   40.8 um of metal and the same eight via arrays, 1.03 mV at 120 uA by hand. The two decoder
   inverters stand at the right end.
+- **caurb_scale.** The 40 cells (24 fixed, 15 steered, one for the cascode bias) form two rows
+  of 20 in one n-well with a dummy at each end of each row. A cell in row 0, column j pairs with
+  the cell in row 1, column 19 - j, and each pair holds two fixed cells, two steered cells of
+  adjacent codes, or xt14 with xb, so every even code switches whole pairs about the centre. The
+  steered pairs are spread over the array, and each cell's drain has its own Metal3 riser. The
+  steering switches stand under their cells. xnd and xnm are drawn D A B B A D with dummies, the
+  cascodes xnc and xndc side by side, and xpd with its two level resistors in one orientation
+  beside the 5 pF xcvp2.
+- **caurb_trim.** 50 standard cells (four reset flip-flops, the thermometer decoder and the
+  flow's port and clock buffers) with fillers and no decaps, placed and routed by the stock
+  flow on Metal2 to Metal5 with a Metal4 and Metal5 core ring. Inputs on the west edge, outputs
+  on the east edge, all on Metal3. layout/trim.py renames the flow's port labels to those of
+  its netlist (t[0] to t0, VDD to vdd) for the full-circuit configurations' extraction.
 - **caurb_feed.** C1 and Csense lie along the bottom and the resistors horizontally to their right:
   R1a, R1b, R2 and xrsense in one row between two dummy rows, R_s and the four supply-term
   sections below in the same orientation. The l = 4 um NMOS (bias, tails and sink) are two halves
