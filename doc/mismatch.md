@@ -63,6 +63,20 @@ Run: `signoff sim signoff/crossings.toml dc --corner CORNER --samples 100` for e
 | ff_lowv_hot | ratio | 0.2487 | 0.0016 | 0.2437 | 0.2536 | 0.2448 | 0.2528 |
 <!-- END crossings -->
 
+## Trimmed range
+
+The trim code moves the replica's density, so tracking and the range ratio are run at codes 0
+and 15 as well, with 30 fixed-seed samples at each corner in CI (signoff/trim.toml, rows
+track_hi_c0 to track_lo_c15). The step size and monotonicity under mismatch come from the
+model: 100,000 samples a corner of the 39 cells' and the mirror's Pelgrom terms, which the model
+bench's pair runs give (rows model_step_min, model_step_max and model_monotonic of
+signoff/caurb.toml).
+
+<!-- BEGIN trim: written by `make trim-mismatch` (python3 -m caurb.mismatch trim) -->
+Not run yet: the 100-sample transistor run of all 16 codes at each corner is listed in
+signoff/pending.
+<!-- END trim -->
+
 ## Model Monte Carlo against the transistors
 
 The model (caurb/model.py) draws, for each sample, the replica's and the driver's threshold and
