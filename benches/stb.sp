@@ -36,6 +36,11 @@ rpout rfout 0 50
 vprobe vgr vgr_o dc 0 ac 0
 iprobe 0 vgr_o dc 0 ac 0
 
+* KLU with 10 fS from every node to ground (rshunt), as in the dc bench. With the register's
+* standard cells in the IP the sparse solver's gmin stepping took over 11 min at tt; this
+* takes under a minute (doc/failures.md).
+.options klu rshunt=1e14
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -375,3 +375,11 @@ reset, so every operating point started from nothing.
 
 Fix: the deck alters the thermometer sources and the range pin between operating points, so
 each starts from the one before. The nominal figures were unchanged to the last digit printed.
+
+## Operating point of the stability bench
+
+In the first clean-clone CI run with the register, the stb bench at tt stopped without output
+and at fast was still in its operating point after 12 min, while the dc bench, with KLU and
+10 fS shunts, solved each operating point in seconds. The stb bench used the sparse solver
+without shunts. Run again by hand at tt it took 11 min 19 s with the shunts alone and 52 s with
+KLU and the shunts (phase margins 80.7 deg and 78.3 deg). The bench now has both.
