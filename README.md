@@ -153,7 +153,11 @@ contributions of the gate noise by block, as an estimate.
 
 doc/datasheet.md gives every figure per corner and range, with its source and run, and the plots.
 The figures below are from the clean-clone CI run of commit 6230017, with all five leaves
-extracted (capacitance only) in every full-circuit row, unless a line names another run.
+extracted (capacitance only) in every full-circuit row, unless a line names another run. That
+run predates the trim stage and the register. A CI run with them was stopped in signoff/caurb.toml
+(its stb bench stalled, doc/failures.md); its finished rows gave a bias current of 0.813 mA at tt
+(0.069 mA more than before), gate noise of at most 13.7 nV/rtHz and the model within 0.27% at
+codes 0 and 15.
 
 - **Tracking under mismatch**, the main figure (30 fixed-seed samples at each corner): mean
   +/- 3 sigma within -4.98% to +5.67% in the high range and -7.05% to +9.42% in the low range.
@@ -178,6 +182,18 @@ extracted (capacitance only) in every full-circuit row, unless a line names anot
   and choke cases; phase margin at least 76.1 deg, settling within 1.51 us, Rollett factor at
   least 1.33.
 
+- **Trimmed range** (signoff/trim.toml, every leaf extracted): steps of 3.02% to 3.11% between
+  adjacent codes at tt, slow and fast against 3.125% +/- 1.5625%, each load settled to 2% within
+  1.03 us, code 0 at 75.6% to 75.7% and code 15 at 121.2% to 121.6% of code 8
+  (`signoff sim signoff/trim.toml step --corner tt,slow,fast`, the run of doc/trim.png). Nominal
+  tracking at codes 0 and 15 stays within -1.41% to +1.38% in both ranges at the three corners,
+  and 30 samples at tt give -6.18% to +6.46% at mean +/- 3 sigma, the ratio 0.244 to 0.257
+  (`signoff sim` of the trimdc bench, with the trim stage as its schematic and the first,
+  15-flip-flop register). The trim stage draws 67 uA at tt (budget 100 uA).
+- **Register** (signoff/register.toml): no failure in the self-checking testbench and no unknown
+  output in the reset test; through the stock flow no route violation, and setup and hold slack
+  of 4.64 ns and 0.61 ns at slow, 4.80 ns and 0.20 ns at fast with a 5% derate.
+
 Each drawn leaf and the top pass the kit's DRC and LVS, in configurations of their own:
 
 | Configuration | Cell | Area (um2) | Its row, worst over tt, slow and fast |
@@ -187,7 +203,8 @@ Each drawn leaf and the top pass the kit's DRC and LVS, in configurations of the
 | signoff/ota.toml | caurb_ota | 13,245 | offset -0.47 mV to +0.96 mV |
 | signoff/switch.toml | caurb_switch | 1,525 | drop across a switch at most 13.98 mV (slow) |
 | signoff/feed.toml | caurb_feed | 45,004 | gate-offset gain 0.0258 to 0.0271 |
-| signoff/top.toml | caurb | 271,100 | driver current 23.69 mA at tt on the whole extracted flat, and its LEF |
+| signoff/scale.toml | caurb_scale | 8,496 | unit current on vp2 against vp at code 8, 1.0037 to 1.0097 |
+| signoff/top.toml | caurb | 272,852 | driver current 23.79 mA at tt on the whole extracted flat, and its LEF |
 
 The core's source-path residual (0.42% high and 0.17% low against 50 replicas) is seen only by
 its own bench with wire resistance; the full-circuit rows take capacitance only. The aim of S21
@@ -212,7 +229,7 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 | Command | What it does |
 |---|---|
 | `make` | the dc bench at tt |
-| `make test` | pytest, then every GDS and the LEF, then `signoff run` on each configuration in signoff/: core, ref, ota, switch, feed, top, caurb and crossings (what CI runs through `.ci/run`) |
+| `make test` | pytest, then every GDS, the register's flow and the LEF, then `signoff run` on each configuration in signoff/: core, ref, ota, switch, feed, scale, register, top, caurb, crossings and trim (what CI runs through `.ci/run`) |
 | `make gds` | draws every leaf and the top into build/gds/ and writes build/lef/caurb.lef (klayout with the kit's PCells); the core prints its source-path calculation |
 | `make core` | `signoff run signoff/core.toml` alone: DRC, LVS, extraction and the ratio bench of the drawn core, and its layout fault |
 | `make plots` | renders doc/caurb.png (the top) and doc/layout.png (the core) from the GDS, and draws doc/toggle.png, doc/powerup.png, doc/loop.png and doc/temperature.png from runs of the toggle, ramp, stb and dc benches at tt, slow and fast that it starts in build/plots (caurb/plots.py, about 7 minutes on 2 cores) |
