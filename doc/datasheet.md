@@ -197,6 +197,9 @@ A load takes effect within one ld period. The register meets timing with the kit
 (signoff/register.toml, `make trim-flow`).
 
 <!-- BEGIN trim: written by `make datasheet` (python3 -m caurb.datasheet) -->
+Not written yet: `make datasheet` writes this table from the logs of a whole `make signoff`
+that includes signoff/trim.toml, which had not finished at the time of writing. The trim plot
+below and the README give the figures of the step bench's own run.
 <!-- END trim -->
 
 ![Trim steps](trim.png)
