@@ -23,6 +23,11 @@ xload rfin rfout g d vpa 0 caurb_load
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
+* KLU with 10 fS from every node to ground (rshunt), as in the dc bench. With the register's
+* standard cells in the IP the sparse solver's operating point ran past signoff's 30 minutes at
+* tt and slow; this takes 42 s at tt with the same S21 (doc/failures.md).
+.options klu rshunt=1e14
+
 .control
 sp lin 1 2.4e9 2.4e9
 let s21_db = db(S_2_1)

@@ -383,3 +383,13 @@ and at fast was still in its operating point after 12 min, while the dc bench, w
 10 fS shunts, solved each operating point in seconds. The stb bench used the sparse solver
 without shunts. Run again by hand at tt it took 11 min 19 s with the shunts alone and 52 s with
 KLU and the shunts (phase margins 80.7 deg and 78.3 deg). The bench now has both.
+
+## Operating point of the S-parameter bench
+
+The second clean-clone CI run with the register (commit cbe12e9) failed signoff/caurb.toml on the
+sp bench alone: at tt and slow ngspice had not finished after signoff's 30 minutes, for the same
+reason as the stb bench (sparse solver, no shunts, gmin stepping on the whole IP). Every other
+row of signoff/caurb.toml passed in that run, and its three faults were caught. Run again by
+hand at tt with KLU and 10 fS shunts, the bench took 42 s and gave S21 of 6.03 dB and Rollett
+factors of 1.49 and 1.42, as before. The bench now has both. A CI run with the fix was not
+made in this session.
