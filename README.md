@@ -154,10 +154,16 @@ contributions of the gate noise by block, as an estimate.
 doc/datasheet.md gives every figure per corner and range, with its source and run, and the plots.
 The figures below are from the clean-clone CI run of commit 6230017, with all five leaves
 extracted (capacitance only) in every full-circuit row, unless a line names another run. That
-run predates the trim stage and the register. A CI run with them was stopped in signoff/caurb.toml
-(its stb bench stalled, doc/failures.md); its finished rows gave a bias current of 0.813 mA at tt
-(0.069 mA more than before), gate noise of at most 13.7 nV/rtHz and the model within 0.27% at
-codes 0 and 15.
+run predates the trim stage and the register. Two clean-clone CI runs with them were made and
+neither finished. In the second (commit cbe12e9) every configuration up to the top passed, and
+signoff/caurb.toml met every row on the extracted IP but the sp bench's, whose operating point
+ran past signoff's 30 minutes at tt and slow (fixed since, doc/failures.md); its three faults
+were caught. Its figures: tracking under mismatch up to +5.65% (high range) and +9.42% (low
+range, slow), nominal tracking -1.06% to +0.40%, ratio 0.2518 at worst, driver current 23.79 mA
+at tt, phase margin at least 76.9 deg, toggles within 1.34 us, power-up within 10.77 us,
+rectification at most 0.031 mV, bias current 0.813 mA at tt (0.069 mA more than before), gate
+noise at most 13.7 nV/rtHz, and the model within 0.27% of the transistors at codes 0, 8 and 15.
+The run was stopped in signoff/crossings.toml.
 
 - **Tracking under mismatch**, the main figure (30 fixed-seed samples at each corner): mean
   +/- 3 sigma within -4.98% to +5.67% in the high range and -7.05% to +9.42% in the low range.
