@@ -252,20 +252,23 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 | `make datasheet` | the datasheet's electrical table, from the logs of the last `make signoff` |
 | `make breakdown` | the low-range sigma at slow split into its sources, into doc/mismatch.md (about 20 minutes on 8 cores) |
 
-`.ci/run` on a clean clone with an empty HOME took 34 min 33 s on 8 cores (commit 6230017), with
-every full-circuit row on the extracted IP, while a 500-sample mismatch run used 3 of the cores at
-a lower priority. That is past the aim of 30 min; the same run on commit 98d0c61 took 29 min 8 s. It ends with SIGNOFF PASS for all eight
-configurations: the five leaves (signoff/core.toml, ref.toml, ota.toml, switch.toml and
-feed.toml), the top (signoff/top.toml), the whole circuit (signoff/caurb.toml) and the crossings
-(signoff/crossings.toml). Most of the time goes to signoff/caurb.toml (its rows about 16 min, most
-of it the rectification bench, and its faults about 3 min) and signoff/crossings.toml (about
-7 min); each leaf's configuration takes well under a minute and the top's about half a minute.
-The four planted faults are caught. Three are slips drawn in both the schematic and the layout,
+`.ci/run` on a clean clone with an empty HOME took 34 min 33 s on 8 cores (commit 6230017,
+before the trimmed range) and ended with SIGNOFF PASS for the eight configurations of that time.
+With the trimmed range it has not yet passed: in the run of commit cbe12e9 the configurations up
+to the top took about 10 min and signoff/caurb.toml 42 min, of which the sp bench's time-out took
+30 min; the register's 316 transistors are in every simulation of the IP, and each of its edges
+costs the whole circuit picosecond steps (doc/failures.md). The aim of 30 min is not met, and
+the whole run with the sp fix was not timed.
+
+The planted faults are caught (the four of the analog blocks in the run of commit 6230017 and again
+in that of cbe12e9, the register's in both runs with the register). Three are slips drawn in both
+the schematic and the layout,
 so LVS still matches and the extracted netlist carries them: the beta multiplier's rppd at half
 its width drops the driver current at tt to 10.31 mA (idrv_typ; the model bench on a patched
 copy, `signoff sim signoff/caurb.toml model --corner tt`, predicts 10.30 mA), the Miller capacitor at a tenth
 drops pm_lo to 38.9 deg to 41.1 deg, and the swapped range decoder moves the ratio to 4.05 to
-4.24. The fourth, sr strapped to s inside the drawn core, fails LVS of caurb_core.
+4.24. The fourth, sr strapped to s inside the drawn core, fails LVS of caurb_core. The register's,
+a reset value of code 7 (tests/faults/trim_reset_code.patch), fails its self-checking testbench.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice, KLayout and the IHP SG13G2 kit under $PDK_ROOT, and Python with NumPy and matplotlib.
