@@ -193,9 +193,10 @@ The run was stopped in signoff/crossings.toml.
   1.03 us, code 0 at 75.6% to 75.7% and code 15 at 121.2% to 121.6% of code 8
   (`signoff sim signoff/trim.toml step --corner tt,slow,fast`, the run of doc/trim.png). Nominal
   tracking at codes 0 and 15 stays within -1.41% to +1.38% in both ranges at the three corners,
-  and 30 samples at tt give -6.18% to +6.46% at mean +/- 3 sigma, the ratio 0.244 to 0.257
-  (`signoff sim` of the trimdc bench, with the trim stage as its schematic and the first,
-  15-flip-flop register). The trim stage draws 67 uA at tt (budget 100 uA).
+  the ratio within 0.2475 to 0.2522, and 30 samples at tt give -6.18% to +6.46% at mean +/- 3
+  sigma (`signoff run signoff/trim.toml`, commit 8ea6528, SIGNOFF PASS in 10 min 14 s on 8
+  cores). The 30-sample rows now run at slow and fast too; that was not yet run. The trim stage
+  draws 66.8 uA at tt (budget 100 uA).
 - **Register** (signoff/register.toml): no failure in the self-checking testbench and no unknown
   output in the reset test; through the stock flow no route violation, and setup and hold slack
   of 4.64 ns and 0.61 ns at slow, 4.80 ns and 0.20 ns at fast with a 5% derate.
