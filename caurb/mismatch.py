@@ -184,6 +184,14 @@ def trim_samples_of(run_dir, samples):
             for index in range(1, samples + 1)]
 
 
+def spread_row(where, label, values, digits):
+    """A table row: mean, sample sigma, mean -/+ 3 sigma, lowest and highest of values."""
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+    cells = (mean, sigma, mean - 3 * sigma, mean + 3 * sigma, min(values), max(values))
+    return f"| {where} | {label} | " + " | ".join(f"{v:.{digits}f}" for v in cells) + " |"
+
+
 def trim(run_dirs, samples):
     """Spread of the trim step figures at each corner, with the samples that miss a step row
     or the settling row, from the post.log of every sample."""
@@ -200,12 +208,7 @@ def trim(run_dirs, samples):
     for run_dir in run_dirs:
         runs = trim_samples_of(run_dir, samples)
         for name, label in TRIM_FIGURES.items():
-            values = [run[name] for run in runs]
-            mean = sum(values) / len(values)
-            sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
-            cells = (mean, sigma, mean - 3 * sigma, mean + 3 * sigma, min(values), max(values))
-            lines.append(f"| {corner_of(run_dir)} | {label} | "
-                         + " | ".join(f"{v:.3f}" for v in cells) + " |")
+            lines.append(spread_row(corner_of(run_dir), label, [run[name] for run in runs], 3))
         missed = [index for index, run in enumerate(runs, 1)
                   if not (STEP_LOW <= run["step_min_pct"] and run["step_max_pct"] <= STEP_HIGH
                           and run["settle_max_us"] <= SETTLE_MAX_US)]
@@ -230,13 +233,8 @@ def crossings(run_dirs, samples):
     for run_dir in run_dirs:
         runs = samples_of(run_dir, samples)
         for name, label in FIGURES.items():
-            values = [run[name] for run in runs]
-            mean = sum(values) / len(values)
-            sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
             digits = 4 if name == "ratio" else 2
-            cells = (mean, sigma, mean - 3 * sigma, mean + 3 * sigma, min(values), max(values))
-            lines.append(f"| {corner_of(run_dir)} | {label} | "
-                         + " | ".join(f"{v:.{digits}f}" for v in cells) + " |")
+            lines.append(spread_row(corner_of(run_dir), label, [run[name] for run in runs], digits))
     return "\n".join(lines)
 
 

@@ -1,4 +1,5 @@
-"""The stb bench must wire the leaf cells exactly as ip/caurb.sp does, but for the probe."""
+"""The stb and trim_dc benches must wire the leaf cells exactly as ip/caurb.sp does, but for
+the pins each test names."""
 
 from pathlib import Path
 
@@ -42,33 +43,10 @@ def bench_nets(ports):
     return {port: port for port in ports} | {"vss": "0"}
 
 
-def test_stb_wires_leaves_as_the_top_level():
+def moved_pins(bench_file):
+    """The leaf instances a bench holds, and each pin it wires otherwise than ip/caurb.sp."""
     ports, top = top_subcircuit()
-    bench = leaf_instances(logical_lines(ROOT / "benches" / "stb.sp"))
-    assert set(bench) == set(top), "the stb bench has other leaf instances than ip/caurb.sp"
-
-    rename = bench_nets(ports)
-    probed = []
-    for name, (cell, nets) in top.items():
-        bench_cell, bench_nets_ = bench[name]
-        assert bench_cell == cell
-        expected = [rename.get(net, net) for net in nets]
-        differences = [(want, got) for want, got in zip(expected, bench_nets_) if want != got]
-        assert len(bench_nets_) == len(expected)
-        for want, got in differences:
-            probed.append((name, want, got))
-
-    # exactly one pin moves, the OTA output, onto the probe's far side
-    assert probed == [("xota", "vgr", "vgr_o")]
-
-
-def test_trim_dc_wires_leaves_as_the_top_level():
-    ports, top = top_subcircuit()
-    bench = leaf_instances(logical_lines(ROOT / "benches" / "trim_dc.sp"))
-
-    # the register is replaced by sources on th0 to th14, and the trim stage's supply
-    # goes through an ammeter
-    assert set(bench) == set(top) - {"xtrim"}
+    bench = leaf_instances(logical_lines(ROOT / "benches" / bench_file))
     rename = bench_nets(ports)
     moved = []
     for name, (cell, nets) in bench.items():
@@ -77,4 +55,21 @@ def test_trim_dc_wires_leaves_as_the_top_level():
         expected = [rename.get(net, net) for net in top_nets]
         assert len(nets) == len(expected)
         moved += [(name, want, got) for want, got in zip(expected, nets) if want != got]
+    return set(bench), set(top), moved
+
+
+def test_stb_wires_leaves_as_the_top_level():
+    bench, top, moved = moved_pins("stb.sp")
+    assert bench == top, "the stb bench has other leaf instances than ip/caurb.sp"
+
+    # exactly one pin moves, the OTA output, onto the probe's far side
+    assert moved == [("xota", "vgr", "vgr_o")]
+
+
+def test_trim_dc_wires_leaves_as_the_top_level():
+    bench, top, moved = moved_pins("trim_dc.sp")
+
+    # the register is replaced by sources on th0 to th14, and the trim stage's supply
+    # goes through an ammeter
+    assert bench == top - {"xtrim"}
     assert moved == [("xscale", "vdd", "vdd_scale")]
