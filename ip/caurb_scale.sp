@@ -26,7 +26,7 @@ xc20 nd vp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u pd
 xc21 nd vp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
 xc22 nd vp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
 xc23 nd vp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
-xt0 c0 vp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
+xt0 c0 vp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u $ as xc0
 xt1 c1 vp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
 xt2 c2 vp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
 xt3 c3 vp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
@@ -46,8 +46,8 @@ xt14 c14 vp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u p
 * th high sends a cell to the diode, low dumps it. nd sits near 0.4 V, so the
 * NMOS steer keeps at least 0.6 V of drive at slow, and the dumped drain stops
 * at the PMOS threshold, which keeps the cell in saturation.
-xon0 nd th0 c0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xoff0 vss th0 c0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xon0 nd th0 c0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 1 mV of drop at 0.92 uA (tt)
+xoff0 vss th0 c0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ smallest switch, the drop does not count
 xon1 nd th1 c1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xoff1 vss th1 c1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xon2 nd th2 c2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -82,16 +82,16 @@ xoff14 vss th14 c14 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * trimmed current does not follow vp2, which moves with vdd. Without it the plain
 * mirror ran 7% high at l = 4 um.
 xnd ne nd vss vss sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 29 uA at code 8
-xndc nd vb ne vss sg13_lv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xndc nd vb ne vss sg13_lv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ l = 2 um holds ne and nc within 60 mV (tt)
 xnm nc nd vss vss sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ as xnd
-xnc vp2 vb nc vss sg13_lv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xnc vp2 vb nc vss sg13_lv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ as xndc
 
 * CASCODE BIAS
 * one more cell through copies of xndc and xnd at their density, so ne and nc sit
 * near 0.4 V
-xb vb vp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u
-xb1 vb vb vbx vss sg13_lv_nmos w=0.62u l=2u ng=1 as=0.211p ad=0.211p ps=1.92u pd=1.92u
-xb2 vbx vbx vss vss sg13_lv_nmos w=0.62u l=4u ng=1 as=0.211p ad=0.211p ps=1.92u pd=1.92u
+xb vb vp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u $ as xc0
+xb1 vb vb vbx vss sg13_lv_nmos w=0.62u l=2u ng=1 as=0.211p ad=0.211p ps=1.92u pd=1.92u $ xndc's density at one cell's current
+xb2 vbx vbx vss vss sg13_lv_nmos w=0.62u l=4u ng=1 as=0.211p ad=0.211p ps=1.92u pd=1.92u $ xnd's density at one cell's current
 
 * VP2
 * Half of the reference's diode xp2 with two copies of its level resistor in series,
