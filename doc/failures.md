@@ -393,3 +393,19 @@ row of signoff/caurb.toml passed in that run, and its three faults were caught. 
 hand at tt with KLU and 10 fS shunts, the bench took 42 s and gave S21 of 6.03 dB and Rollett
 factors of 1.49 and 1.42, as before. The bench now has both. A CI run with the fix was not
 made in this session.
+
+## Placing the trim stage and the register
+
+- **Register labels.** The flow labels its ports t[0] and VDD, while its netlist names them t0
+  and vdd, so LVS of the routed block alone failed with "the port t0 has no label". layout/trim.py
+  now relabels a copy for the full-circuit configurations, and the top drops the block's own
+  labels, since only the top's labels name ports.
+- **Register netlist names.** After the register went to four flip-flops, flow/trim/spice.py
+  stopped with "the instances' port order differs from the kit's subcircuits": yosys wrote the
+  code bits as code_1_ and the routed Verilog as code[1], so the two netlists' nets did not
+  match by name. The script now maps both to code1.
+- **A th pin found in a merged region.** The top first looked up the register's pins in a merged
+  region, so out[12]'s pin was taken together with its route jog and the track landed 0.42 um
+  off (DRC M3.b and an LVS mismatch). Pins are now looked up unmerged.
+- **A port that was no rectangle.** An overlap tab merged with a port stub into an L shape, and
+  layout/lef.py stopped with "port t0 is drawn as no rectangle". Each stub is one rectangle now.
