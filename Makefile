@@ -99,7 +99,9 @@ signoff: gds
 	status=0; \
 	for config in $(LEAF_CONFIGS) signoff/register.toml signoff/top.toml $(CONFIG) $(CROSSINGS) \
 	    $(TRIM); do \
+	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$config || status=1; \
+	  echo "time: $$config took $$(( $$(date +%s) - start )) s"; \
 	done; \
 	exit $$status
 
@@ -156,12 +158,15 @@ datasheet:
 	  "\`signoff run signoff/caurb.toml\` (make signoff)" build/signoff/trim \
 	  "\`signoff run signoff/trim.toml\` (make signoff)"
 
-# 100 fixed-seed samples of the trim steps, all 16 codes through the register, at each
-# corner, into doc/mismatch.md. As in make mismatch, only exit codes other than 1 stop it.
+# 100 fixed-seed samples of the trim steps at each corner, into doc/mismatch.md: a DC sweep
+# over the 16 codes, sources standing in for the register (benches/trim_codes.sp). It runs on
+# the leaves' schematics: no wiring capacitance bears on a DC sweep, the drawn devices match
+# them (LVS), and one sample takes about 30 s at tt against 3.6 min with every leaf extracted.
+# As in make mismatch, only exit codes other than 1 stop it.
 TRIM_SAMPLES ?= 100
-trim-mismatch: gds
+trim-mismatch: build/trim/caurb_trim.sp
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(TRIM) step --corner $$corner --samples $(TRIM_SAMPLES) \
+	  $(SIGNOFF) sim $(TRIM) codes --corner $$corner --samples $(TRIM_SAMPLES) --schematic \
 	    --out build/trim-mismatch/$$corner || [ $$? -eq 1 ] || exit 1; \
 	done
 	$(PYTHON) -m caurb.mismatch trim $(TRIM_SAMPLES) doc/mismatch.md \

@@ -1,29 +1,8 @@
 CAURB tracking and range ratio at trim codes 0 and 15, and the trim stage's supply current
 
-.include $ROOT/benches/load.sp
+.include $ROOT/benches/trim_leaves.sp
 
-vsup vdd 0 {vdd}
-vpa vpa 0 {vdd}
-vrng rng_src 0 {vdd}
-rrng rng_src rng 1k
-vs s 0 0
-vsr sr 0 0
-
-* LEAVES, WIRED AS IN CAURB
-* The register's outputs th0 to th14 come from sources through 1 kohm, as a register
-* holding the code would drive them, and the trim stage takes its supply through an
-* ammeter. Nothing else differs from ip/caurb.sp. Loading the codes through the register
-* needs a transient of about two minutes a run at tt, which benches/trim_step.sp makes
-* once a corner; an operating point keeps the 30-sample runs short.
-xcore vdd 0 vp2 m0 m1 m2 m3 vrd vgr g d s sr vref ota_a ota_b ota_t caurb_core
-xref vdd 0 vp vref iota caurb_ref
-xota vdd 0 iota vref vrd ota_a ota_b ota_t vgr caurb_ota
-xsw vdd 0 rng m0 m1 m2 m3 vrd caurb_switch
-xfeed vdd 0 rng vp vrd d vgr vf g caurb_feed
-xscale vdd_scale 0 vp vp2 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 caurb_scale
-vscale vdd vdd_scale 0
-
-* THERMOMETER CODE
+* THERMOMETER CODE, one source a bit
 * code 8 to start with, as from reset
 .param code=8
 .func bit(k) {code > k ? vdd : 0}
@@ -42,26 +21,6 @@ vth11 th11_src 0 {bit(11)}
 vth12 th12_src 0 {bit(12)}
 vth13 th13_src 0 {bit(13)}
 vth14 th14_src 0 {bit(14)}
-rth0 th0_src th0 1k
-rth1 th1_src th1 1k
-rth2 th2_src th2 1k
-rth3 th3_src th3 1k
-rth4 th4_src th4 1k
-rth5 th5_src th5 1k
-rth6 th6_src th6 1k
-rth7 th7_src th7 1k
-rth8 th8_src th8 1k
-rth9 th9_src th9 1k
-rth10 th10_src th10 1k
-rth11 th11_src th11 1k
-rth12 th12_src th12 1k
-rth13 th13_src th13 1k
-rth14 th14_src th14 1k
-
-* APPLICATION
-xload rfin rfout g d vpa 0 caurb_load
-rpin rfin 0 50
-rpout rfout 0 50
 
 .options klu rshunt=1e14
 

@@ -138,10 +138,10 @@ def table(run_dirs, samples):
 CROSSINGS = "signoff/crossings.toml"
 TRIM = "signoff/trim.toml"
 TRIM_FIGURES = {"step_min_pct": "smallest step (%)", "step_max_pct": "largest step (%)",
-                "settle_max_us": "settling (us)", "scale0_pct": "code 0 (% of code 8)",
-                "scale15_pct": "code 15 (% of code 8)"}
-# the rows of signoff/trim.toml: 3.125% +/- 0.5 LSB, settled within 5 us
-STEP_LOW, STEP_HIGH, SETTLE_MAX_US = 1.5625, 4.6875, 5.0
+                "scale0_pct": "code 0 (% of code 8)", "scale15_pct": "code 15 (% of code 8)"}
+# the step rows of signoff/trim.toml: 3.125% +/- 0.5 LSB; a step under the lower bound
+# includes a step down, so a sample within both is monotonic
+STEP_LOW, STEP_HIGH = 1.5625, 4.6875
 FIGURES = {"track_hi_pct": "track_hi_pct (%)", "track_lo_pct": "track_lo_pct (%)", "ratio": "ratio"}
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
@@ -179,8 +179,8 @@ def samples_of(run_dir, samples):
 
 def trim_samples_of(run_dir, samples):
     corner = corner_of(run_dir)
-    folder = Path(run_dir) / "spec" / "step"
-    return [sample_figures(folder / f"{corner}_sample_{index}" / "post.log", TRIM_FIGURES)
+    folder = Path(run_dir) / "spec" / "codes"
+    return [sample_figures(folder / f"{corner}_sample_{index}" / "run.log", TRIM_FIGURES)
             for index in range(1, samples + 1)]
 
 
@@ -193,13 +193,14 @@ def spread_row(where, label, values, digits):
 
 
 def trim(run_dirs, samples):
-    """Spread of the trim step figures at each corner, with the samples that miss a step row
-    or the settling row, from the post.log of every sample."""
+    """Spread of the trim step figures at each corner, with the samples that miss a step row,
+    from the run.log of every sample of the codes bench."""
     if samples < 2:
         raise MismatchError("a spread needs at least 2 samples")
     lines = [
-        f"Run: `signoff sim {TRIM} step --corner CORNER --samples {samples}` for each corner,"
-        " fixed seeds, all 16 codes loaded through the register in each sample.",
+        f"Run: `signoff sim {TRIM} codes --corner CORNER --samples {samples} --schematic` for each"
+        " corner, fixed seeds: a DC sweep over the 16 codes in each sample, on the"
+        " leaves' schematic netlists.",
         "",
         "| Corner | Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Lowest | Highest |",
         "|---|---|---|---|---|---|---|---|",
@@ -210,11 +211,11 @@ def trim(run_dirs, samples):
         for name, label in TRIM_FIGURES.items():
             lines.append(spread_row(corner_of(run_dir), label, [run[name] for run in runs], 3))
         missed = [index for index, run in enumerate(runs, 1)
-                  if not (STEP_LOW <= run["step_min_pct"] and run["step_max_pct"] <= STEP_HIGH
-                          and run["settle_max_us"] <= SETTLE_MAX_US)]
+                  if not (STEP_LOW <= run["step_min_pct"] and run["step_max_pct"] <= STEP_HIGH)]
         misses.append(f"{corner_of(run_dir)}: {len(missed)} of {samples}"
                       + (f" (samples {', '.join(map(str, missed))})" if missed else ""))
-    lines += ["", "Samples that miss a step or settling row: " + "; ".join(misses) + "."]
+    lines += ["", "Samples with a step outside 3.125% +/- 0.5 LSB (a step down among them): "
+              + "; ".join(misses) + "."]
     return "\n".join(lines)
 
 

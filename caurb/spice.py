@@ -82,8 +82,10 @@ def run(folder, name, text):
     # stderr in a file of its own, because ngspice writes stdout in blocks
     with log.open("w") as out, messages.open("w") as err:
         try:
+            # ROOT for the .include lines of included bench files, which ngspice expands
             code = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=out,
-                                  stderr=err, stdin=subprocess.DEVNULL).returncode
+                                  stderr=err, stdin=subprocess.DEVNULL,
+                                  env=os.environ | {"ROOT": str(ROOT)}).returncode
         except OSError as error:
             raise MeasureError(f"cannot start ngspice for {name}: {error}") from None
     if code != 0:

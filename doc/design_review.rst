@@ -218,9 +218,11 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - 16 codes by 101 samples by 3 corners of transients do not fit in CI.
      - serious
      - Linearity under mismatch from the model (100,000 samples a corner); on transistors one
-       transient a corner through the register; the 100-sample run as ``make trim-mismatch``.
+       transient a corner through the register; the 100-sample run as ``make trim-mismatch``,
+       a DC sweep over the 16 codes with sources for the register, on the leaves' schematics
+       (about 6 min a corner on 8 cores): steps 2.855% to 3.210%, no sample outside 0.5 LSB.
      - rows step_min, step_max and step_settle of signoff/trim.toml; the model bench's trim
-       figures; doc/mismatch.md.
+       figures; the trim table of doc/mismatch.md.
 
 Drain-voltage sensitivity of the driver unit
 --------------------------------------------

@@ -211,11 +211,11 @@ def test_crossings_single_sample_fails():
 # TRIM TABLE
 
 def write_trim_samples(root, corner, samples):
-    for index, (low, high, settle) in enumerate(samples, 1):
-        folder = root / corner / "spec" / "step" / f"{corner}_sample_{index}"
+    for index, (low, high) in enumerate(samples, 1):
+        folder = root / corner / "spec" / "codes" / f"{corner}_sample_{index}"
         folder.mkdir(parents=True)
-        (folder / "post.log").write_text(
-            f"step_min_pct = {low}\nstep_max_pct = {high}\nsettle_max_us = {settle}\n"
+        (folder / "run.log").write_text(
+            f"step_min_pct = {low}\nstep_max_pct = {high}\n"
             "scale0_pct = 75.5\nscale15_pct = 121.2\n")
     return root / corner
 
@@ -226,7 +226,7 @@ def trim_rows(text, corner):
 
 
 def test_trim_known_answer(tmp_path):
-    run = write_trim_samples(tmp_path, "slow", [(3.0, 3.1, 1.0), (2.0, 3.3, 2.0), (3.5, 4.0, 0.5)])
+    run = write_trim_samples(tmp_path, "slow", [(3.0, 3.1), (2.0, 3.3), (3.5, 4.0)])
     text = mismatch.trim([run], 3)
     rows = trim_rows(text, "slow")
     assert rows["smallest step (%)"][:2] == pytest.approx([2.8333, 0.7638], abs=1e-3)
@@ -236,21 +236,20 @@ def test_trim_known_answer(tmp_path):
 
 
 def test_trim_lists_the_samples_that_miss(tmp_path):
-    # a step too small, a step too large and slow settling, each in one sample
-    run = write_trim_samples(tmp_path, "fast", [(1.5, 3.1, 1.0), (3.0, 3.2, 1.0),
-                                                (3.0, 4.7, 1.0), (3.0, 3.2, 5.1)])
+    # a step too small, a step down and a step too large, each in one sample
+    run = write_trim_samples(tmp_path, "fast", [(1.5, 3.1), (3.0, 3.2), (-0.2, 3.0), (3.0, 4.7)])
     assert "fast: 3 of 4 (samples 1, 3, 4)" in mismatch.trim([run], 4)
 
 
 def test_trim_missing_figure_fails(tmp_path):
-    run = write_trim_samples(tmp_path, "tt", [(3.0, 3.1, 1.0), (3.0, 3.1, 1.0)])
-    log = run / "spec" / "step" / "tt_sample_2" / "post.log"
-    log.write_text(log.read_text().replace("settle_max_us", "settle"))
-    with pytest.raises(mismatch.MismatchError, match="no settle_max_us"):
+    run = write_trim_samples(tmp_path, "tt", [(3.0, 3.1), (3.0, 3.1)])
+    log = run / "spec" / "codes" / "tt_sample_2" / "run.log"
+    log.write_text(log.read_text().replace("scale15_pct", "scale15"))
+    with pytest.raises(mismatch.MismatchError, match="no scale15_pct"):
         mismatch.trim([run], 2)
 
 
 def test_trim_missing_sample_fails(tmp_path):
-    run = write_trim_samples(tmp_path, "tt", [(3.0, 3.1, 1.0), (3.0, 3.1, 1.0)])
+    run = write_trim_samples(tmp_path, "tt", [(3.0, 3.1), (3.0, 3.1)])
     with pytest.raises(mismatch.MismatchError, match="tt_sample_3"):
         mismatch.trim([run], 3)

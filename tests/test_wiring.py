@@ -1,5 +1,6 @@
-"""The stb and trim_dc benches must wire the leaf cells exactly as ip/caurb.sp does, but for
-the pins each test names."""
+"""The stb bench and the leaves of the trim benches (benches/trim_leaves.sp, which trim_dc.sp
+and trim_codes.sp include) must wire the leaf cells exactly as ip/caurb.sp does, but for the
+pins each test names."""
 
 from pathlib import Path
 
@@ -66,10 +67,17 @@ def test_stb_wires_leaves_as_the_top_level():
     assert moved == [("xota", "vgr", "vgr_o")]
 
 
-def test_trim_dc_wires_leaves_as_the_top_level():
-    bench, top, moved = moved_pins("trim_dc.sp")
+def test_trim_leaves_wire_leaves_as_the_top_level():
+    bench, top, moved = moved_pins("trim_leaves.sp")
 
     # the register is replaced by sources on th0 to th14, and the trim stage's supply
     # goes through an ammeter
     assert bench == top - {"xtrim"}
     assert moved == [("xscale", "vdd", "vdd_scale")]
+
+
+def test_trim_benches_take_their_leaves_from_one_file():
+    for deck in ("trim_dc.sp", "trim_codes.sp"):
+        lines = logical_lines(ROOT / "benches" / deck)
+        assert ".include $ROOT/benches/trim_leaves.sp" in lines
+        assert not leaf_instances(lines), f"{deck} holds leaf instances of its own"

@@ -244,7 +244,7 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 | `make crossings` | `signoff run signoff/crossings.toml` alone |
 | `make rtl-test` | the register's self-checking testbench and reset test in Icarus |
 | `make trim-flow` | the register through the stock OpenROAD flow, with its figures (about 1 minute) |
-| `make trim-mismatch` | 100 fixed-seed samples of the trim steps, all 16 codes through the register, at each corner, into doc/mismatch.md |
+| `make trim-mismatch` | 100 fixed-seed samples of the trim steps at each corner, an operating point at each of the 16 codes on the leaves' schematics (benches/trim_codes.sp), into doc/mismatch.md (about 20 minutes on 8 cores) |
 | `make crossings-mismatch` | 100 fixed-seed samples of the dc bench at the four supply-temperature crossings, into doc/mismatch.md |
 | `make unit` | the driver unit's drain-voltage sensitivity at each corner |
 | `make ref` | the reference block's bench at each corner |

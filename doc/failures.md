@@ -409,3 +409,29 @@ made in this session.
   off (DRC M3.b and an LVS mismatch). Pins are now looked up unmerged.
 - **A port that was no rectangle.** An overlap tab merged with a port stub into an L shape, and
   layout/lef.py stopped with "port t0 is drawn as no rectangle". Each stub is one rectangle now.
+
+## The trim run under mismatch
+
+- **Through the register.** `make trim-mismatch` first ran the step bench, a transient through
+  the register, 100 samples a corner: about 3 min of a core a sample, near 15 hours in all, so it
+  was never made. The steps are set by the trim stage and the mirror, and the register adds no
+  mismatch, so the run now takes benches/trim_codes.sp, with sources in place of the register.
+- **Every leaf extracted.** An operating point at each of the 16 codes took 3.6 min a sample at
+  tt with every leaf extracted (each operating point solves the 500-finger core with its wiring
+  capacitors), and 36 s on the schematics, with the same steps to 0.0002 points. The run takes
+  the schematics. The 39 trim cells are one instance each in both netlists, so the draws that
+  set the steps are alike; the mirror, the diode and the core have more instances extracted
+  than in the schematics, which scales every code alike.
+- **One operating point a code, KLU.** In the first 100-sample run (tt, slow; fast was not
+  reached), 5 samples at tt and 1 at slow lost an operating point: gmin and source stepping
+  failed, then the transient operating point stopped with "timestep too small". In slow sample
+  90 it was code 15, and that sample alone at code 15, from scratch, solved to 18.39 mA.
+- **A DC sweep over the codes, KLU.** One swept source sets the thermometer bits, each point
+  starting from the one before. Sample 90 at slow then solved, but 6 samples at tt and 13 at fast
+  lost a point, at codes from 1 to 15, naming node rng in all but one. Neither 500 iterations a
+  point (itl2) nor bits that move smoothly over quarter-code points mended all of four failed
+  samples (tt 46 and 55, fast 18 and 21).
+- **The same sweep with the sparse solver.** With the sparse solver and the same 10 fS shunts,
+  all four solved every code, with the currents of the runs that had solved them to 0.002%. The
+  bench now uses the sparse solver; the other trim benches keep KLU, with which every CI sample
+  has solved.

@@ -72,9 +72,35 @@ model: 100,000 samples a corner of the 39 cells' and the mirror's Pelgrom terms,
 bench's pair runs give (rows model_step_min, model_step_max and model_monotonic of
 signoff/caurb.toml).
 
+On transistors, `make trim-mismatch` (not part of CI) takes 100 fixed-seed samples a corner of
+benches/trim_codes.sp: a DC sweep over the 16 codes in the high range, with sources through
+1 kohm in place of the register, which is logic and adds no mismatch. It runs on the leaves'
+schematic netlists: a DC sweep sees no wiring capacitance and the drawn devices match the
+schematics (LVS), and one sample takes about 30 s at tt against 3.6 min with every leaf
+extracted. The nominal run at tt gave the same steps on both netlists to 0.0002 points (3.0227%
+to 3.0427% schematic, 3.0228% to 3.0429% extracted). Each step is a share of the sample's own
+code-8 current; a sample passes when every step is within 3.125% +/- 0.5 LSB, which also makes
+it monotonic.
+
 <!-- BEGIN trim: written by `make trim-mismatch` (python3 -m caurb.mismatch trim) -->
-Not run yet: the 100-sample transistor run of all 16 codes at each corner is listed in
-signoff/pending.
+Run: `signoff sim signoff/trim.toml codes --corner CORNER --samples 100 --schematic` for each corner, fixed seeds: a DC sweep over the 16 codes in each sample, on the leaves' schematic netlists.
+
+| Corner | Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Lowest | Highest |
+|---|---|---|---|---|---|---|---|
+| tt | smallest step (%) | 2.961 | 0.028 | 2.877 | 3.045 | 2.899 | 3.034 |
+| tt | largest step (%) | 3.093 | 0.025 | 3.019 | 3.167 | 3.021 | 3.151 |
+| tt | code 0 (% of code 8) | 75.727 | 0.148 | 75.282 | 76.171 | 75.418 | 76.194 |
+| tt | code 15 (% of code 8) | 121.144 | 0.167 | 120.642 | 121.646 | 120.574 | 121.498 |
+| slow | smallest step (%) | 2.944 | 0.038 | 2.829 | 3.059 | 2.855 | 3.044 |
+| slow | largest step (%) | 3.125 | 0.034 | 3.022 | 3.228 | 3.024 | 3.210 |
+| slow | code 0 (% of code 8) | 75.648 | 0.206 | 75.030 | 76.266 | 75.225 | 76.288 |
+| slow | code 15 (% of code 8) | 121.171 | 0.235 | 120.466 | 121.876 | 120.368 | 121.668 |
+| fast | smallest step (%) | 3.008 | 0.021 | 2.945 | 3.072 | 2.944 | 3.062 |
+| fast | largest step (%) | 3.132 | 0.024 | 3.060 | 3.205 | 3.081 | 3.184 |
+| fast | code 0 (% of code 8) | 75.585 | 0.116 | 75.235 | 75.934 | 75.337 | 75.930 |
+| fast | code 15 (% of code 8) | 121.594 | 0.138 | 121.179 | 122.009 | 121.160 | 121.925 |
+
+Samples with a step outside 3.125% +/- 0.5 LSB (a step down among them): tt: 0 of 100; slow: 0 of 100; fast: 0 of 100.
 <!-- END trim -->
 
 ## Model Monte Carlo against the transistors
