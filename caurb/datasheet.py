@@ -58,7 +58,8 @@ TRIM_TABLE = [
 ]
 
 
-SOURCES = {"IP": "extracted IP", "core": "extracted core", "schematic": "schematic"}
+SOURCES = {"IP": "extracted IP", "analog": "extracted IP, sources for the register",
+           "core": "extracted core", "schematic": "schematic"}
 
 
 def run_folder(root, bench, corner):

@@ -90,12 +90,18 @@ LEAVES = ("caurb_core", "caurb_ref", "caurb_ota", "caurb_switch", "caurb_feed", 
 
 
 def netlist_of(text):
-    """How a run's cells file took the leaves: "IP" when every leaf is extracted, "core"
-    when caurb_core alone is, "schematic" when it is not."""
-    extracted = [leaf for leaf in LEAVES
-                 if re.search(rf"^\* {leaf}, extracted by Magic$", text, re.MULTILINE)]
-    if len(extracted) == len(LEAVES):
+    """How a run's cells file took the leaves: "IP" when every leaf is extracted, "analog"
+    when every leaf but the register is and the file holds no register (a bench with sources
+    in its place), "core" when caurb_core is and some other leaf is not, "schematic" when
+    caurb_core is not."""
+    extracted = {leaf for leaf in LEAVES
+                 if re.search(rf"^\* {leaf}, extracted by Magic$", text, re.MULTILINE)}
+    if extracted == set(LEAVES):
         return "IP"
+    analog = set(LEAVES) - {"caurb_trim"}
+    if extracted == analog and not re.search(r"^\.subckt caurb_trim\b", text,
+                                             re.MULTILINE | re.IGNORECASE):
+        return "analog"
     return "core" if "caurb_core" in extracted else "schematic"
 
 

@@ -223,6 +223,7 @@ def new_figure(width, height, source_lines=2):
 
 def save(figure, png, sources, core, target="plots"):
     where = {"IP": "every leaf extracted by Magic",
+             "analog": "every leaf but the register extracted by Magic, sources for the register",
              "core": "caurb_core extracted by Magic, the other four blocks schematic",
              "schematic": "every leaf schematic"}[core]
     text = "\n".join([*sources, where])

@@ -66,6 +66,14 @@ def test_table_names_an_extracted_ip(tmp_path):
     assert "| slow | track_lo_pct (%) | IP |" in mismatch.table([run], 500)
 
 
+def test_netlist_with_every_leaf_but_an_absent_register_extracted_is_the_analog_ip():
+    cells = "".join(f"* {leaf}, extracted by Magic\n.subckt {leaf} vdd vss\n.ends\n"
+                    for leaf in mismatch.LEAVES if leaf != "caurb_trim")
+    assert mismatch.netlist_of(cells) == "analog"
+    # with the register's schematic in the file, the IP is not wholly extracted
+    assert mismatch.netlist_of(cells + ".subckt caurb_trim vdd vss\n.ends\n") == "core"
+
+
 def test_netlist_with_four_leaves_extracted_is_the_core():
     cells = "".join(f"* {leaf}, extracted by Magic\n" for leaf in mismatch.LEAVES[:4])
     assert mismatch.netlist_of(cells) == "core"

@@ -152,51 +152,44 @@ contributions of the gate noise by block, as an estimate.
 ## Results
 
 doc/datasheet.md gives every figure per corner and range, with its source and run, and the plots.
-The figures below are from the clean-clone CI run of commit 6230017, with all five leaves
-extracted (capacitance only) in every full-circuit row, unless a line names another run. That
-run predates the trim stage and the register. Two clean-clone CI runs with them were made and
-neither finished. In the second (commit cbe12e9) every configuration up to the top passed, and
-signoff/caurb.toml met every row on the extracted IP but the sp bench's, whose operating point
-ran past signoff's 30 minutes at tt and slow (fixed since, doc/failures.md); its three faults
-were caught. Its figures: tracking under mismatch up to +5.65% (high range) and +9.42% (low
-range, slow), nominal tracking -1.06% to +0.40%, ratio 0.2518 at worst, driver current 23.79 mA
-at tt, phase margin at least 76.9 deg, toggles within 1.34 us, power-up within 10.77 us,
-rectification at most 0.031 mV, bias current 0.813 mA at tt (0.069 mA more than before), gate
-noise at most 13.7 nV/rtHz, and the model within 0.27% of the transistors at codes 0, 8 and 15.
-The run was stopped in signoff/crossings.toml.
+The figures below are from the clean-clone CI run of commit b67777a (`.ci/run`, every
+configuration SIGNOFF PASS), with every leaf extracted (capacitance only) in every full-circuit
+row, unless a line names another run.
 
 - **Tracking under mismatch**, the main figure (30 fixed-seed samples at each corner): mean
-  +/- 3 sigma within -4.98% to +5.67% in the high range and -7.05% to +9.42% in the low range.
+  +/- 3 sigma within -4.89% to +5.65% in the high range and -6.96% to +9.42% in the low range.
   The worst case is the low range at slow, +9.42%, which leaves 0.58% under the specification's
   10%. The 500-sample tables of doc/mismatch.md are older runs, each labelled with its netlist.
 - **Supply-temperature crossings** (`make crossings-mismatch`, 100 samples, doc/mismatch.md):
   every crossing within 10% at mean +/- 3 sigma, the worst -8.48% in the low range at ss,
-  1.32 V, -40 C. Those runs took the core extracted and the other four blocks as schematics.
-- **Model**: within 0.11% of the transistors on driver current at every corner and range.
+  1.32 V, -40 C. Those runs took the core extracted and the other four blocks as schematics,
+  before the trim stage, and were not made again.
+- **Model**: within 0.11% of the transistors on driver current at every corner and range, and
+  within 0.27% at trim codes 0 and 15.
 - **Range ratio**: 0.2483 to 0.2518 nominal at tt, slow and fast. Under mismatch (stretch row
-  ratio_mismatch) it is missed at slow, 0.2438 to 0.2599 in 30 samples (doc/failures.md).
-- **Driver current** at tt, high range: 23.69 mA (idrv_typ, 21.6 mA to 26.4 mA). Over the
-  corners it follows the constant-gm reference, 14.36 mA (slow) to 35.84 mA (fast),
-  the trade for a flat S21 (5.26 dB to 6.51 dB, spread 1.25 dB).
-- **Stability and settling**: phase margin at least 77.0 deg, range toggles within 1.34 us,
+  ratio_mismatch) it is missed at slow, 0.2439 to 0.2599 in 30 samples (doc/failures.md).
+- **Driver current** at tt, high range: 23.79 mA (idrv_typ, 21.6 mA to 26.4 mA). Over the
+  corners it follows the constant-gm reference, 14.71 mA (slow) to 35.90 mA (fast),
+  the trade for a flat S21 (5.30 dB to 6.51 dB, spread 1.21 dB).
+- **Stability and settling**: phase margin at least 76.9 deg, range toggles within 1.34 us,
   power-up within 10.77 us of the ramp start, Rollett factor at least 1.39 from 0.1 GHz to
   20 GHz.
-- **Rectification** at most 0.032 mV against 3 mV, **bias current** 0.744 mA at tt,
-  **gate noise** at 1 MHz at most 11.7 nV/rtHz (stretch row, 15 nV/rtHz).
+- **Rectification** at most 0.031 mV against 3 mV, **bias current** 0.813 mA at tt,
+  **gate noise** at 1 MHz at most 13.7 nV/rtHz (stretch row, 15 nV/rtHz).
 - **Crossings without mismatch** (signoff/crossings.toml): nominal tracking within -2.20% to
-  +1.64% and the ratio within 0.2467 to 0.2534 over the supply, temperature, passive, PA-supply
+  +1.69% and the ratio within 0.2467 to 0.2534 over the supply, temperature, passive, PA-supply
   and choke cases; phase margin at least 76.1 deg, settling within 1.51 us, Rollett factor at
   least 1.33.
-
-- **Trimmed range** (signoff/trim.toml, every leaf extracted): steps of 3.02% to 3.11% between
-  adjacent codes at tt, slow and fast against 3.125% +/- 1.5625%, each load settled to 2% within
-  1.03 us, code 0 at 75.6% to 75.7% and code 15 at 121.2% to 121.6% of code 8
-  (`signoff sim signoff/trim.toml step --corner tt,slow,fast`, the run of doc/trim.png). Nominal
-  tracking at codes 0 and 15 stays within -1.41% to +1.38% in both ranges at the three corners,
-  the ratio within 0.2475 to 0.2522, and 30 samples at tt give -6.18% to +6.46% at mean +/- 3
-  sigma (`signoff run signoff/trim.toml`, commit 8ea6528, SIGNOFF PASS in 10 min 14 s on 8
-  cores). The 30-sample rows now run at slow and fast too; that was not yet run. The trim stage
-  draws 66.8 uA at tt (budget 100 uA).
+- **Trimmed range** (signoff/trim.toml): steps of 3.02% to 3.11% between adjacent codes at tt,
+  slow and fast against 3.125% +/- 1.5625%, each load settled to 2% within 1.03 us, code 0 at
+  75.6% to 75.7% and code 15 at 121.2% to 121.6% of code 8, all through the register with every
+  leaf extracted. At codes 0 and 15 (sources in place of the register, every other leaf
+  extracted) the nominal tracking stays within -1.41% to +1.38% in both ranges at the three
+  corners, the ratio within 0.2475 to 0.2522, and 30 samples a corner give -5.90% to +5.80%
+  (high range) and -7.88% to +9.43% (low range, slow) at mean +/- 3 sigma. The trim stage draws
+  66.8 uA at tt (budget 100 uA). Under mismatch, 100 samples a corner of all 16 codes on the
+  leaves' schematics (`make trim-mismatch`, commit b67777a, doc/mismatch.md) gave steps of
+  2.855% to 3.210%, every sample monotonic; that spread is about 1.5 times the model's.
 - **Register** (signoff/register.toml): no failure in the self-checking testbench and no unknown
   output in the reset test; through the stock flow no route violation, and setup and hold slack
   of 4.64 ns and 0.61 ns at slow, 4.80 ns and 0.20 ns at fast with a 5% derate.
@@ -244,7 +237,7 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 | `make crossings` | `signoff run signoff/crossings.toml` alone |
 | `make rtl-test` | the register's self-checking testbench and reset test in Icarus |
 | `make trim-flow` | the register through the stock OpenROAD flow, with its figures (about 1 minute) |
-| `make trim-mismatch` | 100 fixed-seed samples of the trim steps at each corner, an operating point at each of the 16 codes on the leaves' schematics (benches/trim_codes.sp), into doc/mismatch.md (about 20 minutes on 8 cores) |
+| `make trim-mismatch` | 100 fixed-seed samples of the trim steps at each corner, a DC sweep over the 16 codes on the leaves' schematics (benches/trim_codes.sp), into doc/mismatch.md (about 17 minutes on 8 cores) |
 | `make crossings-mismatch` | 100 fixed-seed samples of the dc bench at the four supply-temperature crossings, into doc/mismatch.md |
 | `make unit` | the driver unit's drain-voltage sensitivity at each corner |
 | `make ref` | the reference block's bench at each corner |
@@ -253,23 +246,25 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 | `make datasheet` | the datasheet's electrical table, from the logs of the last `make signoff` |
 | `make breakdown` | the low-range sigma at slow split into its sources, into doc/mismatch.md (about 20 minutes on 8 cores) |
 
-`.ci/run` on a clean clone with an empty HOME took 34 min 33 s on 8 cores (commit 6230017,
-before the trimmed range) and ended with SIGNOFF PASS for the eight configurations of that time.
-With the trimmed range it has not yet passed: in the run of commit cbe12e9 the configurations up
-to the top took about 10 min and signoff/caurb.toml 42 min, of which the sp bench's time-out took
-30 min; the register's 316 transistors are in every simulation of the IP, and each of its edges
-costs the whole circuit picosecond steps (doc/failures.md). The aim of 30 min is not met, and
-the whole run with the sp fix was not timed.
+`.ci/run` on a clean clone with an empty HOME took 63 min 5 s on 8 cores (commit b67777a) and
+ended with SIGNOFF PASS for all eleven configurations. The aim of 30 min is not met. Each
+configuration's time, as `make signoff` prints it: signoff/caurb.toml 2,326 s, signoff/trim.toml
+730 s, signoff/crossings.toml 444 s, signoff/core.toml 115 s, signoff/top.toml 40 s, the other
+five leaves and the register 2 s to 8 s each; pytest, the GDS, the register's flow and the LEF
+took the remaining 1.5 min. The register's 316 transistors are in every simulation of the IP,
+and each of its edges costs the whole circuit picosecond steps (doc/failures.md). No row was
+dropped to save time.
 
-The planted faults are caught (the four of the analog blocks in the run of commit 6230017 and again
-in that of cbe12e9, the register's in both runs with the register). Three are slips drawn in both
-the schematic and the layout,
-so LVS still matches and the extracted netlist carries them: the beta multiplier's rppd at half
-its width drops the driver current at tt to 10.31 mA (idrv_typ; the model bench on a patched
-copy, `signoff sim signoff/caurb.toml model --corner tt`, predicts 10.30 mA), the Miller capacitor at a tenth
-drops pm_lo to 38.9 deg to 41.1 deg, and the swapped range decoder moves the ratio to 4.05 to
-4.24. The fourth, sr strapped to s inside the drawn core, fails LVS of caurb_core. The register's,
-a reset value of code 7 (tests/faults/trim_reset_code.patch), fails its self-checking testbench.
+The planted faults are caught (the four of the analog blocks and the register's in the run of
+commit b67777a). Three are slips drawn in both the schematic and the layout, so LVS still
+matches and the extracted netlist carries them: the beta multiplier's rppd at half its width
+drops the driver current at tt to 10.67 mA (idrv_typ; in the run of commit 6230017, before the
+trim stage, it was 10.31 mA, and the model bench on a patched copy, `signoff sim
+signoff/caurb.toml model --corner tt`, predicted 10.30 mA), the Miller capacitor at a tenth
+drops pm_lo to 38.1 deg to 41.0 deg, and the swapped range decoder moves the ratio to 4.05 to
+4.23. The fourth, sr strapped to s inside the drawn core, fails LVS of caurb_core ("the ports s
+and sr are shorted"). The register's, a reset value of code 7
+(tests/faults/trim_reset_code.patch), fails its self-checking testbench (2159 failures).
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice, KLayout and the IHP SG13G2 kit under $PDK_ROOT, and Python with NumPy and matplotlib.

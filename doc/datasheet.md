@@ -96,44 +96,49 @@ Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs
 its first line.
 
 <!-- BEGIN electrical: written by `make datasheet` (python3 -m caurb.datasheet) -->
-Run: `signoff run signoff/caurb.toml` in `.ci/run` on a clean clone of commit 6230017. Every figure is from the transistors, as the source column names them (extracted IP: all five leaves extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
+Run: the clean-clone CI run of commit b67777a, `signoff run signoff/caurb.toml` (make signoff). Every figure is from the transistors, as the source column names them (extracted IP: every leaf extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
 
 | Parameter | Range | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| Driver current | high | 23.69 | 14.36 | 35.84 | mA | extracted IP |
-| Driver current | low | 5.92 | 3.62 | 8.90 | mA | extracted IP |
-| Driver current, model | high | 23.66 | 14.35 | 35.83 | mA | model |
-| Driver current, model | low | 5.92 | 3.62 | 8.90 | mA | model |
-| Model against transistors | high | -0.11 | -0.10 | -0.03 | % | model and extracted IP |
-| Model against transistors | low | 0.01 | 0.02 | -0.06 | % | model and extracted IP |
-| Tracking, driver against 50 replicas | high | 0.40 | 0.28 | -0.39 | % | extracted IP |
-| Tracking, driver against 50 replicas | low | 0.42 | 1.00 | -1.06 | % | extracted IP |
-| Tracking, model | high | 0.31 | 0.22 | -0.52 | % | model |
-| Tracking, model | low | 0.45 | 1.06 | -1.22 | % | model |
-| Low to high range ratio |  | 0.2500 | 0.2518 | 0.2483 |  | extracted IP |
-| Gate offset, replica gate to driver gate | high | 5.74 | 5.15 | 6.29 | mV | extracted IP |
-| Gate offset, replica gate to driver gate | low | 5.75 | 4.42 | 7.29 | mV | extracted IP |
-| Replica current | high | 471.8 | 286.4 | 719.7 | uA | extracted IP |
-| Replica current | low | 118.0 | 71.6 | 179.9 | uA | extracted IP |
-| Driver gate current |  | -0.15 | 0.12 | -4.75 | nA | extracted IP |
-| S21 at 2.4 GHz |  | 6.03 | 5.26 | 6.51 | dB | extracted IP |
+| Driver current | high | 23.79 | 14.71 | 35.90 | mA | extracted IP |
+| Driver current | low | 5.95 | 3.71 | 8.92 | mA | extracted IP |
+| Driver current, model | high | 23.76 | 14.70 | 35.89 | mA | model |
+| Driver current, model | low | 5.95 | 3.71 | 8.91 | mA | model |
+| Model against transistors | high | -0.11 | -0.09 | -0.03 | % | model and extracted IP |
+| Model against transistors | low | 0.01 | 0.03 | -0.06 | % | model and extracted IP |
+| Tracking, driver against 50 replicas | high | 0.40 | 0.31 | -0.39 | % | extracted IP |
+| Tracking, driver against 50 replicas | low | 0.42 | 1.04 | -1.06 | % | extracted IP |
+| Tracking, model | high | 0.32 | 0.25 | -0.52 | % | model |
+| Tracking, model | low | 0.46 | 1.10 | -1.21 | % | model |
+| Low to high range ratio |  | 0.2501 | 0.2518 | 0.2483 |  | extracted IP |
+| Gate offset, replica gate to driver gate | high | 5.73 | 5.13 | 6.29 | mV | extracted IP |
+| Gate offset, replica gate to driver gate | low | 5.75 | 4.41 | 7.29 | mV | extracted IP |
+| Replica current | high | 473.8 | 293.4 | 720.8 | uA | extracted IP |
+| Replica current | low | 118.5 | 73.3 | 180.2 | uA | extracted IP |
+| Driver gate current |  | -0.15 | 0.13 | -4.74 | nA | extracted IP |
+| S21 at 2.4 GHz |  | 6.03 | 5.30 | 6.51 | dB | extracted IP |
 | Lowest Rollett factor, 0.1 GHz to 20 GHz | high | 1.49 | 1.51 | 1.50 |  | extracted IP |
 | Lowest Rollett factor, 0.1 GHz to 20 GHz | low | 1.42 | 1.49 | 1.39 |  | extracted IP |
-| Replica loop phase margin | high | 80.7 | 82.1 | 79.0 | deg | extracted IP |
-| Replica loop phase margin | low | 78.3 | 79.8 | 77.0 | deg | extracted IP |
-| Replica loop unity-gain frequency | high | 0.42 | 0.30 | 0.59 | MHz | extracted IP |
-| Replica loop unity-gain frequency | low | 0.58 | 0.42 | 0.82 | MHz | extracted IP |
-| Settling to 2% from the start of a 10 us supply ramp | high | 10.53 | 10.62 | 10.36 | us | extracted IP |
+| Replica loop phase margin | high | 80.7 | 82.3 | 78.9 | deg | extracted IP |
+| Replica loop phase margin | low | 78.3 | 79.8 | 76.9 | deg | extracted IP |
+| Replica loop unity-gain frequency | high | 0.43 | 0.30 | 0.61 | MHz | extracted IP |
+| Replica loop unity-gain frequency | low | 0.59 | 0.42 | 0.83 | MHz | extracted IP |
+| Settling to 2% from the start of a 10 us supply ramp | high | 10.52 | 10.61 | 10.35 | us | extracted IP |
 | Settling to 2% from the start of a 10 us supply ramp | low | 10.64 | 10.77 | 10.47 | us | extracted IP |
-| Settling to 2% after the range pin falls |  | 1.13 | 1.32 | 0.99 | us | extracted IP |
-| Settling to 2% after the range pin rises |  | 1.17 | 1.34 | 1.03 | us | extracted IP |
-| Settling to 2% after five toggles 2 us apart |  | 1.17 | 1.34 | 1.03 | us | extracted IP |
-| Replica gate shift under -5 dBm at 2.4 GHz | high | 0.027 | 0.032 | 0.002 | mV | extracted IP |
-| Replica gate shift under -5 dBm at 2.4 GHz | low | 0.004 | 0.028 | 0.001 | mV | extracted IP |
-| Bias current excluding the driver |  | 0.744 | 0.456 | 1.130 | mA | extracted IP |
-| Gate noise at 1 MHz, from .noise |  | 9.8 | 8.4 | 11.7 | nV/rtHz | extracted IP |
+| Settling to 2% after the range pin falls |  | 1.14 | 1.34 | 0.98 | us | extracted IP |
+| Settling to 2% after the range pin rises |  | 1.17 | 1.34 | 1.04 | us | extracted IP |
+| Settling to 2% after five toggles 2 us apart |  | 1.17 | 1.34 | 1.04 | us | extracted IP |
+| Replica gate shift under -5 dBm at 2.4 GHz | high | 0.024 | 0.031 | 0.001 | mV | extracted IP |
+| Replica gate shift under -5 dBm at 2.4 GHz | low | 0.005 | 0.030 | 0.001 | mV | extracted IP |
+| Bias current excluding the driver |  | 0.813 | 0.505 | 1.231 | mA | extracted IP |
+| Gate noise at 1 MHz, from .noise |  | 11.4 | 9.7 | 13.7 | nV/rtHz | extracted IP |
 | of it the feed's R1a, R1b and R2 |  | 7.1 | 6.1 | 8.0 | nV/rtHz | model |
-| of it the reference and mirror |  | 5.9 | 5.2 | 7.4 | nV/rtHz | model |
+| of it the reference and mirror |  | 6.3 | 5.6 | 8.0 | nV/rtHz | model |
+| of it the trim stage |  | 5.3 | 4.5 | 6.4 | nV/rtHz | model |
+| Driver current at trim code 0, model against transistors |  | -0.01 | 0.27 | -0.07 | % | model and extracted IP |
+| Driver current at trim code 15, model against transistors |  | -0.06 | -0.22 | 0.08 | % | model and extracted IP |
+| Smallest trim step in 100,000 samples |  | 2.941 | 2.872 | 2.980 | % | model |
+| Largest trim step in 100,000 samples |  | 3.327 | 3.402 | 3.284 | % | model |
 <!-- END electrical -->
 
 The driver current follows the constant-gm reference, so it moves from 14.29 mA (slow) to
@@ -197,9 +202,23 @@ A load takes effect within one ld period. The register meets timing with the kit
 (signoff/register.toml, `make trim-flow`).
 
 <!-- BEGIN trim: written by `make datasheet` (python3 -m caurb.datasheet) -->
-Not written yet: `make datasheet` writes this table from the logs of a whole `make signoff`
-that includes signoff/trim.toml, which had not finished at the time of writing. The trim plot
-below and the README give the figures of the step bench's own run.
+Run: the clean-clone CI run of commit b67777a, `signoff run signoff/trim.toml` (make signoff). Every figure is from the transistors, as the source column names them (extracted IP: every leaf extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
+
+| Parameter | Range | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|---|
+| Smallest step between adjacent codes, share of code 8 |  | 3.023 | 3.025 | 3.047 | % | extracted IP |
+| Largest step between adjacent codes, share of code 8 |  | 3.043 | 3.054 | 3.114 | % | extracted IP |
+| Settling to 2% after a load, worst of 16 |  | 0.90 | 1.03 | 0.76 | us | extracted IP |
+| Driver current at code 0, share of code 8 |  | 75.73 | 75.65 | 75.58 | % | extracted IP |
+| Driver current at code 15, share of code 8 |  | 121.17 | 121.20 | 121.62 | % | extracted IP |
+| Driver current at code 8 |  | 23.79 | 14.71 | 35.90 | mA | extracted IP |
+| Tracking at code 0 | high | 0.25 | -0.11 | -0.41 | % | extracted IP, sources for the register |
+| Tracking at code 0 | low | -0.05 | 0.56 | -1.41 | % | extracted IP, sources for the register |
+| Tracking at code 15 | high | 0.40 | 0.49 | -0.45 | % | extracted IP, sources for the register |
+| Tracking at code 15 | low | 0.74 | 1.38 | -0.81 | % | extracted IP, sources for the register |
+| Low to high range ratio at code 0 |  | 0.2492 | 0.2517 | 0.2475 |  | extracted IP, sources for the register |
+| Low to high range ratio at code 15 |  | 0.2508 | 0.2522 | 0.2491 |  | extracted IP, sources for the register |
+| Supply current of the trim stage at code 8 |  | 66.8 | 42.2 | 99.5 | uA | extracted IP, sources for the register |
 <!-- END trim -->
 
 ![Trim steps](trim.png)
@@ -210,6 +229,9 @@ slightly with current. The model's Monte Carlo of the cells' and the mirror's mi
 model rows of the table above. On transistors, 100 fixed-seed samples a corner of a DC sweep
 over the 16 codes (`make trim-mismatch`, the leaves' schematics, doc/mismatch.md) gave steps of
 2.855% (slow) to 3.210% (slow) at worst, every sample monotonic and every step within 0.5 LSB.
+That spread is about 1.5 times the model's: the transistors' lowest step in 100 samples lies
+below the model's lowest in 100,000 at every corner, so the model's step rows understate the
+spread (doc/mismatch.md).
 
 ## Performance plots
 

@@ -435,3 +435,13 @@ made in this session.
   all four solved every code, with the currents of the runs that had solved them to 0.002%. The
   bench now uses the sparse solver; the other trim benches keep KLU, with which every CI sample
   has solved.
+
+## The model's trim steps under mismatch are too narrow
+
+The 100-sample transistor run (`make trim-mismatch`) spread code 0's and code 15's shares of
+code 8 about 1.5 times as widely as the model's 100,000 samples at every corner, and its lowest
+step in 100 samples lay below the model's lowest in 100,000 (2.855% against 2.872% at slow). The
+model takes only the trim cells' mismatch in the steps and one gain for everything after the
+trim stage. Not mended: the code-dependent share of the later devices' offsets was not split out
+or modelled. The steps stay well inside the rows (2.855% to 3.210% against 1.5625% to 4.6875%),
+and doc/mismatch.md gives both figures side by side.

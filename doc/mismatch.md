@@ -103,6 +103,19 @@ Run: `signoff sim signoff/trim.toml codes --corner CORNER --samples 100 --schema
 Samples with a step outside 3.125% +/- 0.5 LSB (a step down among them): tt: 0 of 100; slow: 0 of 100; fast: 0 of 100.
 <!-- END trim -->
 
+Against the model's Monte Carlo (model bench of the clean-clone CI run of commit b67777a,
+100,000 samples a corner), the transistors spread wider. The sigma of code 0's share of code 8
+is 0.148, 0.206 and 0.116 points at tt, slow and fast on transistors against 0.096, 0.131 and
+0.075 in the model, about 1.55 times; code 15's is 1.46 to 1.54 times. The lowest step of the
+100 transistor samples (2.899%, 2.855% and 2.944%) lies below the lowest of the model's 100,000
+(2.941%, 2.872% and 2.980%) at every corner. The model's step figures take the trim cells'
+mismatch alone (sigma 1.24% a cell at tt from the pair run) and treat everything after the trim
+stage as one gain for all codes. A likely further term is the error of the devices after vp2
+(the unit, replica and driver gate-voltage offsets), whose weight changes with the current and so
+with the code; it was not split out. The transistor steps still stay within 2.855% to 3.210%
+against the 1.5625% to 4.6875% of the rows, so the model rows understate the spread and are
+kept, with this run as their check.
+
 ## Model Monte Carlo against the transistors
 
 The model (caurb/model.py) draws, for each sample, the replica's and the driver's threshold and
