@@ -21,7 +21,7 @@ PLOT_RUNS := build/plots
 PLOT_CORES ?= 2
 MODEL_RUNS ?= build/model
 
-.PHONY: all gds plots tracking-plot test pytest signoff core crossings unit ref mismatch \
+.PHONY: all gds plots tracking-plot test pytest signoff lane core crossings unit ref mismatch \
 	crossings-mismatch trim-mismatch model datasheet breakdown clean
 
 all: gds
@@ -91,17 +91,37 @@ tracking-plot:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in turn: each drawn leaf, the register, the top, the whole circuit,
-# the crossings and the trimmed range; any verdict failing fails the target
+# Every configuration, in two lanes side by side on an explicit split of the cores: the
+# whole circuit alone in one, the leaves, the register, the top, the crossings and the trimmed
+# range in turn in the other. One signoff run at a time left cores idle in each run's tail.
+# A rectification job starts two ngspice processes, so the lanes may hold one core more than
+# they were given while it runs. Any verdict failing fails the target.
+CORES ?= $(shell nproc)
+MAIN_CORES := $(shell echo $$(( ($(CORES) + 1) / 2 )))
+SIDE_CORES := $(shell echo $$(( $(CORES) / 2 > 0 ? $(CORES) / 2 : 1 )))
 LEAF_CONFIGS := $(CORE) signoff/ref.toml signoff/ota.toml signoff/switch.toml signoff/feed.toml \
 	signoff/scale.toml
+MAIN_CONFIGS := $(CONFIG)
+SIDE_CONFIGS := $(LEAF_CONFIGS) signoff/register.toml signoff/top.toml $(CROSSINGS) $(TRIM)
+LANES := build/lanes
 signoff: gds
+	mkdir -p $(LANES)
+	$(MAKE) --no-print-directory lane LANE_CORES=$(MAIN_CORES) LANE_CONFIGS="$(MAIN_CONFIGS)" \
+	  > $(LANES)/main.log 2>&1 & main=$$!; \
+	$(MAKE) --no-print-directory lane LANE_CORES=$(SIDE_CORES) LANE_CONFIGS="$(SIDE_CONFIGS)" \
+	  > $(LANES)/side.log 2>&1; side=$$?; \
+	wait $$main; main=$$?; \
+	cat $(LANES)/side.log $(LANES)/main.log; \
+	test $$main -eq 0 && test $$side -eq 0
+
+# one lane's configurations in turn, each with its wall and CPU time (user plus system)
+lane:
 	status=0; \
-	for config in $(LEAF_CONFIGS) signoff/register.toml signoff/top.toml $(CONFIG) $(CROSSINGS) \
-	    $(TRIM); do \
+	for config in $(LANE_CONFIGS); do \
 	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$config || status=1; \
-	  echo "time: $$config took $$(( $$(date +%s) - start )) s"; \
+	  /usr/bin/time -f "cpu: $$config took %U s user and %S s system" \
+	    $(SIGNOFF) run -j $(LANE_CORES) $$config || status=1; \
+	  echo "time: $$config took $$(( $$(date +%s) - start )) s on $(LANE_CORES) cores"; \
 	done; \
 	exit $$status
 

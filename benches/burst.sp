@@ -45,7 +45,9 @@ let idrv = -i(vpa)
 set opplot = $curplot
 setplot const
 let iop = {$opplot}.idrv
-tran 2n 25u 0 10n
+* Steps of up to 50 ns. At 10 ns the settling times at tt agreed within 0.016 us, at
+* about 1.9 times the CPU time.
+tran 2n 25u 0 50n
 let idrv = -i(vpa)
 let op = 0*time + iop
 wrdata burst_lo.dat idrv op
@@ -58,9 +60,12 @@ let idrv = -i(vpa)
 set opplot = $curplot
 setplot const
 let iop = {$opplot}.idrv
-tran 2n 25u 0 10n
+tran 2n 25u 0 50n
 let idrv = -i(vpa)
 let op = 0*time + iop
 wrdata burst_hi.dat idrv op
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

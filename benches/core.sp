@@ -35,5 +35,8 @@ op
 let ratio_lo = i(vs)/i(vsr)
 print const.ratio_hi
 print ratio_lo
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -102,5 +102,8 @@ echo "irep_lo_ua = $&irep_lo_ua"
 * gate current, from the drop across R2 at its drawn 5 kohm
 let ig_hi_na = 1e9*vr2_hi/5k
 echo "ig_hi_na = $&ig_hi_na"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

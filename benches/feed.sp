@@ -34,5 +34,8 @@ alter vrng dc = 0
 dc vd $&dstart $&dstop 0.005
 let vgoff = v(vgr) - v(g)
 wrdata feed_lo.dat vgoff
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -36,5 +36,8 @@ dc vd $&dlow $&dhigh 0.02
 let vgoff = v(vgr) - v(g)
 let gain_lo = (vgoff[1] - vgoff[0]) / 0.02
 echo "gain_lo = $&gain_lo"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -32,5 +32,8 @@ let vn_1meg_nv = 1e9*onoise_spectrum
 echo "vn_1meg_nv = $&vn_1meg_nv"
 set filetype=ascii
 write noise.raw
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

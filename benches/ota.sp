@@ -40,5 +40,8 @@ echo "switch_hi_mv = $&switch_hi_mv"
 echo "switch_lo_mv = $&switch_lo_mv"
 echo "vgr_hi_mv = $&vgr_hi_mv"
 echo "vgr_lo_mv = $&vgr_lo_mv"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

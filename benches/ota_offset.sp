@@ -37,5 +37,8 @@ echo "os_hi_mv = $&os_hi_mv"
 echo "os_lo_mv = $&os_lo_mv"
 echo "vgr_hi_mv = $&vgr_hi_mv"
 echo "vgr_lo_mv = $&vgr_lo_mv"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

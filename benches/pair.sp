@@ -70,5 +70,8 @@ write pair_hi.raw
 alter vgn dc = $&vgate_lo
 op
 write pair_lo.raw
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -39,7 +39,9 @@ let idrv = -i(vpa)
 set opplot = $curplot
 setplot const
 let iop = {$opplot}.idrv
-tran 5n 60u 0 20n
+* Steps of up to 50 ns. At 20 ns the settling times at tt agreed within 0.001 us, at
+* about 1.7 times the CPU time.
+tran 5n 60u 0 50n
 let idrv = -i(vpa)
 let ibias = -i(vsup)
 let op = 0*time + iop
@@ -53,10 +55,13 @@ let idrv = -i(vpa)
 set opplot = $curplot
 setplot const
 let iop = {$opplot}.idrv
-tran 5n 60u 0 20n
+tran 5n 60u 0 50n
 let idrv = -i(vpa)
 let ibias = -i(vsup)
 let op = 0*time + iop
 wrdata ramp_lo.dat idrv ibias op
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -32,22 +32,13 @@ rrf rf_src rfin 50
 
 .save v(xdut.vgr) v(g)
 
-* trapezoidal steps run about a third faster here than gear and agree within
-* 15 uV on the averaged gate level
-.options method=trap
-
 * TRANSIENT ACCURACY AND SOLVER
-* This bench alone runs at reltol 1e-3 with 40 ps steps, because the finger-split
-* driver of the extracted core takes the old settings (1e-4, 20 ps) past the CI time:
-* at tt on the extracted core those took 1246 s against 590 s, both beside other runs.
-* Full 1 us runs at tt (high and low range, mV):
-*   extracted core, 20 ps and 1e-4: 0.033 and 0.053; 40 ps and 1e-3: 0.025 and 0.055
-*   schematic, 40 ps and 1e-3: 0.215 and 0.035 (20 ps and 1e-4 with the former
-*   estimated wire loads, CI of commit aef1f66: 0.050 and 0.028)
-* An earlier drawing of the core read 0.31 and 0.45 at 40 ps and 1e-3. So at these
-* settings the bench resolves about 0.5 mV, a sixth of the 3 mV row.
-* KLU in place of the default sparse solver: a 0.1 us run of the high range on the
-* extracted core took 46 s against 76 s, with the averaged gate level equal within 2 nV.
+* Trapezoidal steps of up to 80 ps, reltol 1e-3 and trtol 20, with KLU. Each range costs
+* about 25,000 Newton iterations of 12 ms on the extracted IP, nearly all of it in the device
+* models, so the step count sets the bench's CPU time. Steps capped at 40 ps with the default
+* trtol gave about twice the CPU and moved the figures by at most 0.024 mV (doc/failures.md),
+* against a bench that resolves about 0.5 mV and a 3 mV row.
+.options method=trap trtol=20
 .options reltol=1e-3 klu rshunt=1e14
 
 .control
@@ -57,17 +48,16 @@ set wr_vecnames
 
 * RANGE
 $SELECT
-op
-let vq = v(xdut.vgr)
-set opplot = $curplot
-setplot const
-let vgr_quiet_$RANGE = {$opplot}.vq
 
 * RF DRIVE
-tran 40p 1u 0 40p
+* The tone starts at zero, so the transient's first point is the quiet operating point.
+tran 80p 1u 0 80p
 let vgr = v(xdut.vgr)
-let vgr_quiet = 0*time + vgr_quiet_$RANGE
+let vgr_quiet = 0*time + vgr[0]
 let t_end = 0*time + 1u
 wrdata rect_$RANGE.dat vgr vgr_quiet t_end
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

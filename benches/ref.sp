@@ -86,5 +86,8 @@ let vsg_cell_mv = op1.vsg_cell_mv
 echo "rref_ohm = $&rref_ohm"
 echo "cell_gdsid = $&cell_gdsid"
 echo "vsg_cell_mv = $&vsg_cell_mv"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

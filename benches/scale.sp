@@ -83,5 +83,8 @@ echo "gain8 = $&gain8"
 echo "gain15 = $&gain15"
 echo "scale0_pct = $&scale0_pct"
 echo "scale15_pct = $&scale15_pct"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -59,5 +59,8 @@ let k_min_lo = vecmin(rollett)
 let mu_min_lo = vecmin(mu)
 echo "k_min_lo = $&k_min_lo"
 echo "mu_min_lo = $&mu_min_lo"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -78,5 +78,8 @@ while range < 2
   let range = range + 1
 end
 
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -38,5 +38,8 @@ echo "switch_hi_mv = $&switch_hi_mv"
 echo "switch_spread_uv = $&switch_spread_uv"
 echo "switch_lo_mv = $&switch_lo_mv"
 echo "dump_mv = $&dump_mv"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -43,12 +43,17 @@ setplot const
 let iop_lo = {$opplot}.idrv
 
 * TOGGLE
-tran 2n 25u 0 10n
+* Steps of up to 50 ns. At 10 ns the settling times at tt agreed within 0.016 us, at
+* about 1.8 times the CPU time.
+tran 2n 25u 0 50n
 let idrv = -i(vpa)
 let op_hi = 0*time + iop_hi
 let op_lo = 0*time + iop_lo
 set wr_singlescale
 set wr_vecnames
 wrdata toggle.dat idrv op_hi op_lo
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -47,5 +47,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let step = steps[$k]
   echo "step$k = $&step"
 end
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -2,82 +2,56 @@ CAURB tracking and range ratio at trim codes 0 and 15, and the trim stage's supp
 
 .include $ROOT/benches/trim_leaves.sp
 
-* THERMOMETER CODE, one source a bit
-* code 8 to start with, as from reset
-.param code=8
-.func bit(k) {code > k ? vdd : 0}
-vth0 th0_src 0 {bit(0)}
-vth1 th1_src 0 {bit(1)}
-vth2 th2_src 0 {bit(2)}
-vth3 th3_src 0 {bit(3)}
-vth4 th4_src 0 {bit(4)}
-vth5 th5_src 0 {bit(5)}
-vth6 th6_src 0 {bit(6)}
-vth7 th7_src 0 {bit(7)}
-vth8 th8_src 0 {bit(8)}
-vth9 th9_src 0 {bit(9)}
-vth10 th10_src 0 {bit(10)}
-vth11 th11_src 0 {bit(11)}
-vth12 th12_src 0 {bit(12)}
-vth13 th13_src 0 {bit(13)}
-vth14 th14_src 0 {bit(14)}
+* THERMOMETER CODE, from one swept source
+* Each range is one DC sweep of vstep over its codes (8, 0 and 15 in the high range, 15 and 0
+* in the low one), so every point after the first starts from the one before. Separate
+* operating points each started cold and took about five times the iterations.
+vstep step 0 0
+bcode code 0 v = v(step) < 0.5 ? 8 : (v(step) < 1.5 ? 0 : 15)
+bth0 th0_src 0 v = v(code) > 0.5 ? v(vdd) : 0
+bth1 th1_src 0 v = v(code) > 1.5 ? v(vdd) : 0
+bth2 th2_src 0 v = v(code) > 2.5 ? v(vdd) : 0
+bth3 th3_src 0 v = v(code) > 3.5 ? v(vdd) : 0
+bth4 th4_src 0 v = v(code) > 4.5 ? v(vdd) : 0
+bth5 th5_src 0 v = v(code) > 5.5 ? v(vdd) : 0
+bth6 th6_src 0 v = v(code) > 6.5 ? v(vdd) : 0
+bth7 th7_src 0 v = v(code) > 7.5 ? v(vdd) : 0
+bth8 th8_src 0 v = v(code) > 8.5 ? v(vdd) : 0
+bth9 th9_src 0 v = v(code) > 9.5 ? v(vdd) : 0
+bth10 th10_src 0 v = v(code) > 10.5 ? v(vdd) : 0
+bth11 th11_src 0 v = v(code) > 11.5 ? v(vdd) : 0
+bth12 th12_src 0 v = v(code) > 12.5 ? v(vdd) : 0
+bth13 th13_src 0 v = v(code) > 13.5 ? v(vdd) : 0
+bth14 th14_src 0 v = v(code) > 14.5 ? v(vdd) : 0
 
 .options klu rshunt=1e14
 
 .control
-* Each code is set by altering the sources, not by a reset, so every operating point starts from
-* the one before. After alterparam and reset, one of 30 samples at tt lost its operating point
-* at code 15, high range (doc/failures.md).
-* CODE 8
-op
-let idrv_hi_c8 = -i(vpa)
+* HIGH RANGE, CODES 8, 0 AND 15
+dc vstep 0 2 1
+let idrv = -i(vpa)
+let irep = i(vsr)
 let added = i(vscale)
-let level = v(vdd)
-set opplot = $curplot
+set hiplot = $curplot
 setplot const
-let idrv_hi_c8 = {$opplot}.idrv_hi_c8
-let added = {$opplot}.added
-let level = {$opplot}.level
+let idrv_hi_c8 = {$hiplot}.idrv[0]
+let added = {$hiplot}.added[0]
+let idrv_hi_c0 = {$hiplot}.idrv[1]
+let irep_hi_c0 = {$hiplot}.irep[1]
+let idrv_hi_c15 = {$hiplot}.idrv[2]
+let irep_hi_c15 = {$hiplot}.irep[2]
 
-* CODE 0, HIGH THEN LOW RANGE
-foreach k 0 1 2 3 4 5 6 7
-  alter vth$k dc = 0
-end
-op
-let idrv_hi_c0 = -i(vpa)
-let irep_hi_c0 = i(vsr)
-set opplot = $curplot
-setplot const
-let idrv_hi_c0 = {$opplot}.idrv_hi_c0
-let irep_hi_c0 = {$opplot}.irep_hi_c0
+* LOW RANGE, CODES 15 AND 0
 alter vrng dc = 0
-op
-let idrv_lo_c0 = -i(vpa)
-let irep_lo_c0 = i(vsr)
-set opplot = $curplot
+dc vstep 2 1 -1
+let idrv = -i(vpa)
+let irep = i(vsr)
+set loplot = $curplot
 setplot const
-let idrv_lo_c0 = {$opplot}.idrv_lo_c0
-let irep_lo_c0 = {$opplot}.irep_lo_c0
-
-* CODE 15, LOW THEN HIGH RANGE
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  alter vth$k dc = $&level
-end
-op
-let idrv_lo_c15 = -i(vpa)
-let irep_lo_c15 = i(vsr)
-set opplot = $curplot
-setplot const
-let idrv_lo_c15 = {$opplot}.idrv_lo_c15
-let irep_lo_c15 = {$opplot}.irep_lo_c15
-alter vrng dc = $&level
-op
-let idrv_hi_c15 = -i(vpa)
-let irep_hi_c15 = i(vsr)
-set opplot = $curplot
-setplot const
-let idrv_hi_c15 = {$opplot}.idrv_hi_c15
-let irep_hi_c15 = {$opplot}.irep_hi_c15
+let idrv_lo_c15 = {$loplot}.idrv[0]
+let irep_lo_c15 = {$loplot}.irep[0]
+let idrv_lo_c0 = {$loplot}.idrv[1]
+let irep_lo_c0 = {$loplot}.irep[1]
 
 * ROW FIGURES
 let track_hi_c0_pct = 100*(idrv_hi_c0/(50*irep_hi_c0) - 1)
@@ -104,5 +78,8 @@ echo "idrv_hi_c15_ma = $&idrv_hi_c15_ma"
 echo "scale0_pct = $&scale0_pct"
 echo "scale15_pct = $&scale15_pct"
 echo "added_ua = $&added_ua"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -45,5 +45,8 @@ let idrv = -i(vpa)
 set wr_singlescale
 set wr_vecnames
 wrdata trim.dat idrv
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -70,5 +70,8 @@ echo "voff_hi_mv = $&voff_hi_mv"
 echo "voff_lo_mv = $&voff_lo_mv"
 echo "step_gain_hi = $&step_gain_hi"
 echo "step_gain_lo = $&step_gain_lo"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/caurb/cpu.py
 .endc
 .end

@@ -12,7 +12,9 @@ import numpy as np
 from . import model
 from .measure import MeasureError, read_wrdata
 from .montecarlo import SAMPLES, SEED
-from .spice import ROOT, deck, figures, given_file, run, setting, spice_number
+from .noise import simulate as simulate_noise
+from .spice import (ROOT, children_cpu, deck, figures, given_file, read_raw, run, setting,
+                    spice_number)
 
 BENCHES = ROOT / "benches"
 
@@ -169,7 +171,7 @@ class Runner:
         return currents
 
     def noise(self):
-        self.bench("noise", "noise.sp", ["vn_1meg_nv"])
+        figures(simulate_noise(self.folder, self.header, self.netlist), ["vn_1meg_nv"], "noise.log")
         try:
             cells = Path(self.netlist).read_text(errors="replace")
         except OSError as error:
@@ -202,33 +204,6 @@ def mismatch_sections(header_text, seed_offset):
     if len(seeds) != 1:
         raise MeasureError(f"the header sets the seed {len(seeds)} times, once expected")
     return re.sub(r"\bseed=\d+", f"seed={int(seeds[0]) + seed_offset}", text)
-
-
-def read_raw(path):
-    """Vectors of an ascii raw file with one point, by name. ngspice separates the fields of
-    a variable's line by tabs, and noise contributions carry spaces in their names."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + k].split("\t")[2] for k in range(count)]
-        values_at = lines.index("Values:") + 1
-        numbers = " ".join(lines[values_at:]).split()
-    except (StopIteration, ValueError, IndexError):
-        raise MeasureError(f"{path}: not an ascii raw file") from None
-    if points != 1 or len(numbers) != count + 1:
-        raise MeasureError(f"{path}: {len(numbers) - 1} values for {count} variables of one point")
-    try:
-        values = [float(number) for number in numbers[1:]]
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number") from None
-    if not all(math.isfinite(value) for value in values):
-        raise MeasureError(f"{path}: NaN or inf")
-    return {name.lower(): value for name, value in zip(names, values)}
 
 
 # NOISE GROUPS
@@ -476,6 +451,7 @@ def main():
         printed[f"vn_{name}_nv"] = 1e9 * value
     printed["vn_model_nv"] = 1e9 * model.total_noise(groups.values())
     printed["vn_1meg_nv"] = 1e9 * spectrum
+    printed["cpu_s"] = children_cpu()
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
 

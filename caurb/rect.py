@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import post
 from .measure import MeasureError
-from .spice import first_failure, given_file, setting
+from .spice import children_cpu, first_failure, given_file, setting
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "rect.sp"
@@ -85,7 +85,11 @@ def main():
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    return post.main(["rect"])
+    code = post.main(["rect"])
+    if code == 0:
+        # both ranges together; each log also gives its own
+        print(f"cpu_s = {children_cpu():.1f}")
+    return code
 
 
 if __name__ == "__main__":

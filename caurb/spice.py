@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -114,3 +115,36 @@ def figures(log_text, names, source="the log"):
     if missing:
         raise MeasureError(f"{source}: no {', '.join(missing)}")
     return found
+
+
+def read_raw(path):
+    """Vectors of an ascii raw file with one point, by name. ngspice separates the fields of
+    a variable's line by tabs, and noise contributions carry spaces in their names."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split("\t")[2] for k in range(count)]
+        values_at = lines.index("Values:") + 1
+        numbers = " ".join(lines[values_at:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ascii raw file") from None
+    if points != 1 or len(numbers) != count + 1:
+        raise MeasureError(f"{path}: {len(numbers) - 1} values for {count} variables of one point")
+    try:
+        values = [float(number) for number in numbers[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: NaN or inf")
+    return {name.lower(): value for name, value in zip(names, values)}
+
+
+def children_cpu():
+    """CPU seconds, user plus system, of the simulations that this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

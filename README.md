@@ -71,10 +71,14 @@ code.
 | 12 | 112.5% |
 | 15 | 121.9% |
 
-The register (rtl/caurb_trim.sv) holds the code as a 15-bit thermometer word in flip-flops,
-so a load never glitches the trim stage's switches. It goes through the kit's stock OpenROAD
-flow (flow/trim) and is placed in the top as its routed layout; in every simulation it runs as
-the kit's standard cells.
+The register (rtl/caurb_trim.sv) holds the 4-bit code in four flip-flops, which rst_n sets
+to code 8, and a decoder after them makes the 15-bit thermometer word for the trim stage. A
+load can therefore glitch a few of the decoder's outputs for tens of picoseconds. The trim
+stage's cells stay on and vp2 carries 5 pF, so such a glitch moves far less charge than one
+step. Fifteen flip-flops would avoid the glitch, but they would double the register's
+transistors, which every simulation of the IP carries. The register goes through the kit's
+stock OpenROAD flow (flow/trim) and is placed in the top as its routed layout. In every
+simulation it runs as the kit's standard cells.
 
 ## Application
 
@@ -271,5 +275,5 @@ ngspice, KLayout and the IHP SG13G2 kit under $PDK_ROOT, and Python with NumPy a
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every
 failure is listed in signoff/pending, each with its reason.
 
-CAURB contains no clocked logic. The range decoder is two static inverters at transistor level
-in caurb_switch, so there is no RTL, no Icarus test and no OpenROAD flow.
+The range decoder is two static inverters at transistor level in caurb_switch. The trim
+register is the only clocked logic, with its RTL, Icarus testbenches and flow as above.
