@@ -7,8 +7,7 @@ CAURB burst of five range toggles
 .param first=1
 vsup vdd 0 {vdd}
 vpa vpa 0 {vdd}
-* the DC value is the range after the burst, so op gives the level to settle to
-vrng rng_src 0 dc {vdd*(1-first)} pwl(0 {vdd*first}
+vrng rng_src 0 pwl(0 {vdd*first}
 + 5u {vdd*first} 5.001u {vdd*(1-first)}
 + 7u {vdd*(1-first)} 7.001u {vdd*first}
 + 9u {vdd*first} 9.001u {vdd*(1-first)}
@@ -39,30 +38,28 @@ rpout rfout 0 50
 set wr_singlescale
 set wr_vecnames
 
-* HIGH TO LOW
-op
-let idrv = -i(vpa)
-set opplot = $curplot
-setplot const
-let iop = {$opplot}.idrv
+* HIGH TO LOW, THEN LOW TO HIGH
+* Each transient starts at the operating point of the range that the other one ends in, so
+* its first point is the other's level to settle to, solved in this deck.
 * Steps of up to 50 ns. At 10 ns the settling times at tt agreed within 0.016 us, at
 * about 1.9 times the CPU time.
 tran 2n 25u 0 50n
 let idrv = -i(vpa)
-let op = 0*time + iop
-wrdata burst_lo.dat idrv op
-
-* LOW TO HIGH
+set hilo = $curplot
 alterparam first = 0
 reset
-op
-let idrv = -i(vpa)
-set opplot = $curplot
-setplot const
-let iop = {$opplot}.idrv
 tran 2n 25u 0 50n
 let idrv = -i(vpa)
-let op = 0*time + iop
+set lohi = $curplot
+setplot const
+let iop_hi = {$hilo}.idrv[0]
+let iop_lo = {$lohi}.idrv[0]
+
+setplot $hilo
+let op = 0*time + const.iop_lo
+wrdata burst_lo.dat idrv op
+setplot $lohi
+let op = 0*time + const.iop_hi
 wrdata burst_hi.dat idrv op
 
 * CPU TIME OF THIS RUN

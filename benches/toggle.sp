@@ -29,12 +29,8 @@ rpout rfout 0 50
 .options klu rshunt=1e14
 
 .control
-* OPERATING POINTS
-op
-let idrv = -i(vpa)
-set opplot = $curplot
-setplot const
-let iop_hi = {$opplot}.idrv
+* OPERATING POINT OF THE LOW RANGE
+* The transient starts in the high range, so its first point is that range's operating point.
 alter vrng dc = 0
 op
 let idrv = -i(vpa)
@@ -47,7 +43,7 @@ let iop_lo = {$opplot}.idrv
 * about 1.8 times the CPU time.
 tran 2n 25u 0 50n
 let idrv = -i(vpa)
-let op_hi = 0*time + iop_hi
+let op_hi = 0*time + idrv[0]
 let op_lo = 0*time + iop_lo
 set wr_singlescale
 set wr_vecnames

@@ -445,3 +445,84 @@ model takes only the trim cells' mismatch in the steps and one gain for everythi
 trim stage. Not mended: the code-dependent share of the later devices' offsets was not split out
 or modelled. The steps stay well inside the rows (2.855% to 3.210% against 1.5625% to 4.6875%),
 and doc/mismatch.md gives both figures side by side.
+
+## Operating points that need gmin stepping
+
+Every operating point of the whole IP starts with a singular matrix (at xfeed.px, xota.zero
+or an internal node of a device) and is found by dynamic gmin stepping: about 1200 Newton
+iterations of 11 ms at tt on the extracted IP, 13 s of each dc run's 24 s. The reference bench
+needs gmin stepping at ss, 1.32 V, -40 C on its extracted block, and the trim benches' cold
+points fall through to source stepping at fast. The runs below were made on the dc bench at tt
+(commit 8bb911e, every leaf extracted) unless they name another.
+
+- **Shunts.** With 1 nS from every node to ground (rshunt, a diagnostic only) the singular
+  matrix went away, but Newton from the cold start still failed within 3000 iterations. The
+  singular node is therefore not the cause.
+- **Where Newton fails.** Started from the solved point at every node (4 iterations), then with
+  one group of nodes left cold at a time, the operating point failed for three groups alone:
+  the reference's start-up sense node with its stack of four long NMOS (run, sa1 to sa3), the
+  feed's cascoded bias diode (nb, nbx), and the internal nodes of the register's four
+  flip-flops, which reset leaves with several stack nodes set only by leakage. One flip-flop
+  alone solved, four together did not. Every single node alone solved in 4 to 24 iterations.
+- **Attempt 1, the start-up stack.** 1 Mohm from sa1 or run to ground made the whole circuit
+  solve with the rest at its point (22 and 26 iterations), but the extracted reference block
+  alone at ss, 1.32 V, -40 C still needed gmin stepping with it, and so did a stack of two and
+  a single device. The schematic of the same block solved directly (60 iterations).
+- **Attempt 2, the feed's bias diode.** 1 Mohm or 10 Mohm from nbx to ground, 1 Mohm from nb,
+  and 100 kohm from nb to nbx each left the group failing.
+- **Attempt 3, all three groups set.** With the three groups at their operating values and
+  every other node cold, dynamic gmin stepping was still needed (1313 iterations). The cold
+  start of the whole IP, not one node, is what Newton cannot solve. The kit's MOS and resistor
+  models are compiled Verilog-A without voltage limiting, so a first Newton step from zero
+  volts can run far out of range.
+- **Solver settings, as CPU levers.** Source stepping alone (gminsteps=0) took 346 iterations
+  at tt but failed at slow, and the transient operating point then failed too. gminfactor=100
+  and itl2 of 20 or 100 changed the iterations by under 20%. A two-point DC sweep of the range
+  pin, and a sweep in 20 mV steps, fell back to gmin stepping at the range change.
+  None of these was kept.
+
+Not mended. The part stays in signoff/pending. What was kept is the count of cold starts: the
+trim benches sweep their codes, and the noise bench starts from nodesets (below).
+
+## Noise operating point on the sparse solver
+
+KLU refuses .noise in this ngspice, so the noise bench solved its operating point by gmin
+stepping on the sparse solver, at about twelve times KLU's cost a Newton iteration: 337 CPU-s
+to 764 CPU-s a run in CI, and the model bench repeated it. The bench (caurb/noise.py) now
+solves the operating point on KLU, writes every node voltage as a .nodeset, and runs .noise on
+the sparse solver from there, which needs a few iterations. 27 CPU-s at tt, with 11.43
+nV/rtHz at 1 MHz as before.
+
+## CPU time in the logs
+
+ngspice's rusage prints the elapsed time, not the CPU time, in batch mode (a deck that slept
+2 s in a shell line read 2.007 s). Every deck therefore ends with a shell line that runs
+caurb/cpu.py, which reads the CPU time of the ngspice process above it from /proc, and the
+command benches print their simulations' CPU time. The figures here were made on 8 cores
+beside other runs, where a run takes up to about 1.5 times the CPU that it takes alone.
+
+## Trim codes by DC sweep
+
+benches/trim_dc.sp set each of its five operating points by altering sources, in the belief that
+each started from the one before. Each started cold, with gmin stepping, and some with true gmin
+and source stepping after it (85 CPU-s at tt). Each range is now a DC sweep over its codes, so
+only its first point starts cold: 32 CPU-s at tt with the same figures to 0.00001 points, and
+30 samples at fast solved every point.
+
+## Transient step sizes
+
+The rectification bench ran 1 us at 40 ps steps, with the step held at 40 ps by the local
+truncation error. Capped at 80 ps with the default trtol, the run rejected 375 of 1293 steps
+in 50 ns and cost the same. At 80 ps with trtol 20, 50 ns took half the iterations, and the full
+runs moved the figures from 0.0242 mV and 0.0047 mV to 0.0006 mV and 0.0003 mV at tt (high and
+low range). Looser abstol and vntol saved 14% of the iterations and were not kept. The
+quiet level is now the transient's first point, which drops one cold operating point a range.
+At 80 ps and trtol 20 a corner still took 1592 CPU-s at tt beside other runs, against an
+aim of 1200.
+
+The toggle, burst and ramp benches allowed at most 10 ns or 20 ns a step. At 50 ns the settling
+times at tt moved by at most 0.016 us, for 45% to 50% less CPU time. Every transient also
+starts with an operating point of its own, so the toggle bench now takes its high range's level
+from its transient's first point, and each of the burst bench's two transients takes its level
+from the other's first point. That dropped one and two cold operating points, with the same
+figures: toggle 92 to 66 CPU-s and burst 213 to 161 CPU-s at tt.
