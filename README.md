@@ -233,7 +233,7 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 | Command | What it does |
 |---|---|
 | `make` | the dc bench at tt |
-| `make test` | pytest, then every GDS, the register's flow and the LEF, then `signoff run` on each configuration in signoff/: core, ref, ota, switch, feed, scale, register, top, caurb, crossings and trim (what CI runs through `.ci/run`) |
+| `make test` | pytest, then every GDS, the register's flow and the LEF, then `signoff run` on each configuration in signoff/ in two lanes side by side, each on half of the cores: caurb in one, and core, ref, ota, switch, feed, scale, register, top, crossings and trim in turn in the other. Each configuration's wall and CPU time is printed after its verdict (what CI runs through `.ci/run`) |
 | `make gds` | draws every leaf and the top into build/gds/ and writes build/lef/caurb.lef (klayout with the kit's PCells); the core prints its source-path calculation |
 | `make core` | `signoff run signoff/core.toml` alone: DRC, LVS, extraction and the ratio bench of the drawn core, and its layout fault |
 | `make plots` | renders doc/caurb.png (the top) and doc/layout.png (the core) from the GDS, and draws doc/toggle.png, doc/powerup.png, doc/loop.png and doc/temperature.png from runs of the toggle, ramp, stb and dc benches at tt, slow and fast that it starts in build/plots (caurb/plots.py, about 7 minutes on 2 cores) |
