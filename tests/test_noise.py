@@ -38,7 +38,7 @@ def test_op_deck_solves_on_klu_and_writes_the_point():
     text = noise.op_deck(DECK)
     head, _, control = text.partition("\n.control")
     assert "vsup vdd 0 {vdd}" in head and ".options klu" in head
-    assert "noise v(g)" not in control and "\nop\n" in control and "write noise_op.txt" in control
+    assert "noise v(g)" not in control and "\nop\n" in control and "write noise_op.raw" in control
     assert text.rstrip().endswith(".end")
 
 
