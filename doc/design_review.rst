@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases by hand and reported only faults that they could show. A second set of cases,
 also found by reading the plan, was added later (S1 to S3). The first cut as built was then
 read, run at held-out cases and reviewed again (B1 to B6), and so was the signed-off design
-(C1 to C3) with the plan for the trimmed range (D1 to D4). The table keeps each case, its
-severity, the fix or the reason for none, and the test or run that covers it.
+(C1 to C3) with the plan for the trimmed range (D1 to D4), and the trimmed range with CI's time
+(E1, E2 and F1 to F5). The table keeps each case, its severity, the fix or the reason for none,
+and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +224,61 @@ severity, the fix or the reason for none, and the test or run that covers it.
        (about 6 min a corner on 8 cores): steps 2.855% to 3.210%, no sample outside 0.5 LSB.
      - rows step_min, step_max and step_settle of signoff/trim.toml; the model bench's trim
        figures; the trim table of doc/mismatch.md.
+   * - E1
+     - .ci/run took 58 min 48 s on 8 cores and 369 CPU-minutes, so on a 2-core machine it
+       would need about three hours against CI's 120 min.
+     - serious
+     - CPU time cut with every row, sample count, corner and fault kept: noise from a KLU
+       operating point, trim codes by DC sweep, wider transient steps, fewer cold operating
+       points, rectification at 80 ps steps, and the configurations in two lanes. The aim of
+       150 CPU-minutes is missed: 320 CPU-minutes and 45 min 48 s on 8 cores, from 369 and
+       58 min 48 s (clean-clone CI runs of commits 82ce9a3 and 8bb911e).
+     - the README's CI line, with its breakdown by configuration and bench; .ci/run prints its
+       own CPU time; signoff/pending row ci-cpu.
+   * - E2
+     - Every operating point of the whole IP starts with a singular matrix and needs gmin
+       stepping, and the extracted reference block needs it at ss, 1.32 V, -40 C.
+     - serious
+     - Not mended after three attempts (the reference's start-up stack, the feed's cascoded
+       bias diode, the register's flip-flops in reset). With those three groups set to their
+       operating values and every other node cold, gmin stepping was still needed, so the
+       cold start of the whole IP is what fails (doc/failures.md). The number of cold starts
+       was cut instead.
+     - the logs of the dc, trimdc, noise and ref runs; signoff/pending row operating-points.
+   * - F1
+     - The cascode driver repeats every locked row and doubles the rectification bench, so
+       the plain IP, the clamp and the cascode driver do not fit the budget.
+     - serious
+     - A bottom-up budget a bench, from this CI run, with the clamp and the cascode driver
+       (README). They come to about 650 CPU-minutes and do not fit in 220.
+     - the budget ahead in the README's CI line.
+   * - F2
+     - On 2 cores two rectification jobs of two processes each reach signoff's 30 min limit.
+     - serious
+     - Steps of up to 80 ps with trtol 20 and the quiet level from the transient's first
+       point: 1,483 CPU-s a corner in CI against the aim of 1200, which is missed. The bench's limit is 45 min,
+       from its measured CPU time.
+     - the rect bench's cpu_s figure and each range's log.
+   * - F3
+     - The noise cost is its gmin-stepped operating point on the sparse solver, and the model
+       bench repeats it.
+     - serious
+     - caurb/noise.py solves the operating point on KLU, writes it as nodesets, and runs
+       .noise from there on the sparse solver: 29 CPU-s to 31 CPU-s a run in CI against the aim
+       of 60, and 153 CPU-s to 181 CPU-s a model run.
+     - the cpu_s figures of the noise and model benches.
+   * - F4
+     - One configuration at a time leaves cores idle in each one's tail.
+     - minor
+     - make signoff runs caurb in one lane and the other configurations in turn in another,
+       each on half of the cores.
+     - the README's CI line.
+   * - F5
+     - The budget ranked its levers by wall time, and trimdc was missing from it.
+     - minor
+     - Every deck prints its ngspice process's CPU time (caurb/cpu.py), and every command bench
+       its simulations'. The README ranks the benches by CPU.
+     - the cpu_s figure of every run; the README's breakdown.
 
 Drain-voltage sensitivity of the driver unit
 --------------------------------------------

@@ -156,7 +156,7 @@ contributions of the gate noise by block, as an estimate.
 ## Results
 
 doc/datasheet.md gives every figure per corner and range, with its source and run, and the plots.
-The figures below are from the clean-clone CI run of commit b67777a (`.ci/run`, every
+The figures below are from the clean-clone CI run of commit 82ce9a3 (`.ci/run`, every
 configuration SIGNOFF PASS), with every leaf extracted (capacitance only) in every full-circuit
 row, unless a line names another run.
 
@@ -175,14 +175,14 @@ row, unless a line names another run.
 - **Driver current** at tt, high range: 23.79 mA (idrv_typ, 21.6 mA to 26.4 mA). Over the
   corners it follows the constant-gm reference, 14.71 mA (slow) to 35.90 mA (fast),
   the trade for a flat S21 (5.30 dB to 6.51 dB, spread 1.21 dB).
-- **Stability and settling**: phase margin at least 76.9 deg, range toggles within 1.34 us,
+- **Stability and settling**: phase margin at least 76.9 deg, range toggles within 1.33 us,
   power-up within 10.77 us of the ramp start, Rollett factor at least 1.39 from 0.1 GHz to
   20 GHz.
-- **Rectification** at most 0.031 mV against 3 mV, **bias current** 0.813 mA at tt,
+- **Rectification** at most 0.014 mV against 3 mV, **bias current** 0.813 mA at tt,
   **gate noise** at 1 MHz at most 13.7 nV/rtHz (stretch row, 15 nV/rtHz).
 - **Crossings without mismatch** (signoff/crossings.toml): nominal tracking within -2.20% to
   +1.69% and the ratio within 0.2467 to 0.2534 over the supply, temperature, passive, PA-supply
-  and choke cases; phase margin at least 76.1 deg, settling within 1.51 us, Rollett factor at
+  and choke cases; phase margin at least 76.1 deg, settling within 1.50 us, Rollett factor at
   least 1.33.
 - **Trimmed range** (signoff/trim.toml): steps of 3.02% to 3.11% between adjacent codes at tt,
   slow and fast against 3.125% +/- 1.5625%, each load settled to 2% within 1.03 us, code 0 at
@@ -250,17 +250,68 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 | `make datasheet` | the datasheet's electrical table, from the logs of the last `make signoff` |
 | `make breakdown` | the low-range sigma at slow split into its sources, into doc/mismatch.md (about 20 minutes on 8 cores) |
 
-`.ci/run` on a clean clone with an empty HOME took 63 min 5 s on 8 cores (commit b67777a) and
-ended with SIGNOFF PASS for all eleven configurations. The aim of 30 min is not met. Each
-configuration's time, as `make signoff` prints it: signoff/caurb.toml 2,326 s, signoff/trim.toml
-730 s, signoff/crossings.toml 444 s, signoff/core.toml 115 s, signoff/top.toml 40 s, the other
-five leaves and the register 2 s to 8 s each; pytest, the GDS, the register's flow and the LEF
-took the remaining 1.5 min. The register's 316 transistors are in every simulation of the IP,
-and each of its edges costs the whole circuit picosecond steps (doc/failures.md). No row was
-dropped to save time.
+### CI time
+
+`.ci/run` on a clean clone with an empty HOME took 45 min 48 s on 8 cores and 320.1 CPU-minutes
+(user 318.1, system 2.0; commit 82ce9a3), and ended with SIGNOFF PASS for all eleven
+configurations. Both aims are missed: 30 min on 8 cores and 150 CPU-minutes, which a 2-core
+machine needs to finish within CI's 120 min with margin (signoff/pending). Before the changes of
+that commit's series the same run took 58 min 48 s and 369 CPU-minutes (commit 8bb911e). No row,
+sample count, corner or fault was dropped, and every drawn leaf and the register stay extracted
+in every full-circuit configuration.
+
+`make signoff` runs signoff/caurb.toml in one lane and the other ten configurations in turn in
+the other, each lane on half of the cores. Both lanes ended within 1.5 min of each other.
+
+| Configuration | Wall (s), 4 cores | CPU (min) |
+|---|---|---|
+| signoff/caurb.toml | 2,625 | 178.2 |
+| signoff/trim.toml | 1,390 | 76.9 |
+| signoff/crossings.toml | 852 | 51.6 |
+| signoff/core.toml | 197 | 7.2 |
+| signoff/top.toml | 50 | 1.6 |
+| ref, ota, switch, feed, scale, register | 4 to 12 each | 2.4 together |
+| pytest, the GDS, the register's flow and the LEF | about 120 | 2.2 |
+
+Each run prints its own CPU time as cpu_s (caurb/cpu.py for a deck, the children's time for a
+command bench). By bench, summed over every configuration of that run (the faults' reruns, DRC,
+LVS and extraction make up the rest):
+
+| Bench | Runs | CPU (min) | CPU a run (s) |
+|---|---|---|---|
+| rect | 3 | 74.1 | 1,483 |
+| dc | 108 | 67.0 | 32.6 to 37.6 |
+| trimdc | 93 | 59.3 | 38.3 |
+| burst | 9 | 28.2 | 179 to 193 |
+| step | 3 | 16.9 | 337 |
+| sp | 13 | 12.5 | 55 to 58 |
+| toggle | 9 | 11.1 | 69 to 84 |
+| stb | 9 | 10.8 | 68 to 80 |
+| model | 3 | 8.2 | 163 |
+| ramp | 3 | 7.9 | 159 |
+| core | 3 | 5.9 | 119 |
+| noise | 3 | 1.5 | 30 |
+| ref, gain, offset, scale, drop | 21 | 0.8 | 0.4 to 4.2 |
+
+The noise and model benches fell from about 62 CPU-minutes together (design review, F3) to
+under 10, because the noise bench no longer solves its operating point on the sparse solver.
+The rectification bench takes 1,483 CPU-s a corner against an aim of 1200. A run's CPU time
+also depends on what runs beside it, up to about 1.5 times its time alone on this machine
+(doc/failures.md). Most of every dc and trimdc run is its cold operating points, each solved by
+gmin stepping.
+
+**Budget ahead.** From this run, the plain IP takes 320 CPU-minutes. The RC-triggered clamp
+would add about 19: a discharge bench on the top extracted with wire resistance at three
+corners (about 10, taking 200 s a corner from the step bench's cost for a larger netlist), the
+supply-ripple bench at three corners with and without PA-supply ripple (about 6, at 60 s a run
+as the stb bench), the clamp's own configuration and its fault (about 3). The cascode driver
+repeats every locked row, so it would add about 311: its own caurb configuration (178), a
+second rectification bench's worth for its doubled fingers (74), its crossings (52) and its
+core's configuration (7). The three together come to about 650 CPU-minutes, three times the 220
+allowed, so they do not fit with the operating points as they are.
 
 The planted faults are caught (the four of the analog blocks and the register's in the run of
-commit b67777a). Three are slips drawn in both the schematic and the layout, so LVS still
+commit 82ce9a3). Three are slips drawn in both the schematic and the layout, so LVS still
 matches and the extracted netlist carries them: the beta multiplier's rppd at half its width
 drops the driver current at tt to 10.67 mA (idrv_typ; in the run of commit 6230017, before the
 trim stage, it was 10.31 mA, and the model bench on a patched copy, `signoff sim

@@ -96,7 +96,7 @@ Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs
 its first line.
 
 <!-- BEGIN electrical: written by `make datasheet` (python3 -m caurb.datasheet) -->
-Run: the clean-clone CI run of commit b67777a, `signoff run signoff/caurb.toml` (make signoff). Every figure is from the transistors, as the source column names them (extracted IP: every leaf extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
+Run: the clean-clone CI run of commit 82ce9a3, `signoff run signoff/caurb.toml` (make signoff). Every figure is from the transistors, as the source column names them (extracted IP: every leaf extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
 
 | Parameter | Range | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -123,13 +123,13 @@ Run: the clean-clone CI run of commit b67777a, `signoff run signoff/caurb.toml` 
 | Replica loop phase margin | low | 78.3 | 79.8 | 76.9 | deg | extracted IP |
 | Replica loop unity-gain frequency | high | 0.43 | 0.30 | 0.61 | MHz | extracted IP |
 | Replica loop unity-gain frequency | low | 0.59 | 0.42 | 0.83 | MHz | extracted IP |
-| Settling to 2% from the start of a 10 us supply ramp | high | 10.52 | 10.61 | 10.35 | us | extracted IP |
+| Settling to 2% from the start of a 10 us supply ramp | high | 10.51 | 10.60 | 10.35 | us | extracted IP |
 | Settling to 2% from the start of a 10 us supply ramp | low | 10.64 | 10.77 | 10.47 | us | extracted IP |
-| Settling to 2% after the range pin falls |  | 1.14 | 1.34 | 0.98 | us | extracted IP |
-| Settling to 2% after the range pin rises |  | 1.17 | 1.34 | 1.04 | us | extracted IP |
-| Settling to 2% after five toggles 2 us apart |  | 1.17 | 1.34 | 1.04 | us | extracted IP |
-| Replica gate shift under -5 dBm at 2.4 GHz | high | 0.024 | 0.031 | 0.001 | mV | extracted IP |
-| Replica gate shift under -5 dBm at 2.4 GHz | low | 0.005 | 0.030 | 0.001 | mV | extracted IP |
+| Settling to 2% after the range pin falls |  | 1.12 | 1.32 | 0.97 | us | extracted IP |
+| Settling to 2% after the range pin rises |  | 1.16 | 1.33 | 1.02 | us | extracted IP |
+| Settling to 2% after five toggles 2 us apart |  | 1.16 | 1.33 | 1.02 | us | extracted IP |
+| Replica gate shift under -5 dBm at 2.4 GHz | high | 0.001 | 0.007 | 0.004 | mV | extracted IP |
+| Replica gate shift under -5 dBm at 2.4 GHz | low | 0.000 | 0.014 | 0.007 | mV | extracted IP |
 | Bias current excluding the driver |  | 0.813 | 0.505 | 1.231 | mA | extracted IP |
 | Gate noise at 1 MHz, from .noise |  | 11.4 | 9.7 | 13.7 | nV/rtHz | extracted IP |
 | of it the feed's R1a, R1b and R2 |  | 7.1 | 6.1 | 8.0 | nV/rtHz | model |
@@ -202,7 +202,7 @@ A load takes effect within one ld period. The register meets timing with the kit
 (signoff/register.toml, `make trim-flow`).
 
 <!-- BEGIN trim: written by `make datasheet` (python3 -m caurb.datasheet) -->
-Run: the clean-clone CI run of commit b67777a, `signoff run signoff/trim.toml` (make signoff). Every figure is from the transistors, as the source column names them (extracted IP: every leaf extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
+Run: the clean-clone CI run of commit 82ce9a3, `signoff run signoff/trim.toml` (make signoff). Every figure is from the transistors, as the source column names them (extracted IP: every leaf extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
 
 | Parameter | Range | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|

@@ -490,8 +490,9 @@ KLU refuses .noise in this ngspice, so the noise bench solved its operating poin
 stepping on the sparse solver, at about twelve times KLU's cost a Newton iteration: 337 CPU-s
 to 764 CPU-s a run in CI, and the model bench repeated it. The bench (caurb/noise.py) now
 solves the operating point on KLU, writes every node voltage as a .nodeset, and runs .noise on
-the sparse solver from there, which needs a few iterations. 27 CPU-s at tt, with 11.43
-nV/rtHz at 1 MHz as before.
+the sparse solver from there, which needs a few iterations. 27 CPU-s at tt (`signoff sim`),
+with 11.43 nV/rtHz at 1 MHz as before, and 29 CPU-s to 31 CPU-s a run in the CI run of commit
+82ce9a3.
 
 ## CPU time in the logs
 
@@ -507,7 +508,9 @@ benches/trim_dc.sp set each of its five operating points by altering sources, in
 each started from the one before. Each started cold, with gmin stepping, and some with true gmin
 and source stepping after it (85 CPU-s at tt). Each range is now a DC sweep over its codes, so
 only its first point starts cold: 32 CPU-s at tt with the same figures to 0.00001 points, and
-30 samples at fast solved every point.
+30 samples at tt and at fast solved every point. Where a range's later point fails to follow,
+ngspice falls back to a cold start, as at fast. In the CI run of commit 82ce9a3 the 93 runs took
+59.3 CPU-minutes (38.3 s a run) beside the other lane, so the gain there was smaller than alone.
 
 ## Transient step sizes
 
@@ -517,8 +520,9 @@ in 50 ns and cost the same. At 80 ps with trtol 20, 50 ns took half the iteratio
 runs moved the figures from 0.0242 mV and 0.0047 mV to 0.0006 mV and 0.0003 mV at tt (high and
 low range). Looser abstol and vntol saved 14% of the iterations and were not kept. The
 quiet level is now the transient's first point, which drops one cold operating point a range.
-At 80 ps and trtol 20 a corner still took 1592 CPU-s at tt beside other runs, against an
-aim of 1200.
+At 80 ps and trtol 20 a corner still took 1592 CPU-s at tt beside other runs, and 1,483 CPU-s
+on average in the CI run of commit 82ce9a3, against 1742 CPU-s to 1812 CPU-s at 40 ps (design
+review, F2) and an aim of 1200.
 
 The toggle, burst and ramp benches allowed at most 10 ns or 20 ns a step. At 50 ns the settling
 times at tt moved by at most 0.016 us, for 45% to 50% less CPU time. Every transient also
