@@ -5,7 +5,7 @@ CAURB tracking and range ratio at trim codes 0 and 15, and the trim stage's supp
 * THERMOMETER CODE, from one swept source
 * Each range is one DC sweep of vstep over its codes (8, 0 and 15 in the high range, 15 and 0
 * in the low one), so every point after the first starts from the one before. Separate
-* operating points each started cold and took about five times the iterations.
+* operating points each started cold, at about 2.6 times the CPU time at tt.
 vstep step 0 0
 bcode code 0 v = v(step) < 0.5 ? 8 : (v(step) < 1.5 ? 0 : 15)
 bth0 th0_src 0 v = v(code) > 0.5 ? v(vdd) : 0
