@@ -296,9 +296,10 @@ LVS and extraction make up the rest):
 The noise and model benches fell from about 62 CPU-minutes together (design review, F3) to
 under 10, because the noise bench no longer solves its operating point on the sparse solver.
 The rectification bench takes 1,483 CPU-s a corner against an aim of 1200. A run's CPU time
-also depends on what runs beside it, up to about 1.5 times its time alone on this machine
-(doc/failures.md). Most of every dc and trimdc run is its cold operating points, each solved by
-gmin stepping.
+also depends on what runs beside it: the dc bench took 34.5 CPU-s at tt on an idle machine and
+36.8 CPU-s beside five long runs, and the rectification bench at 40 ps took 2708 CPU-s at tt
+beside other runs against 1742 to 1812 a corner in CI (doc/failures.md). Most of every dc and
+trimdc run is its cold operating points, each solved by gmin stepping.
 
 **Budget ahead.** From this run, the plain IP takes 320 CPU-minutes. The RC-triggered clamp
 would add about 19: a discharge bench on the top extracted with wire resistance at three
