@@ -94,8 +94,8 @@ pytest:
 # Every configuration, in two lanes side by side on an explicit split of the cores: the
 # whole circuit alone in one, the leaves, the register, the top, the crossings and the trimmed
 # range in turn in the other. One signoff run at a time left cores idle in each run's tail.
-# A rectification job starts two ngspice processes, so the lanes may hold one core more than
-# they were given while it runs. Any verdict failing fails the target.
+# A rectification job starts two ngspice processes, so a lane holds one core more than it was
+# given for each such job that it runs. Any verdict failing fails the target.
 CORES ?= $(shell nproc)
 MAIN_CORES := $(shell echo $$(( ($(CORES) + 1) / 2 )))
 SIDE_CORES := $(shell echo $$(( $(CORES) / 2 > 0 ? $(CORES) / 2 : 1 )))

@@ -33,9 +33,9 @@ rrf rf_src rfin 50
 .save v(xdut.vgr) v(g)
 
 * TRANSIENT ACCURACY AND SOLVER
-* Trapezoidal steps of up to 80 ps, reltol 1e-3 and trtol 20, with KLU. Each range costs
-* about 25,000 Newton iterations of 12 ms on the extracted IP, nearly all of it in the device
-* models, so the step count sets the bench's CPU time. Steps capped at 40 ps with the default
+* Trapezoidal steps of up to 80 ps, reltol 1e-3 and trtol 20, with KLU. Each range takes
+* about 12,500 steps of 3 to 4 Newton iterations, each about 12 ms on the extracted IP and
+* nearly all of it in the device models, so the step count sets the bench's CPU time. Steps capped at 40 ps with the default
 * trtol gave about twice the CPU and moved the figures by at most 0.024 mV (doc/failures.md),
 * against a bench that resolves about 0.5 mV and a 3 mV row.
 .options method=trap trtol=20
