@@ -499,7 +499,10 @@ with 11.43 nV/rtHz at 1 MHz as before, and 29 CPU-s to 31 CPU-s a run in the CI 
 ngspice's rusage prints the elapsed time, not the CPU time, in batch mode (a deck that slept
 2 s in a shell line read 2.007 s). Every deck therefore ends with a shell line that runs
 caurb/cpu.py, which reads the CPU time of the ngspice process above it from /proc, and the
-command benches print their simulations' CPU time. Most figures here were made on 8 cores
+command benches print their simulations' CPU time. The script first printed to standard
+output, where its line landed inside one of ngspice's own lines in a model bench log, because
+ngspice buffers that output in blocks when it goes to a file; it now prints to standard error.
+Most figures here were made on 8 cores
 beside other runs, and a run's CPU time depends on them: the dc bench took 34.5 CPU-s at tt on
 an idle machine and 36.8 CPU-s beside five long runs, and the rectification bench at 40 ps took
 2708 CPU-s at tt beside other runs, against 1742 to 1812 a corner in CI (design review, F2).
