@@ -231,8 +231,9 @@ and the test or run that covers it.
      - CPU time cut with every row, sample count, corner and fault kept: noise from a KLU
        operating point, trim codes by DC sweep, wider transient steps, fewer cold operating
        points, rectification at 80 ps steps, and the configurations in two lanes. The aim of
-       150 CPU-minutes is missed: 320 CPU-minutes and 45 min 48 s on 8 cores, from 369 and
-       58 min 48 s (clean-clone CI runs of commits 82ce9a3 and 8bb911e).
+       150 CPU-minutes is missed: 287 CPU-minutes and 41 min 20 s on 8 cores (clean-clone CI run
+       of commit 7e440f4; 320 and 45 min 48 s for the same code at 82ce9a3), from 369 and
+       58 min 48 s at 8bb911e.
      - the README's CI line, with its breakdown by configuration and bench; .ci/run prints its
        own CPU time; signoff/pending row ci-cpu.
    * - E2
@@ -250,13 +251,14 @@ and the test or run that covers it.
        the plain IP, the clamp and the cascode driver do not fit the budget.
      - serious
      - A bottom-up budget a bench, from this CI run, with the clamp and the cascode driver
-       (README). They come to about 650 CPU-minutes and do not fit in 220.
+       (README). They come to about 580 CPU-minutes and do not fit in 220.
      - the budget ahead in the README's CI line.
    * - F2
      - On 2 cores two rectification jobs of two processes each reach signoff's 30 min limit.
      - serious
      - Steps of up to 80 ps with trtol 20 and the quiet level from the transient's first
-       point: 1,483 CPU-s a corner in CI against the aim of 1200, which is missed. The bench's limit is 45 min,
+       point: 1,223 CPU-s and 1,483 CPU-s a corner in two CI runs against the aim of 1200,
+       which is missed. The bench's limit is 45 min,
        from its measured CPU time.
      - the rect bench's cpu_s figure and each range's log.
    * - F3
@@ -264,8 +266,8 @@ and the test or run that covers it.
        bench repeats it.
      - serious
      - caurb/noise.py solves the operating point on KLU, writes it as nodesets, and runs
-       .noise from there on the sparse solver: 29 CPU-s to 31 CPU-s a run in CI against the aim
-       of 60, and 153 CPU-s to 181 CPU-s a model run.
+       .noise from there on the sparse solver: 21 CPU-s to 31 CPU-s a run in two CI runs against
+       the aim of 60, and 121 CPU-s to 181 CPU-s a model run.
      - the cpu_s figures of the noise and model benches.
    * - F4
      - One configuration at a time leaves cores idle in each one's tail.

@@ -156,9 +156,9 @@ contributions of the gate noise by block, as an estimate.
 ## Results
 
 doc/datasheet.md gives every figure per corner and range, with its source and run, and the plots.
-The figures below are from the clean-clone CI run of commit 82ce9a3 (`.ci/run`, every
-configuration SIGNOFF PASS), with every leaf extracted (capacitance only) in every full-circuit
-row, unless a line names another run.
+The figures below are from the clean-clone CI runs of commits 82ce9a3 and 7e440f4, which gave
+the same figures (`.ci/run`, every configuration SIGNOFF PASS), with every leaf extracted
+(capacitance only) in every full-circuit row, unless a line names another run.
 
 - **Tracking under mismatch**, the main figure (30 fixed-seed samples at each corner): mean
   +/- 3 sigma within -4.89% to +5.65% in the high range and -6.96% to +9.42% in the low range.
@@ -252,68 +252,72 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 
 ### CI time
 
-`.ci/run` on a clean clone with an empty HOME took 45 min 48 s on 8 cores and 320.1 CPU-minutes
-(user 318.1, system 2.0; commit 82ce9a3), and ended with SIGNOFF PASS for all eleven
-configurations. Both aims are missed: 30 min on 8 cores and 150 CPU-minutes, which a 2-core
-machine needs to finish within CI's 120 min with margin (signoff/pending). Before the changes of
-that commit's series the same run took 58 min 48 s and 369 CPU-minutes (commit 8bb911e). No row,
-sample count, corner or fault was dropped, and every drawn leaf and the register stay extracted
-in every full-circuit configuration.
+`.ci/run` on a clean clone with an empty HOME took 41 min 20 s on 8 cores and 287.3 CPU-minutes
+(user 285.5, system 1.8; commit 7e440f4), and ended with SIGNOFF PASS for all eleven
+configurations. The same code in the run of commit 82ce9a3 took 45 min 48 s and 320.1
+CPU-minutes, with the same figures in every row, so these figures vary by about 10% from run to
+run. Both aims are missed: 30 min on 8 cores and 150 CPU-minutes, which a 2-core machine needs
+to finish within CI's 120 min with margin (signoff/pending). Before the changes of this series the
+run took 58 min 48 s and 369 CPU-minutes (commit 8bb911e). No row, sample count, corner or fault
+was dropped, and every drawn leaf and the register stay extracted in every full-circuit
+configuration.
 
 `make signoff` runs signoff/caurb.toml in one lane and the other ten configurations in turn in
-the other, each lane on half of the cores. Both lanes ended within 1.5 min of each other.
+the other, each lane on half of the cores. In the run of commit 7e440f4 the lanes ended 64 s
+apart.
 
 | Configuration | Wall (s), 4 cores | CPU (min) |
 |---|---|---|
-| signoff/caurb.toml | 2,625 | 178.2 |
-| signoff/trim.toml | 1,390 | 76.9 |
-| signoff/crossings.toml | 852 | 51.6 |
-| signoff/core.toml | 197 | 7.2 |
-| signoff/top.toml | 50 | 1.6 |
-| ref, ota, switch, feed, scale, register | 4 to 12 each | 2.4 together |
-| pytest, the GDS, the register's flow and the LEF | about 120 | 2.2 |
+| signoff/caurb.toml | 2,365 | 159.5 |
+| signoff/trim.toml | 1,208 | 66.6 |
+| signoff/crossings.toml | 777 | 47.5 |
+| signoff/core.toml | 207 | 7.4 |
+| signoff/top.toml | 53 | 1.8 |
+| ref, ota, switch, feed, scale, register | 3 to 13 each | 2.7 together |
+| pytest, the GDS, the register's flow and the LEF | about 110 | 2.0 |
 
 Each run prints its own CPU time as cpu_s (caurb/cpu.py for a deck, the children's time for a
-command bench). By bench, summed over every configuration of that run (the faults' reruns, DRC,
-LVS and extraction make up the rest):
+command bench). By bench, summed over every configuration of the run of commit 7e440f4 (the
+faults' reruns, DRC, LVS and extraction make up the rest):
 
 | Bench | Runs | CPU (min) | CPU a run (s) |
 |---|---|---|---|
-| rect | 3 | 74.1 | 1,483 |
-| dc | 108 | 67.0 | 32.6 to 37.6 |
-| trimdc | 93 | 59.3 | 38.3 |
-| burst | 9 | 28.2 | 179 to 193 |
-| step | 3 | 16.9 | 337 |
-| sp | 13 | 12.5 | 55 to 58 |
-| toggle | 9 | 11.1 | 69 to 84 |
-| stb | 9 | 10.8 | 68 to 80 |
-| model | 3 | 8.2 | 163 |
-| ramp | 3 | 7.9 | 159 |
+| rect | 3 | 61.1 | 1,223 |
+| dc | 108 | 67.2 | 33.7 to 37.6 |
+| trimdc | 93 | 52.5 | 33.9 |
+| burst | 9 | 24.5 | 158 to 174 |
+| step | 3 | 13.4 | 269 |
+| sp | 13 | 10.2 | 45 to 47 |
+| toggle | 9 | 10.6 | 67 to 72 |
+| stb | 9 | 10.6 | 64 to 74 |
+| model | 3 | 6.9 | 121 to 160 |
+| ramp | 3 | 6.8 | 137 |
 | core | 3 | 5.9 | 119 |
-| noise | 3 | 1.5 | 30 |
-| ref, gain, offset, scale, drop | 21 | 0.8 | 0.4 to 4.2 |
+| noise | 3 | 1.2 | 21 to 25 |
+| ref, gain, offset, scale, drop | 21 | 0.9 | 0.5 to 3.8 |
 
 The noise and model benches fell from about 62 CPU-minutes together (design review, F3) to
-under 10, because the noise bench no longer solves its operating point on the sparse solver.
-The rectification bench takes 1,483 CPU-s a corner against an aim of 1200. A run's CPU time
-also depends on what runs beside it: the dc bench took 34.5 CPU-s at tt on an idle machine and
-36.8 CPU-s beside five long runs, and the rectification bench at 40 ps took 2708 CPU-s at tt
-beside other runs against 1742 to 1812 a corner in CI (doc/failures.md). Most of every dc and
-trimdc run is its cold operating points, each solved by gmin stepping.
+about 8, because the noise bench no longer solves its operating point on the sparse solver.
+The rectification bench took 1,223 CPU-s a corner against an aim of 1200 (1,483 in the run of
+commit 82ce9a3). A run's CPU time also depends on what runs beside it: the dc bench took
+34.5 CPU-s at tt on an idle machine and 36.8 CPU-s beside five long runs, and the rectification
+bench at 40 ps took 2708 CPU-s at tt beside other runs against 1742 to 1812 a corner in CI
+(doc/failures.md). Most of every dc and trimdc run is its cold operating points, each solved by
+gmin stepping.
 
-**Budget ahead.** From this run, the plain IP takes 320 CPU-minutes. The RC-triggered clamp
-would add about 19: a discharge bench on the top extracted with wire resistance at three
-corners (about 10, taking 200 s a corner from the step bench's cost for a larger netlist), the
+**Budget ahead.** From the run of commit 7e440f4, the plain IP takes 287 CPU-minutes. The
+RC-triggered clamp would add about 19: a discharge bench on the top extracted with wire
+resistance at three corners (about 10, an estimate of 200 s a corner for a larger netlist), the
 supply-ripple bench at three corners with and without PA-supply ripple (about 6, at 60 s a run
 as the stb bench), the clamp's own configuration and its fault (about 3). The cascode driver
-repeats every locked row, so it would add about 311: its own caurb configuration (178), a
-second rectification bench's worth for its doubled fingers (74), its crossings (52) and its
-core's configuration (7). The three together come to about 650 CPU-minutes, three times the 220
+repeats every locked row, so it would add about 276: its own caurb configuration (160), a second
+rectification bench's worth for its doubled fingers (61), its crossings (48) and its core's
+configuration (7). The three together come to about 580 CPU-minutes, more than twice the 220
 allowed, so they do not fit with the operating points as they are.
 
-The planted faults are caught (the four of the analog blocks and the register's in the run of
-commit 82ce9a3). Three are slips drawn in both the schematic and the layout, so LVS still
-matches and the extracted netlist carries them: the beta multiplier's rppd at half its width
+The planted faults are caught (the four of the analog blocks and the register's in the runs of
+commits 82ce9a3 and 7e440f4). Three are slips drawn in both the schematic and the layout, so
+LVS still matches and the extracted netlist carries them: the beta multiplier's rppd at half its width
 drops the driver current at tt to 10.67 mA (idrv_typ; in the run of commit 6230017, before the
 trim stage, it was 10.31 mA, and the model bench on a patched copy, `signoff sim
 signoff/caurb.toml model --corner tt`, predicted 10.30 mA), the Miller capacitor at a tenth
