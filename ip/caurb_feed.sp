@@ -33,6 +33,11 @@ xr2 vf g vss rppd w=1u l=19u b=0
 * +2.9% at 1.08 V and 85 C to -3.0% at 1.32 V and -40 C. xrv takes a current
 * that follows vrd out of the replica side (SUPPLY TERM), which lowers the offset
 * by about 5 mV/V, and an always-on level sink gives back its share at tt.
+* The level sinks follow the constant-gm current, which is lowest at ss, while
+* the unit needs the most offset there. This left the low range at +1.04% at slow
+* and -0.96% at fast. xrvt sinks v(vt)/450 kohm (THRESHOLD TERM), which follows the
+* driver's gate voltage and so its threshold, and it takes over part of the level
+* sinks' share.
 
 * DRAIN SENSE
 xrsense d ds vss rppd w=1u l=76.3u b=0 $ 20 kohm, gate load only, so no DC current from d
@@ -54,10 +59,10 @@ xncas ncas ncas vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u p
 * The pair's 1/gm is near half of the high range's R_s and falls as the
 * constant-gm bias rises, so the offset is about 10% smaller at slow and larger
 * at fast, where the driver runs at lower and higher density and needs it so.
-xsense_d vdd ds sx vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ long against DIBL, since the two sides run 0.3 V apart in drain voltage
-xsense_rd pb vrd sy vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as xsense_d
-xrs_hi sx sm vss rppd w=1u l=64u b=0 $ 16.8 kohm, R_s of 35 kohm at tt with the pair's 1/gm
-xrs_lo sm sy vss rppd w=1u l=93.3u b=0 $ 24.5 kohm more in the low range, about 59 kohm at tt
+xsense_d vdd ds sx vss sg13_lv_nmos w=10.4u l=4u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u $ long against DIBL, since the two sides run 0.3 V apart in drain voltage
+xsense_rd pb vrd sy vss sg13_lv_nmos w=10.4u l=4u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u $ as xsense_d
+xrs_hi sx sm vss rppd w=1u l=83.2u b=0
+xrs_lo sm sy vss rppd w=1u l=65.3u b=0
 xrs_sw sm rng sy vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ under 0.4 kohm at slow, against 24.5 kohm
 xtail_d tx nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink
 xtail_dc sx ncas tx vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink cascode
@@ -83,21 +88,39 @@ xsink_c vt ncas tv vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150
 * keeps its ports.
 xinv_n rngb rng vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the range decoder's first stage
 xinv_p rngb rng vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the range decoder's first stage
-xlev lx nb vss vss sg13_lv_nmos w=18.1u l=4u ng=2 as=6.154p ad=3.439p ps=37.56u pd=18.86u $ two fingers of 9.05 um, 2.1 uA at tt
+xlev lx nb vss vss sg13_lv_nmos w=14.1u l=4u ng=2 as=4.794p ad=2.679p ps=29.56u pd=14.86u $ two fingers of 7.05 um
 xlev_sw lc rngb lx vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, about 1 V of gate drive at lx
-xlev_c vt ncas lc vss sg13_lv_nmos w=18.1u l=1u ng=2 as=6.154p ad=3.439p ps=37.56u pd=18.86u $ the density of xsink_c
+xlev_c vt ncas lc vss sg13_lv_nmos w=14.1u l=1u ng=2 as=4.794p ad=2.679p ps=29.56u pd=14.86u $ the density of xsink_c
 * always on, both ranges
-xlev_all la nb vss vss sg13_lv_nmos w=26.4u l=4u ng=4 as=6.996p ad=5.016p ps=41.72u pd=27.92u $ four fingers of 6.6 um, 3.1 uA at tt
-xlev_all_c vt ncas la vss sg13_lv_nmos w=26.4u l=1u ng=4 as=6.996p ad=5.016p ps=41.72u pd=27.92u $ the density of xsink_c
+xlev_all la nb vss vss sg13_lv_nmos w=30.6u l=4u ng=4 as=8.109p ad=5.814p ps=48.02u pd=32.12u $ four fingers of 7.65 um
+xlev_all_c vt ncas la vss sg13_lv_nmos w=30.6u l=1u ng=4 as=8.109p ad=5.814p ps=48.02u pd=32.12u $ the density of xsink_c
 
 * SUPPLY TERM
-* About 0.5 V/136 kohm (3.7 uA at tt) leaves sy to ground, so the replica-side
+* About 0.5 V/110 kohm (4.5 uA at tt) leaves sy to ground, so the replica-side
 * follower carries it and the sink at vt falls by as much. vrd, and with it sy,
 * rise as 0.792 vdd. The four sections were fitted with the two level sinks on
 * the dc bench at tt, slow, fast and the four supply-temperature crossings.
-xrv1 sy rv1 vss rppd w=1u l=126.5u b=0 $ 34 kohm a section
-xrv2 rv1 rv2 vss rppd w=1u l=126.5u b=0
-xrv3 rv2 rv3 vss rppd w=1u l=126.5u b=0
-xrv4 rv3 vss vss rppd w=1u l=126.5u b=0
+xrv1 sy rv1 vss rppd w=1u l=102.3u b=0 $ 28 kohm a section
+xrv2 rv1 rv2 vss rppd w=1u l=102.3u b=0
+xrv3 rv2 rv3 vss rppd w=1u l=102.3u b=0
+xrv4 rv3 vss vss rppd w=1u l=102.3u b=0
+
+* THRESHOLD TERM
+* About 1 uA at tt, 0.3 mV more offset at slow than at fast. The level sinks, R_s
+* and xrv were fitted with it on the tracking at codes 0, 8 and 15 of both ranges,
+* at tt, slow, fast and the four supply-temperature crossings.
+xrvt1 vt rt1 vss rppd w=1u l=128.2u b=0 $ 35 kohm a section
+xrvt2 rt1 rt2 vss rppd w=1u l=128.2u b=0
+xrvt3 rt2 rt3 vss rppd w=1u l=128.2u b=0
+xrvt4 rt3 rt4 vss rppd w=1u l=128.2u b=0
+xrvt5 rt4 rt5 vss rppd w=1u l=128.2u b=0
+xrvt6 rt5 rt6 vss rppd w=1u l=128.2u b=0
+xrvt7 rt6 rt7 vss rppd w=1u l=128.2u b=0
+xrvt8 rt7 rt8 vss rppd w=1u l=128.2u b=0
+xrvt9 rt8 rt9 vss rppd w=1u l=128.2u b=0
+xrvt10 rt9 rt10 vss rppd w=1u l=128.2u b=0
+xrvt11 rt10 rt11 vss rppd w=1u l=128.2u b=0
+xrvt12 rt11 rt12 vss rppd w=1u l=128.2u b=0
+xrvt13 rt12 vss vss rppd w=1u l=128.2u b=0
 
 .ends caurb_feed
