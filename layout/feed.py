@@ -127,10 +127,11 @@ def strip_stack(net, box):
 
 # FLOORPLAN (um)
 # C1 and Csense along the bottom, the resistors right of Csense, then the cascode, PMOS and
-# small NMOS rows right of C1, and the row of the l = 4 um NMOS over the whole width above
-# C1. Ports come down a corridor of Metal3 spines over Csense.
+# small NMOS rows right of C1 with the threshold term's resistors over them, and the row of
+# the l = 4 um NMOS over the whole width above C1. Ports come down a corridor of Metal3
+# spines over Csense.
 XL = 165.0                     # left end of the resistor bodies
-Y_MISC, Y_P, Y_CAS, Y_BIG = 37.5, 54.0, 73.5, 127.9
+Y_MISC, Y_P, Y_CAS, Y_BIG = 36.3, 54.0, 73.5, 127.9
 X_ROW = 166.0                  # left end of the rows right of C1
 GAP = 1.0
 X_INV = 231.5                  # inverter column
@@ -196,15 +197,14 @@ wire("m2", "vss", CS_EDGE - 4.9, BOTTOM[0], VSS_RIGHT[1], BOTTOM[1])
 
 # RESISTORS
 # All horizontal, 2 um apart. xrv1 to xrv4 snake through rows 1 to 4, R_s (xrs_lo, xrs_hi)
-# takes rows 5 and 6 with sm at their common right end, and the feed resistors share row 8
-# between two dummy rows. Dummies have both heads and a Metal1 line on vss.
+# takes rows 5 and 6 from the field's left edge, and the feed resistors share row 8 between
+# two dummy rows as long as that row. Dummies have both heads and a Metal1 line on vss.
 def row_y(k):
     return 2.0 + 2.0 * k
 
 
-def resistor(x_left, length, k):
-    place(top, pcell(layout, "rppd", w="1u", l="%gu" % length, b="0"), x_left + length, row_y(k), rotation=1)
-    y = row_y(k)
+def resistor(x_left, length, y):
+    place(top, pcell(layout, "rppd", w="1u", l="%gu" % length, b="0"), x_left + length, y, rotation=1)
     return (x_left - 0.43, y + 0.02, x_left - 0.13, y + 0.98), \
            (x_left + length + 0.13, y + 0.02, x_left + length + 0.43, y + 0.98)
 
@@ -213,19 +213,19 @@ def join(net, a, b):
     wire("m1", net, min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
 
 
-RV = 126.5
+RV, RS_LO, RS_HI, DUMMY = 102.3, 65.3, 83.2, 126.5
 FIELD_VSS = (XL - 3.0, XL - 2.2)
 heads = {}
 for k in (0, 7, 9):
-    left, right = resistor(XL, RV, k)
+    left, right = resistor(XL, DUMMY, row_y(k))
     y = row_y(k)
     wire("m1", "vss", left[0], y + 0.3, right[2], y + 0.7)
     wire("m1", "vss", FIELD_VSS[0], y + 0.2, left[2], y + 0.8)
     cut("m1", "vss", FIELD_VSS[0], y + 0.2, FIELD_VSS[1], y + 0.8)
 for k in (1, 2, 3, 4):
-    heads[k] = resistor(XL, RV, k)
-heads[5] = resistor(XL, 93.3, 5)
-heads[6] = resistor(XL + 93.3 - 64.0, 64.0, 6)
+    heads[k] = resistor(XL, RV, row_y(k))
+heads[5] = resistor(XL, RS_LO, row_y(5))
+heads[6] = resistor(XL, RS_HI, row_y(6))
 wire("m2", "vss", FIELD_VSS[0], BOTTOM[0], FIELD_VSS[1], row_y(9) + 0.8)
 left = heads[1][0]
 wire("m1", "vss", FIELD_VSS[0], left[1] + 0.18, left[2], left[3] - 0.18)
@@ -234,20 +234,23 @@ join("rv3", heads[1][1], heads[2][1])
 join("rv2", heads[2][0], heads[3][0])
 join("rv1", heads[3][1], heads[4][1])
 join("sy", heads[4][0], heads[5][0])
-join("sm", heads[5][1], heads[6][1])
 
 # sy, sx and sm leave upwards beside the field's rows
 wire("m1", "sy", XL - 1.5, row_y(5) - 1.0, XL - 0.13, row_y(5))
 cuts("sy", XL - 1.5, row_y(5) - 1.0, XL - 0.7, row_y(5))
 riser("sy", XL - 1.5, row_y(5) - 1.0, XL - 0.7, D["sy"].y2)
 D["sy"].riser(XL - 1.5, XL - 0.7)
-sx_head = heads[6][0]
-wire("m1", "sx", XL + 27.6, sx_head[1] + 0.08, sx_head[2], sx_head[3] - 0.08)
-cuts("sx", XL + 27.6, sx_head[1] + 0.08, XL + 28.4, sx_head[3] - 0.08)
-riser("sx", XL + 27.6, sx_head[1] + 0.08, XL + 28.4, D["sx"].y2)
-D["sx"].riser(XL + 27.6, XL + 28.4)
-SM_X = (XL + 94.1, XL + 94.9)
-wire("m1", "sm", heads[5][1][0], row_y(5) + 0.6, SM_X[1], row_y(6) + 0.4)
+SX_X = (XL - 0.47, XL + 0.33)
+wire("m1", "sx", SX_X[0], heads[6][0][1], SX_X[1], row_y(6) + 1.75)
+cuts("sx", SX_X[0], row_y(6) + 0.4, SX_X[1], row_y(6) + 1.75)
+riser("sx", SX_X[0], row_y(6) + 0.4, SX_X[1], D["sx"].y2)
+D["sx"].riser(*SX_X)
+
+# sm from xrs_lo's right head along the free end of its row to xrs_hi's
+SM_X = (XL + RS_HI + 0.8, XL + RS_HI + 1.6)
+wire("m1", "sm", heads[5][1][0], row_y(5) + 0.02, SM_X[1], row_y(5) + 0.98)
+wire("m1", "sm", heads[6][1][0], row_y(6) + 0.02, SM_X[1], row_y(6) + 0.98)
+wire("m1", "sm", SM_X[0], row_y(5) + 0.02, SM_X[1], row_y(6) + 0.98)
 cuts("sm", SM_X[0], row_y(5) + 0.6, SM_X[1], row_y(6) + 0.4)
 riser("sm", SM_X[0], row_y(5) + 0.6, SM_X[1], D["sm"].y2)
 D["sm"].riser(*SM_X)
@@ -255,7 +258,7 @@ D["sm"].riser(*SM_X)
 # feed row: d xrsense ds, g xr2 vf, vf xr1b vt, vt xr1a vgr
 FEED = [("xrsense", XL + 3.0, 76.3), ("xr2", XL + 81.3, 19.0), ("xr1b", XL + 102.3, 19.2),
         ("xr1a", XL + 123.5, 3.39)]
-feed = {name: resistor(x, length, 8) for name, x, length in FEED}
+feed = {name: resistor(x, length, row_y(8)) for name, x, length in FEED}
 join("vf", feed["xr2"][1], feed["xr1b"][0])
 join("vt", feed["xr1b"][1], feed["xr1a"][0])
 FEED_PINS = [("d", feed["xrsense"][0]), ("ds", feed["xrsense"][1]), ("g", feed["xr2"][0]),
@@ -277,8 +280,9 @@ for net, head in FEED_PINS:
 # SMALL NMOS ROW
 # followers A B B A (xsense_d, xsense_rd) between two dummies, then xncas and xrs_sw,
 # under a tie strip
-follower = Mos(layout, "nmos", 4.0, 4.0, 1)
-TIE_MISC = Y_MISC + 5.5
+follower = Mos(layout, "nmos", 5.2, 4.0, 1)
+diode = Mos(layout, "nmos", 4.0, 4.0, 1)
+TIE_MISC = Y_MISC + 6.7
 x = X_ROW
 dummy(follower, x, Y_MISC, "vss", TIE_MISC + 0.5)
 x += follower.width + GAP
@@ -302,14 +306,14 @@ dummy(follower, x, Y_MISC, "vss", TIE_MISC + 0.5)
 x += follower.width + GAP
 
 # xncas, diode: drain strip onto its own upper gate strap
-bands = piece(follower, x, Y_MISC, "vss", "ncas", "ncas")
-c = x + follower.strip_x(1)
-wire("m1", "ncas", c - 0.15, Y_MISC + follower.fw - 0.1, c + 0.15, Y_MISC + follower.fw + 0.5)
+bands = piece(diode, x, Y_MISC, "vss", "ncas", "ncas")
+c = x + diode.strip_x(1)
+wire("m1", "ncas", c - 0.15, Y_MISC + diode.fw - 0.1, c + 0.15, Y_MISC + diode.fw + 0.5)
 pad_riser("vss", bands, "low", x + 0.4, x + 1.2, TIE_MISC + 0.7)
 cut("m2", "vss", x + 0.4, TIE_MISC + 0.1, x + 1.2, TIE_MISC + 0.7)
 pad_riser("ncas", bands, "high", x + 3.4, x + 4.2, C["ncas"].y2)
 C["ncas"].riser(x + 3.4, x + 4.2)
-x += follower.width + GAP
+x += diode.width + GAP
 
 # xrs_sw, pads carried right to make room for two risers
 switch = Mos(layout, "nmos", 4.0, 0.13, 2)
@@ -426,8 +430,8 @@ wire("m2", "vdd", X_ROW - 0.2, RAIL_P[0], VDD_SPINE[1], RAIL_P[1])
 CAS_ORDER = "ABCDDCBA"
 CAS_NETS = {"A": ("nbx", "nb"), "B": ("tx", "sx"), "C": ("ty", "sy"), "D": ("tv", "vt")}
 cas = Mos(layout, "nmos", 8.0, 1.0, 8)
-lev_all_c = Mos(layout, "nmos", 6.6, 1.0, 4)
-lev_c = Mos(layout, "nmos", 9.05, 1.0, 2)
+lev_all_c = Mos(layout, "nmos", 7.65, 1.0, 4)
+lev_c = Mos(layout, "nmos", 7.05, 1.0, 2)
 x = X_ROW
 row = [(lev_all_c, "la", "vt")] + [(cas,) + CAS_NETS[r] for r in CAS_ORDER] + [(lev_c, "lc", "vt")]
 first = x
@@ -469,14 +473,52 @@ cut("m1", "vss", X_ROW - 0.2, TIE_CAS + 0.1, CAS_END - 0.3, TIE_CAS + 0.7)
 wire("m2", "vss", X_ROW - 0.2, TIE_CAS + 0.1, VSS_RIGHT[1], TIE_CAS + 0.7)
 
 
+# THRESHOLD TERM
+# xrvt1 to xrvt13 snake through a second field of 15 rows over the cascode row, vt in at
+# the lower left from channel B, vss out at the upper right to the spine, with a dummy row
+# at each end. Only the Metal3 risers to channel A cross it.
+RT = 128.2
+XT = X_ROW + 1.0               # left end of the bodies
+VT_UP = (X_ROW - 2.4, X_ROW - 1.6)
+
+
+def term_y(k):
+    return 86.0 + 2.0 * k
+
+
+def to_spine(net, head, y):
+    wire("m1", net, head[0], y + 0.2, VSS_RIGHT[0] + 0.8, y + 0.8)
+    cuts(net, VSS_RIGHT[0], y + 0.2, VSS_RIGHT[0] + 0.8, y + 0.8)
+
+
+term = {}
+for k in range(15):
+    term[k] = resistor(XT, RT, term_y(k))
+for k in (0, 14):
+    left, right = term[k]
+    y = term_y(k)
+    wire("m1", "vss", left[0], y + 0.3, right[2], y + 0.7)
+    to_spine("vss", right, y)
+for k in range(1, 13):
+    side = 1 if k % 2 else 0
+    join("rt%d" % k, term[k][side], term[k + 1][side])
+to_spine("vss", term[13][1], term_y(13))
+
+y = term_y(1)
+wire("m1", "vt", VT_UP[0], y + 0.1, term[1][0][2], y + 0.9)
+cuts("vt", VT_UP[0], y + 0.1, VT_UP[1], y + 0.9)
+riser("vt", VT_UP[0], B["vt"].y1, VT_UP[1], y + 0.9)
+B["vt"].riser(*VT_UP)
+
+
 # L = 4 UM ROW
 # xlev_all | A B C D D C B A | xlev over the whole width: A xnbias, B xtail_d, C xtail_rd,
 # D xsink. The level sinks close the row in place of dummies. Sources on one vss band,
 # drains down to channel A, away from the port corridor.
 BIG_NETS = {"A": "nbx", "B": "tx", "C": "ty", "D": "tv"}
 big = Mos(layout, "nmos", 8.0, 4.0, 8)
-lev_all = Mos(layout, "nmos", 6.6, 4.0, 4)
-lev = Mos(layout, "nmos", 9.05, 4.0, 2)
+lev_all = Mos(layout, "nmos", 7.65, 4.0, 4)
+lev = Mos(layout, "nmos", 7.05, 4.0, 2)
 row = [(lev_all, "la")] + [(big, BIG_NETS[r]) for r in CAS_ORDER] + [(lev, "lx")]
 OFFSETS = {0: 7.0, 4: 11.5, 5: 3.0, 6: 3.0, 7: 3.0, 8: 8.0, 9: 3.0}
 x = 1.0

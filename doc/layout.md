@@ -102,12 +102,20 @@ and benches/switch_drop.sp), and the reference's row reads its current through a
   flow on Metal2 to Metal5 with a Metal4 and Metal5 core ring. Inputs on the west edge, outputs
   on the east edge, all on Metal3. layout/trim.py renames the flow's port labels to those of
   its netlist (t[0] to t0, VDD to vdd) for the full-circuit configurations' extraction.
-- **caurb_feed.** C1 and Csense lie along the bottom and the resistors horizontally to their right:
-  R1a, R1b, R2 and xrsense in one row between two dummy rows, R_s and the four supply-term
-  sections below in the same orientation. The l = 4 um NMOS (bias, tails and sink) are two halves
-  each in mirror order, A B C D D C B A, in one row across the top, closed by the level sinks, and
-  their cascodes alike. The PMOS load and copy, their cascodes and the two followers are drawn
-  A B B A.
+- **caurb_feed.** C1 and Csense lie along the bottom and the main resistor field to their right,
+  every rppd horizontal, 1 um wide and at a 2 um pitch. R1a, R1b, R2 and xrsense share one row
+  between two dummy rows. R_s (xrs_lo and xrs_hi, both from the field's left edge, with sm at the
+  right end of xrs_hi) and the four supply-term sections lie below them in the same orientation,
+  so that R1a and R_s, whose ratio sets the offset, see one field. The threshold term's thirteen
+  sections of 128.2 um fill a second field of 15 rows between the cascode row and the channel
+  under the l = 4 um row, with a dummy row at each end. Only Metal3 risers cross it. vt enters
+  at its lower left from the vt track under the cascode row, and vss leaves at its upper right
+  to the right vss spine. The l = 4 um NMOS (bias, tails and sink) are two halves each in mirror
+  order, A B C D D C B A, in one row across the top, closed by the level sinks, and their
+  cascodes alike. The PMOS load and copy, their cascodes and the two followers are drawn A B B A.
+  The schematic's 53 devices (23 rppd, 25 MOS and 5 MIM) come out of Magic as 218, one for each
+  finger and dummy, and netgen matches 44 after it merges series resistors and parallel fingers
+  (`signoff run signoff/feed.toml`).
 
 ## Core
 
