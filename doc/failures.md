@@ -535,3 +535,47 @@ starts with an operating point of its own, so the toggle bench now takes its hig
 from its transient's first point, and each of the burst bench's two transients takes its level
 from the other's first point. That dropped one and two cold operating points, with the same
 figures: toggle 92 to 66 CPU-s and burst 213 to 161 CPU-s at tt.
+
+## Nominal tracking off centre over the corners
+
+On the extracted IP the nominal tracking of the low range was +1.04% at slow and -1.06% at fast,
+and over codes 0, 8 and 15 at the three corners and the four supply-temperature crossings both
+ranges ran from -1.72% (high range, code 0, ss, 1.32 V, -40 C) to +1.38% (low range, code 15,
+slow). The aim is +/-0.5% at every corner, crossing and code, so that the mean leaves room for
+3 sigma of mismatch under 8.5%.
+
+We ran a scratch bench with both ranges at codes 0, 8 and 15 on the leaves' schematics (sources
+for the register, 6 s to 12 s of CPU a run), and turned each tracking error into the gate
+offset that the unit needs from a run with R1a 20% longer. Cause, in three parts:
+
+- The level sinks follow the constant-gm current, which is lowest at ss, while the unit needs
+  the most offset there. The low range needed about 0.9 mV more offset at ss than at ff,
+  beside what it had.
+- The high range's drain sensitivity is 1.55 times higher at 1.08 V and 85 C than at 1.32 V and
+  -40 C (ss), while the offset moved by 1.18 times. No term of the feed follows the
+  temperature and the supply apart.
+- The offset follows vp, not the trimmed current, so the low range's tracking rises by 0.6% to
+  0.8% from code 0 to code 15 at every corner. A feed on vp2 overshot this the other way
+  (entry "Feed bias on the trimmed line").
+
+Attempt 1: one minimax fit of every term of the feed (R1a, both level sinks, the supply
+term's resistor, R_s of each range, the pair's width) and a new resistor from vt to ground,
+linearised at the old design. It predicted +/-0.63% and gave +1.51% (low range, code 15, ff,
+1.32 V, -40 C), because the steps were far outside the linear range.
+
+Attempt 2: the same terms fitted on the slopes of the offset error against supply, temperature
+and process. It overshot the process term at slow (-1.01%, then -1.18% in the low range at
+code 8).
+
+Attempt 3: a minimax fit with every term kept within 30% of its value and the new resistor
+within 450 kohm, then the supply term set by two runs. This is kept. A 450 kohm rppd from vt to
+ground sinks a current that follows the driver's gate voltage, so its threshold, and gives
+0.3 mV more offset at slow than at fast. The low range's level sink is now two fingers of
+7.05 um, the always-on one four of 7.65 um, R_s 83.2 um and 65.3 um of rppd, the supply
+term 4 x 102.3 um, and the pair 10.4 um wide. On the extracted IP (every leaf drawn, the scratch
+bench's sources for the register) the low range at code 8 is +0.01% at slow, +0.45% at tt and
+-0.48% at fast, and over every corner, crossing and code the tracking runs from -0.95% (both
+ranges, code 0, ss, 1.32 V, -40 C) to +0.82% (high range, code 0, ss, 1.08 V, 85 C). The
+leaves' schematics gave the same to 0.1 points. The +/-0.5% aim is still missed at the crossings and at codes 0 and 15 (signoff/pending,
+tracking-centre). What remains needs a term that follows the trimmed current and one that
+follows temperature and supply apart in the high range.
