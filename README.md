@@ -111,13 +111,17 @@ draws no DC current, against v(vrd), and sinks (v(d) - v(vrd))/R_s at the tap vt
 resistor. The drop across R1a (0.91 kohm) is then R1a/R_s times the drain-voltage difference, the
 unit's gate-referred drain sensitivity (about 1/30 in the high range and 1/40 in the low range,
 from `make unit`). Part of R_s is shorted in the high range, because one value cannot serve both
-densities. The low range also sinks a copy of the transconductor's bias at vt (1.8 uA at tt), a
-level that grows with the constant-gm current, because the low range's offset must grow with it
-to keep the range ratio centred over the corners. The offset follows the PA supply, the choke
-drop and vdd together. The unit's drain sensitivity falls as the supply rises, most at cold, so a
-resistor from the replica-side follower to ground takes a current that follows vrd out of the
-sink, and an always-on level sink gives its share back at tt. This supply term keeps the nominal
-tracking within about +/-1% at the three corners and the four supply-temperature crossings.
+densities. The low range also sinks a copy of the transconductor's bias at vt, and an always-on
+level sink serves both ranges. The offset follows the PA supply, the choke drop and vdd together.
+The unit's drain sensitivity falls as the supply rises, most at cold, so a resistor from the
+replica-side follower to ground takes a current that follows vrd out of the sink (the supply
+term). The level sinks follow the constant-gm current, which is lowest at ss, where the unit
+needs the most offset, so a 450 kohm rppd from vt to ground sinks a current that follows the
+driver's gate voltage and with it the threshold (the threshold term). The terms were fitted
+together on the tracking at codes 0, 8 and 15 of both ranges, at the three corners and the four
+supply-temperature crossings. On the extracted IP the nominal tracking is then within -0.95% to
++0.82% over all of them, and within -0.48% to +0.45% at code 8 of the low range at tt, slow and
+fast (benches/trim_dc.sp with code 8 of the low range added, in a scratch copy; doc/failures.md).
 
 The range pin steers three of the four mirror units between the replica and ground, and the
 fourth passes an always-on switch of the same size, so vp never moves. A slow linear loop is
@@ -206,7 +210,7 @@ Each drawn leaf and the top pass the kit's DRC and LVS, in configurations of the
 | signoff/ref.toml | caurb_ref | 8,492 | branch current 37.1 uA (slow) to 89.3 uA (fast) |
 | signoff/ota.toml | caurb_ota | 13,245 | offset -0.47 mV to +0.96 mV |
 | signoff/switch.toml | caurb_switch | 1,525 | drop across a switch at most 13.98 mV (slow) |
-| signoff/feed.toml | caurb_feed | 45,004 | gate-offset gain 0.0258 to 0.0271 |
+| signoff/feed.toml | caurb_feed | 45,004 | gate-offset gain 0.0233 to 0.0243 |
 | signoff/scale.toml | caurb_scale | 8,496 | unit current on vp2 against vp at code 8, 1.0037 to 1.0097 |
 | signoff/top.toml | caurb | 272,852 | driver current 23.79 mA at tt on the whole extracted flat, and its LEF |
 

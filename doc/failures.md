@@ -544,8 +544,8 @@ ranges ran from -1.72% (high range, code 0, ss, 1.32 V, -40 C) to +1.38% (low ra
 slow). The aim is +/-0.5% at every corner, crossing and code, so that the mean leaves room for
 3 sigma of mismatch under 8.5%.
 
-We ran a scratch bench with both ranges at codes 0, 8 and 15 on the leaves' schematics (sources
-for the register, 6 s to 12 s of CPU a run), and turned each tracking error into the gate
+We ran a scratch copy of benches/trim_dc.sp that adds code 8 of the low range, so both ranges at
+codes 0, 8 and 15, on the leaves' schematics (6 s to 12 s of CPU a run), and turned each tracking error into the gate
 offset that the unit needs from a run with R1a 20% longer. Cause, in three parts:
 
 - The level sinks follow the constant-gm current, which is lowest at ss, while the unit needs
