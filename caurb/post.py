@@ -149,7 +149,69 @@ def trim():
     return figures
 
 
-BENCHES = {"toggle": toggle, "trim": trim, "burst": burst, "ramp": ramp, "stb": stb, "rect": rect}
+# benches/trim_glitch.sp: reset holds code 8, then code 7 is loaded and code 8 after it
+GLITCH_LOADS = {"down": 1 * US, "up": 4 * US}
+GLITCH_END = 7 * US
+GLITCH_WINDOW = 50e-9
+GLITCH_LEVEL = 0.4 * US        # a settled current, the mean over the 0.4 us before a load or the end
+GLITCH_DRIFT = 5e-5            # most a settled current may move between the halves of its 0.4 us
+
+
+def window_mean(t, y, start, end):
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(end, t, y)]))
+    return float(np.trapezoid(values, times) / (end - start))
+
+
+def settled_level(t, idrv, end):
+    start, middle = end - GLITCH_LEVEL, end - GLITCH_LEVEL / 2
+    if t[0] > start:
+        raise MeasureError(f"the record starts at {t[0] / US:.4g} us, after {start / US:.4g} us")
+    if t[-1] < end - 1e-12:
+        raise MeasureError(f"the record ends at {t[-1] / US:.4g} us, before the current settled"
+                           f" at {end / US:.4g} us")
+    first, second = window_mean(t, idrv, start, middle), window_mean(t, idrv, middle, end)
+    level = (first + second) / 2
+    if not level > 0:
+        raise MeasureError(f"the current before {end / US:.4g} us is {level:.4g} A, not positive")
+    if abs(second - first) > GLITCH_DRIFT * level:
+        raise MeasureError(f"the current before {end / US:.4g} us still moves"
+                           f" {100 * (second - first) / level:.3g}% in 0.2 us, not settled")
+    return level
+
+
+def glitch():
+    data = load("glitch.dat")
+    t, idrv = columns(data, "time", "idrv")
+    if (np.diff(t) < 0).any():
+        raise MeasureError("time is not monotonic in the record")
+
+    loads = list(GLITCH_LOADS.items())
+    ends = [start for _, start in loads[1:]] + [GLITCH_END]
+    before = settled_level(t, idrv, loads[0][1])
+    figures = {}
+    for (label, start), end in zip(loads, ends):
+        final = settled_level(t, idrv, end)
+        stop = start + GLITCH_WINDOW
+        inside = (t > start) & (t < stop)
+        values = np.concatenate(([np.interp(start, t, idrv)], idrv[inside],
+                                 [np.interp(stop, t, idrv)]))
+        excursion = float(np.max(np.abs(values - final)))
+        # the part of the excursion outside the span from the old current to the new
+        beyond = max(0.0, float(values.max()) - max(before, final),
+                     min(before, final) - float(values.min()))
+        figures[f"glitch_{label}_pct"] = 100 * excursion / final
+        figures[f"glitch_{label}_ua"] = 1e6 * excursion
+        figures[f"step_{label}_pct"] = 100 * abs(final - before) / final
+        figures[f"beyond_{label}_pct"] = 100 * beyond / final
+        before = final
+    figures["glitch_max_pct"] = worst([figures[f"glitch_{label}_pct"] for label, _ in loads], "max")
+    return figures
+
+
+BENCHES = {"toggle": toggle, "trim": trim, "glitch": glitch, "burst": burst, "ramp": ramp, "stb": stb,
+           "rect": rect}
 
 
 def main(argv=None):

@@ -292,3 +292,77 @@ def test_trim_missing_column_fails(run_dir):
     write_wrdata(run_dir / "trim.dat", {"time": record["time"], "ipa": record["idrv"]})
     with pytest.raises(post.MeasureError, match="no column idrv"):
         post.trim()
+
+
+# TRIM LOAD GLITCH
+
+CODE8 = 24e-3
+CODE7 = 24e-3 * 31 / 32
+
+
+def glitch_record(tau=0.3 * US, spikes=(), end=post.GLITCH_END):
+    """Driver current through the two loads of benches/trim_glitch.sp, 8 to 7 and 7 to 8,
+    each settling as one exponential; spikes are (time, height) triangles 4 ns wide."""
+    t = np.linspace(0, end, int(round(end / 1e-9)) + 1)
+    down, up = post.GLITCH_LOADS["down"], post.GLITCH_LOADS["up"]
+    idrv = approach(t, CODE8, CODE7, down, tau)
+    at_up = CODE7 + (CODE8 - CODE7) * np.exp(-(up - down) / tau)
+    idrv = np.where(t >= up, approach(t, at_up, CODE8, up, tau), idrv)
+    for time, height in spikes:
+        idrv = idrv + height * np.clip(1 - np.abs(t - time) / 2e-9, 0, None)
+    return {"time": t, "idrv": idrv}
+
+
+def test_glitch_plain_steps(run_dir):
+    write_wrdata(run_dir / "glitch.dat", glitch_record())
+    figures = post.glitch()
+
+    # with no glitch, the excursion is the step itself, from the old current
+    assert figures["glitch_down_pct"] == pytest.approx(100 / 31, rel=1e-3)
+    assert figures["glitch_up_pct"] == pytest.approx(3.125, rel=1e-3)
+    assert figures["glitch_down_ua"] == pytest.approx(750, rel=1e-3)
+    assert figures["glitch_up_ua"] == pytest.approx(750, rel=1e-3)
+    assert figures["step_down_pct"] == pytest.approx(100 / 31, rel=1e-3)
+    assert figures["beyond_down_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["beyond_up_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["glitch_max_pct"] == figures["glitch_down_pct"]
+
+
+def test_glitch_spike_away_from_the_final_value(run_dir):
+    up = post.GLITCH_LOADS["up"]
+    write_wrdata(run_dir / "glitch.dat", glitch_record(spikes=[(up + 20e-9, -0.5e-3)]))
+    figures = post.glitch()
+
+    # the dip lands on a current that has risen 20 ns along its 0.3 us approach
+    risen = 750 * (1 - np.exp(-20 / 300))
+    assert figures["glitch_up_ua"] == pytest.approx(750 - risen + 500, rel=2e-3)
+    assert figures["beyond_up_pct"] == pytest.approx(100 * (0.5e-3 - risen * 1e-6) / 24e-3, rel=2e-3)
+    assert figures["glitch_max_pct"] == figures["glitch_up_pct"]
+    assert figures["glitch_down_ua"] == pytest.approx(750, rel=1e-3)
+
+
+def test_glitch_spike_after_the_window_is_ignored(run_dir):
+    down = post.GLITCH_LOADS["down"]
+    write_wrdata(run_dir / "glitch.dat", glitch_record(spikes=[(down + 80e-9, 2e-3)]))
+    figures = post.glitch()
+    assert figures["glitch_down_ua"] == pytest.approx(750, rel=1e-3)
+    assert figures["beyond_down_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_glitch_unsettled_final_value_fails(run_dir):
+    write_wrdata(run_dir / "glitch.dat", glitch_record(tau=1.5 * US))
+    with pytest.raises(post.MeasureError, match="not settled"):
+        post.glitch()
+
+
+def test_glitch_short_record_fails(run_dir):
+    write_wrdata(run_dir / "glitch.dat", glitch_record(end=5 * US))
+    with pytest.raises(post.MeasureError, match="before the current settled"):
+        post.glitch()
+
+
+def test_glitch_missing_column_fails(run_dir):
+    record = glitch_record()
+    write_wrdata(run_dir / "glitch.dat", {"time": record["time"], "ipa": record["idrv"]})
+    with pytest.raises(post.MeasureError, match="no column idrv"):
+        post.glitch()
