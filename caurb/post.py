@@ -207,6 +207,7 @@ def glitch():
         figures[f"beyond_{label}_pct"] = 100 * beyond / final
         before = final
     figures["glitch_max_pct"] = worst([figures[f"glitch_{label}_pct"] for label, _ in loads], "max")
+    figures["beyond_max_pct"] = worst([figures[f"beyond_{label}_pct"] for label, _ in loads], "max")
     return figures
 
 

@@ -338,6 +338,7 @@ def test_glitch_spike_away_from_the_final_value(run_dir):
     assert figures["glitch_up_ua"] == pytest.approx(750 - risen + 500, rel=2e-3)
     assert figures["beyond_up_pct"] == pytest.approx(100 * (0.5e-3 - risen * 1e-6) / 24e-3, rel=2e-3)
     assert figures["glitch_max_pct"] == figures["glitch_up_pct"]
+    assert figures["beyond_max_pct"] == figures["beyond_up_pct"]
     assert figures["glitch_down_ua"] == pytest.approx(750, rel=1e-3)
 
 
