@@ -579,3 +579,16 @@ ranges, code 0, ss, 1.32 V, -40 C) to +0.82% (high range, code 0, ss, 1.08 V, 85
 leaves' schematics gave the same to 0.1 points. The +/-0.5% aim is still missed at the crossings and at codes 0 and 15 (signoff/pending,
 tracking-centre). What remains needs a term that follows the trimmed current and one that
 follows temperature and supply apart in the high range.
+
+## Load glitch row measured the step
+
+The first cut of the load-glitch row took the largest distance of the driver current from its
+final value within 50 ns of a load, with a limit of one step (3.125%). It failed at 3.130%
+(slow) and 3.160% (fast), from loads of code 8 to 7. Within 50 ns the current has barely left
+the old code's level, so that distance is the step itself, and from 8 to 7 it is a share of the
+smaller code-7 current.
+
+Fix: the bench still prints that distance (glitch_down_pct, glitch_up_pct), and the row judges
+the current outside the span from the old to the new level (beyond_max_pct) against 0.5 LSB.
+At slow the thermometer word does glitch (th14 reached 0.73 V for about 0.15 ns on the load
+from 8 to 7), and the current moved at most 0.0006% outside the span.
