@@ -11,10 +11,24 @@ CAURB unit pairs under mismatch
 .param vnd=0.38 vne=0.34
 .csparam vgate_lo={vg_lo}
 
+* the same biases at trim codes 0 and 15 of the high range: the replica gate, the range
+* unit's source-gate voltage on vp2, nd and ne (benches/trim_bias.sp)
+.param vg_c0=0.35 vsgu_c0=0.48 vnd_c0=0.36 vne_c0=0.33
+.param vg_c15=0.39 vsgu_c15=0.51 vnd_c15=0.40 vne_c15=0.34
+.csparam vgate_c0={vg_c0}
+.csparam vunit_c0={vdd-vsgu_c0}
+.csparam vdiode_c0={vnd_c0}
+.csparam vmirror_c0={vne_c0}
+.csparam vgate_c15={vg_c15}
+.csparam vunit_c15={vdd-vsgu_c15}
+.csparam vdiode_c15={vnd_c15}
+.csparam vmirror_c15={vne_c15}
+
 vsup vdd 0 {vdd}
 vdn dn 0 {vdd-vdrop}
 vgn gn 0 {vg_hi}
 vgp gp 0 {vdd-vsg_cell}
+vgu gu 0 {vdd-vsg_cell}
 vdp dp 0 {vdd-vdrop}
 vdr dr 0 {vdd-vdrop}
 vdt dt 0 {vnd}
@@ -32,11 +46,11 @@ vua@ ua@ 0 0
 xua@ dn gn ua@ 0 sg13_lv_nmos w=320u l=0.26u ng=40 as=63.2p ad=60.8p ps=351.8u pd=335.2u
 vub@ ub@ 0 0
 xub@ dn gn ub@ 0 sg13_lv_nmos w=320u l=0.26u ng=40 as=63.2p ad=60.8p ps=351.8u pd=335.2u
-* mirror cell
+* mirror cell, on vp2 at the trim codes
 vca@ vdd ca@ 0
-xca@ dp gp ca@ vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
+xca@ dp gu ca@ vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 vcb@ vdd cb@ 0
-xcb@ dp gp cb@ vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
+xcb@ dp gu cb@ vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 * R1a and the high-range part of R_s in the feed
 vra@ dr ra@ 0
 xra@ ra@ 0 0 rppd w=1u l=3.39u b=0
@@ -70,6 +84,22 @@ write pair_hi.raw
 alter vgn dc = $&vgate_lo
 op
 write pair_lo.raw
+
+* TRIM CODES 0 AND 15, HIGH RANGE
+alter vgn dc = $&vgate_c0
+alter vgu dc = $&vunit_c0
+alter vgm dc = $&vdiode_c0
+alter vdt dc = $&vdiode_c0
+alter vdm dc = $&vmirror_c0
+op
+write pair_c0.raw
+alter vgn dc = $&vgate_c15
+alter vgu dc = $&vunit_c15
+alter vgm dc = $&vdiode_c15
+alter vdt dc = $&vdiode_c15
+alter vdm dc = $&vmirror_c15
+op
+write pair_c15.raw
 
 * CPU TIME OF THIS RUN
 shell python3 $ROOT/caurb/cpu.py

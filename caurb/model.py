@@ -56,6 +56,9 @@ def pelgrom(variance_small, variance_large, area_small, area_large):
     b2 = variance_small - a2 / area_small  # b^2 = var - a^2 / WL
     return a2, b2
 
+def group_variance(a2, b2, area, instances):
+    return a2 / (area * instances) + b2 / instances  # var = a^2 / (W L n) + b^2 / n
+
 def area_sigma(a2, area, instances):
     return math.sqrt(a2 / area / instances)  # sigma = a / sqrt(W L n), threshold and mobility
 
@@ -219,18 +222,65 @@ def code_prediction(i_reset, gain_code, gain_reset):
     return i_reset * gain_code / gain_reset
 
 
-def trim_montecarlo(cell_sigma, nmos_sigma, samples, seed):
+TRIM_LAST = TRIM_STEERED  # code 15
+TRIM_ENDS = (0, TRIM_LAST)
+
+
+def code_density(code):
+    return math.log(trim_cells(code) / trim_cells(TRIM_RESET))  # u(k) = ln(n(k) / n(8))
+
+
+def move_weights():
+    """Weights w0(k) and w15(k) that spread the moves of an error from code 8 to codes 0 and 15
+    over every code: quadratic in u(k), zero at code 8 and one at their own end."""
+    u = np.array([code_density(code) for code in range(TRIM_LAST + 1)])
+    u0, u15 = (code_density(code) for code in TRIM_ENDS)
+    w0 = u * (u - u15) / (u0 * (u0 - u15))
+    w15 = u * (u - u0) / (u15 * (u15 - u0))
+    return w0, w15
+
+
+def covariance_root(covariance):
+    """R with R R^T = C for a symmetric, positive semi-definite C."""
+    covariance = np.asarray(covariance, dtype=float)
+    if covariance.ndim != 2 or covariance.shape[0] != covariance.shape[1]:
+        raise MeasureError(f"a covariance must be square, not {covariance.shape}")
+    if not np.all(np.isfinite(covariance)):
+        raise MeasureError("a covariance holds NaN or inf")
+    if not np.allclose(covariance, covariance.T, rtol=1e-9, atol=0):
+        raise MeasureError("a covariance must be symmetric")
+    values, vectors = np.linalg.eigh(covariance)
+    if values.min() < -1e-9 * max(values.max(), 0.0):
+        raise MeasureError(f"a covariance has a negative eigenvalue ({values.min():.3g})")
+    return vectors * np.sqrt(np.clip(values, 0, None))
+
+
+def code_moves(covariance, samples, generator):
+    """e(k) - e(8) at every code of an error that follows the code: e(k) = w0(k) x0 + w15(k) x15,
+    with (x0, x15) drawn with the 2 by 2 covariance of its moves to codes 0 and 15."""
+    root = covariance_root(covariance)
+    if root.shape != (2, 2):
+        raise MeasureError(f"the moves to codes 0 and 15 need a 2 by 2 covariance, not {root.shape}")
+    ends = generator.standard_normal((samples, 2)) @ root.T
+    w0, w15 = move_weights()
+    return ends[:, :1] * w0 + ends[:, 1:] * w15
+
+
+def trim_montecarlo(cell_sigma, nmos_sigma, samples, seed, moves=None):
     """Steps and code ratios of `samples` trim stages. Each cell draws its own relative error
     with the trim cell's sigma, and xnd and xnm draw theirs with the NMOS mirror device's.
-    The cascodes, the steering switches and xpd are left out."""
+    moves is the covariance of what the errors after the cells move from code 8 to codes 0
+    and 15, as the density follows the code (code_moves). Without it they move every code
+    alike and drop out."""
     if not (cell_sigma >= 0 and nmos_sigma >= 0) or samples < 1:
         raise MeasureError("the trim Monte Carlo needs sigmas of 0 or more and one sample or more")
     generator = np.random.default_rng(seed)
     cells = 1 + cell_sigma * generator.standard_normal((samples, TRIM_CELLS))
     nd, nm = 1 + nmos_sigma * generator.standard_normal((2, samples))
     currents = code_currents(1.0, cells, nm / nd)
+    if moves is not None:
+        currents = currents * (1 + code_moves(moves, samples, generator))
 
-    # The mirror moves every code alike, so it shows in I(8) and drops out of the steps.
     steps = trim_steps(currents)
     return {"steps": steps, "monotonic": monotonic(steps), "c8": currents[:, TRIM_RESET],
             "c0": currents[:, 0] / currents[:, TRIM_RESET],

@@ -23,6 +23,10 @@ PAIRS = 400
 RANGES = ("hi", "lo")
 # replica pieces, wide devices, mirror cells, R1a, R_s, trim cells, trim mirror NMOS
 PAIR_KINDS = ("p", "u", "c", "r", "s", "t", "n")
+# operating points of the pair deck: both ranges at code 8, and trim codes 0 and 15 of the high range
+TRIM_CODES = ("c0", "c15")
+BIAS_CODES = (0, model.TRIM_RESET, model.TRIM_LAST)
+PAIR_BIASES = RANGES + TRIM_CODES
 UNIT_WIDTH = 40e-6  # benches/unit.sp: one driver unit, 5 fingers of 8 um
 REF_CELL_DROP = 0.25  # benches/ref.sp: the mirror cell's drain, 0.25 V under the supply
 
@@ -110,9 +114,9 @@ class Runner:
         return {rng: {"offset": out[f"os_{rng}_mv"] * 1e-3,
                       "switch_drop": out[f"switch_{rng}_mv"] * 1e-3} for rng in RANGES}
 
-    def unit(self, rng, i_unit, v_drop, v_drive_drop):
+    def unit(self, rng, i_unit, v_drop, v_drive_drop, label=None):
         names = ["vgs_hi_mv", "gmid_hi", "gdsid_hi", "dsup_hi_pct"]
-        label = f"unit_{rng}"
+        label = label or f"unit_{rng}"
         out = self.bench(label, "unit.sp", names,
                          {"iunit_hi": i_unit, "iunit_lo": i_unit / 4, "vdrop": v_drop,
                           "vdrive": v_drive_drop})
@@ -139,10 +143,19 @@ class Runner:
         return {"gain0": out["gain0"], "gain8": out["gain8"], "gain15": out["gain15"],
                 "v_nd": out["vnd8_v"], "v_ne": out["vne8_v"]}
 
-    def pairs(self, v_gs_hi, v_gs_lo, v_drop, v_sg_cell, v_nd, v_ne):
-        """Currents of every pair kind in both ranges. Each kind runs in a deck of its own, with
-        a seed of its own: one deck of every kind at the slow corner fell back to a transient
-        operating point after gmin and source stepping failed, which each kind alone never did."""
+    def trim_bias(self, i_ref):
+        """nd, ne, the source-gate voltage on vp2 and the range unit's gain at codes 0, 8 and 15."""
+        names = [f"{name}{code}" for code in BIAS_CODES
+                 for name in ("vnd", "vne", "vsg", "gain")]
+        out = self.bench("trim_bias", "trim_bias.sp", names, {"iref": i_ref})
+        return {code: {name: out[f"{name}{code}"] for name in ("vnd", "vne", "vsg", "gain")}
+                for code in BIAS_CODES}
+
+    def pairs(self, params):
+        """Currents of every pair kind at every bias of PAIR_BIASES. Each kind runs in a deck of
+        its own, with a seed of its own: one deck of every kind at the slow corner fell back to
+        a transient operating point after gmin and source stepping failed, which each kind
+        alone never did."""
         template = (BENCHES / "pair.sp").read_text()
         begin, end = "* PAIRS\n", "* END PAIRS\n"
         if template.count(begin) != 1 or template.count(end) != 1:
@@ -150,10 +163,8 @@ class Runner:
         head, rest = template.split(begin)
         block, tail = rest.split(end)
         header = self.header.read_text()
-        params = {"vg_hi": v_gs_hi, "vg_lo": v_gs_lo, "vdrop": v_drop, "vsg_cell": v_sg_cell,
-                  "vnd": v_nd, "vne": v_ne}
 
-        currents = {rng: {} for rng in RANGES}
+        currents = {bias: {} for bias in PAIR_BIASES}
         for number, kind in enumerate(PAIR_KINDS, start=1):
             lines = [line for line in block.splitlines()
                      if re.match(rf"^[vx]{kind}[ab]@ ", line)]
@@ -166,8 +177,8 @@ class Runner:
             mismatch_header = self.folder / f"{label}_header.spice"
             mismatch_header.write_text(mismatch_sections(header, number))
             run(self.folder, label, deck(scratch, mismatch_header, self.netlist, params))
-            for rng in RANGES:
-                currents[rng].update(read_raw(self.folder / f"{label}_{rng}.raw"))
+            for bias in PAIR_BIASES:
+                currents[bias].update(read_raw(self.folder / f"{label}_{bias}.raw"))
         return currents
 
     def noise(self):
@@ -289,13 +300,16 @@ def pair_differences(currents, prefix):
 
 
 def pair_statistics(currents):
-    """Per-device variances and the hi-lo covariance of each pair kind (half the pairs')."""
+    """Per-device variances and the hi-lo covariance of each pair kind (half the pairs'), and
+    the covariance of each device's moves from code 8 to codes 0 and 15 of the high range."""
     stats = {}
     for kind in PAIR_KINDS:
         hi = pair_differences(currents["hi"], kind)
         lo = pair_differences(currents["lo"], kind)
+        moves = np.array([pair_differences(currents[code], kind) - hi for code in TRIM_CODES])
         stats[kind] = {"var_hi": float(np.var(hi)) / 2, "var_lo": float(np.var(lo)) / 2,
-                       "cov": float(np.mean((hi - hi.mean()) * (lo - lo.mean()))) / 2}
+                       "cov": float(np.mean((hi - hi.mean()) * (lo - lo.mean()))) / 2,
+                       "moves": np.cov(moves, bias=True) / 2}
     return stats
 
 
@@ -307,6 +321,9 @@ AREA_UM2 = lambda size: size[0] * size[1] * 1e12
 OTA_PAIR_SIDE_UM2 = 16.0  # caurb_core: two halves of 8 um by 1 um a side
 TRIM_CELL = (4.2e-6, 2e-6)  # benches/pair.sp, trim cell
 TRIM_NMOS = (20e-6, 4e-6)  # benches/pair.sp, trim mirror NMOS
+MIRROR_CELL = (160e-6, 1e-6)  # benches/pair.sp and caurb_core, one of a range unit's two cells
+TRIM_DIODE = (80e-6, 1e-6)  # caurb_scale, xpd
+RANGE_CELLS = {"hi": 8}  # mirror cells on the replica
 
 
 def spread_of(stats, devices, units):
@@ -357,10 +374,48 @@ def trim_spread(stats):
     return spread, report
 
 
-def trim(runner, scale, i_reset, pairs):
+def trim_moves(stats, devices):
+    """Covariance of the moves from code 8 to codes 0 and 15 of each group of devices whose
+    error follows the code, each a sum over its devices' own draws:
+    - mirror: xnm against xnd, at nd of the code
+    - units: the high range's mirror cells against xpd on vp2, xpd by area law from a cell
+    - core: the driver against the replica at the replica's gate voltage of the code, by the
+      Pelgrom split of the replica piece and the wide device
+    The trim cells' own moves with nd are printed and left out of the total."""
+    moves = {"mirror": 2 * stats["n"]["moves"]}
+
+    cell = stats["c"]["moves"]
+    moves["units"] = cell / RANGE_CELLS["hi"] + cell * AREA_UM2(MIRROR_CELL) / AREA_UM2(TRIM_DIODE)
+
+    a2, b2 = model.pelgrom(stats["p"]["moves"], stats["u"]["moves"], AREA_UM2(PIECE), AREA_UM2(WIDE))
+    moves["core"] = sum(model.group_variance(a2, b2, group["instance_width"] * group["length"] * 1e12,
+                                             group["instances"])
+                        for group in (devices["sr"], devices["s"]))
+    total = sum(moves.values())
+    if not np.all(np.diag(total) > 0):
+        raise MeasureError("the pair runs give no moves with the trim code")
+
+    # every cell in nd moves on its own, 24 of them at code 0 and 39 at code 15
+    trim_cell = stats["t"]["moves"]
+    moves["cells"] = np.diag([trim_cell[0, 0] / model.trim_cells(0),
+                              trim_cell[1, 1] / model.trim_cells(model.TRIM_LAST)])
+
+    report = {}
+    for name, covariance in dict(moves, total=total).items():
+        model.covariance_root(covariance)
+        for index, code in enumerate(TRIM_CODES):
+            report[f"move_{name}_{code}_pct"] = 100 * math.sqrt(covariance[index, index])
+    report["move_correlation"] = total[0, 1] / math.sqrt(total[0, 0] * total[1, 1])
+    return total, report
+
+
+def trim(runner, scale, i_reset, pairs, devices):
     """The trim stage at codes 0 and 15: the model, its Monte Carlo and the transistors."""
     spread, report = trim_spread(pairs)
-    result = model.trim_montecarlo(spread["cell"], spread["nmos"], SAMPLES, SEED)
+    moves, moves_report = trim_moves(pairs, devices)
+    report.update(moves_report)
+    spread["moves"] = moves.tolist()
+    result = model.trim_montecarlo(spread["cell"], spread["nmos"], SAMPLES, SEED, moves)
     return {"model_c0": model.code_prediction(i_reset, scale["gain0"], scale["gain8"]),
             "model_c15": model.code_prediction(i_reset, scale["gain15"], scale["gain8"]),
             "circuit": runner.trim_circuit(), "spread": spread, "report": report,
@@ -379,8 +434,8 @@ def corner(runner, vdd):
 
     # The unit runs first at the drain that 50 replicas alone would give, then again at the
     # drain that the model solved for with the first run's figures.
-    units, curves, nominal = {}, {}, {}
-    for rng, cells in (("hi", 8), ("lo", 2)):
+    units, curves, nominal, unit_currents = {}, {}, {}, {}
+    for rng, cells in (("hi", RANGE_CELLS["hi"]), ("lo", 2)):
         guess = model.Range(cells, 0.0, 0.0, (np.array([0.0, 10.0]), np.array([0.0, 0.0])))
         first = model.solve(ref, ota[rng], load, ratio, ref["cell_gds_id"], guess)
         v_drop = vdd - first["v_rd"]
@@ -391,14 +446,30 @@ def corner(runner, vdd):
                 curves[rng] = runner.feed(rng, first["v_rd"], unit["v_gs"])
             point = model.Range(cells, unit["gm_id"], unit["g_secant"], curves[rng])
             first = model.solve(ref, ota[rng], load, ratio, ref["cell_gds_id"], point)
-        units[rng], nominal[rng] = unit, first
+        units[rng], nominal[rng], unit_currents[rng] = unit, first, i_unit
+
+    # The replica's gate and the trim stage's nodes at codes 0 and 15, for the pair runs.
+    # Each unit run carries the high range's unit current times the gain of its code.
+    bias = runner.trim_bias(ref["i_ref"])
+    v_drop = vdd - nominal["hi"]["v_rd"]
+    params = {"vg_hi": units["hi"]["v_gs"], "vg_lo": units["lo"]["v_gs"], "vdrop": v_drop,
+              "vsg_cell": ref["v_sg_cell"], "vnd": scale["v_nd"], "vne": scale["v_ne"]}
+    code_units = {}
+    for code, name in zip((0, model.TRIM_LAST), TRIM_CODES):
+        share = bias[code]["gain"] / bias[model.TRIM_RESET]["gain"]
+        unit = runner.unit("hi", unit_currents["hi"] * share, v_drop, vdd - nominal["hi"]["v_d"],
+                           f"unit_hi_{name}")
+        code_units[name] = unit
+        params.update({f"vg_{name}": unit["v_gs"], f"vnd_{name}": bias[code]["vnd"],
+                       f"vne_{name}": bias[code]["vne"],
+                       f"vsgu_{name}": ref["v_sg_cell"] + bias[code]["vsg"]
+                       - bias[model.TRIM_RESET]["vsg"]})
 
     circuit = runner.circuit()
-    pairs = pair_statistics(runner.pairs(units["hi"]["v_gs"], units["lo"]["v_gs"],
-                                         vdd - nominal["hi"]["v_rd"], ref["v_sg_cell"],
-                                         scale["v_nd"], scale["v_ne"]))
+    pairs = pair_statistics(runner.pairs(params))
     spread, report = spread_of(pairs, devices, units)
-    trimmed = dict(trim(runner, scale, nominal["hi"]["i_drv"], pairs), scale=scale)
+    trimmed = dict(trim(runner, scale, nominal["hi"]["i_drv"], pairs, devices), scale=scale,
+                   bias=bias, units=code_units)
     noise = runner.noise()
     return (load, ref, ota, devices, ratio, units, curves, nominal, circuit, spread, report,
             noise, trimmed)
@@ -443,6 +514,8 @@ def main():
         printed[f"model_{code}_ma"] = model_ma
         printed[f"idrv_{code}_ma"] = circuit_ma
         printed[f"err_{code}_pct"] = 100 * (model_ma / circuit_ma - 1)
+    for code in TRIM_CODES:
+        printed[f"gmid_hi_{code}"] = trimmed["units"][code]["gm_id"]
     printed.update({f"mc_{name}": value for name, value in trimmed["montecarlo"].items()})
     printed.update(trimmed["report"])
 

@@ -145,6 +145,77 @@ def test_montecarlo_with_garbled_input_fails(cell, nmos, samples):
         model.trim_montecarlo(cell, nmos, samples, 1)
 
 
+# CODE MOVES
+
+def test_move_weights_are_one_at_their_end_and_zero_at_code_8():
+    w0, w15 = model.move_weights()
+    assert w0.shape == w15.shape == (16,)
+    assert (w0[0], w0[8], w0[15]) == pytest.approx((1, 0, 0), abs=1e-12)
+    assert (w15[0], w15[8], w15[15]) == pytest.approx((0, 0, 1), abs=1e-12)
+
+
+def test_move_weights_follow_a_threshold_offset():
+    # A threshold offset moves the current by -(gm/Id) dV, and gm/Id that falls linearly
+    # with the log of the current gives moves proportional to u(k) at every code.
+    u = np.array([model.code_density(code) for code in range(16)])
+    w0, w15 = model.move_weights()
+    assert u[0] * w0 + u[15] * w15 == pytest.approx(u, abs=1e-12)
+    assert model.code_density(0) == pytest.approx(math.log(0.75))
+    assert model.code_density(15) == pytest.approx(math.log(39 / 32))
+
+
+def test_code_moves_carry_the_covariance_of_both_ends():
+    covariance = np.array([[4e-6, -1.5e-6], [-1.5e-6, 1e-6]])
+    moves = model.code_moves(covariance, 200_000, np.random.default_rng(3))
+    assert moves.shape == (200_000, 16)
+    assert np.all(moves[:, 8] == 0)
+    assert np.cov(moves[:, [0, 15]].T) == pytest.approx(covariance, rel=0.02, abs=2e-8)
+
+
+def test_covariance_root_of_a_singular_covariance():
+    covariance = np.array([[4.0, -2.0], [-2.0, 1.0]])
+    root = model.covariance_root(covariance)
+    assert root @ root.T == pytest.approx(covariance)
+
+
+@pytest.mark.parametrize("bad", [np.array([[1.0, 2.0], [2.0, 1.0]]), np.array([[1.0, 0.5], [0.0, 1.0]]),
+                                 np.array([[1.0, math.nan], [math.nan, 1.0]]), np.ones((2, 3))])
+def test_covariance_root_of_a_garbled_covariance_fails(bad):
+    with pytest.raises(MeasureError):
+        model.covariance_root(bad)
+
+
+def test_code_moves_need_both_ends():
+    with pytest.raises(MeasureError):
+        model.code_moves(np.eye(3), 10, np.random.default_rng(1))
+
+
+def test_montecarlo_moves_spread_the_ends_and_leave_code_8():
+    moves = np.array([[1e-6, -0.6e-6], [-0.6e-6, 0.4e-6]])
+    plain = model.trim_montecarlo(0.0, 0.0, 100_000, 5)
+    moved = model.trim_montecarlo(0.0, 0.0, 100_000, 5, moves)
+    assert np.array_equal(plain["c8"], moved["c8"])
+    figures = model.trim_summary(moved)
+    assert figures["c0_sigma_pct"] == pytest.approx(100 * 0.75 * 1e-3, rel=0.02)
+    assert figures["c15_sigma_pct"] == pytest.approx(100 * 1.21875 * math.sqrt(0.4e-6), rel=0.02)
+    assert figures["step_min_pct"] < 3.125 < figures["step_max_pct"]
+
+
+def test_montecarlo_moves_add_to_the_cells():
+    cells = model.trim_montecarlo(0.0124, 0.004, 100_000, 9)
+    both = model.trim_montecarlo(0.0124, 0.004, 100_000, 9, np.diag([1e-6, 1e-6]))
+    assert np.array_equal(cells["c8"], both["c8"])
+    sigma_cells = model.trim_summary(cells)["c0_sigma_pct"]
+    assert model.trim_summary(both)["c0_sigma_pct"] == pytest.approx(
+        math.hypot(sigma_cells, 100 * 0.75 * 1e-3), rel=0.02)
+
+
+def test_group_variance_of_area_and_instance_parts():
+    assert model.group_variance(4.0, 0.01, 20.0, 5) == pytest.approx(4.0 / 100 + 0.01 / 5)
+    matrix = model.group_variance(np.eye(2) * 4.0, np.zeros((2, 2)), 2.0, 2)
+    assert matrix == pytest.approx(np.eye(2))
+
+
 # MODEL BENCH
 
 def test_trim_spread_from_the_pair_variances():
@@ -165,6 +236,83 @@ def test_pair_deck_holds_both_trim_kinds():
         assert len(lines) == 4
     out = set_params(text, {"vnd": 0.39, "vne": 0.33, "vsg_cell": 0.45})
     assert ".param vnd=0.39 vne=0.33" in out
+
+
+def move_stats(**moves):
+    stats = {kind: {"moves": np.zeros((2, 2))} for kind in ("n", "c", "p", "u", "t")}
+    for kind, matrix in moves.items():
+        stats[kind]["moves"] = np.asarray(matrix, dtype=float)
+    return stats
+
+
+DEVICES = {"sr": {"instances": 5, "instance_width": 16e-6, "length": 0.26e-6},
+           "s": {"instances": 100, "instance_width": 40e-6, "length": 0.26e-6}}
+
+
+def test_trim_moves_of_the_mirror_and_the_units():
+    one = [[1e-6, -0.5e-6], [-0.5e-6, 0.25e-6]]
+    total, report = modelbench.trim_moves(move_stats(n=one), DEVICES)
+    assert total == pytest.approx(2 * np.array(one))
+    assert report["move_mirror_c0_pct"] == pytest.approx(100 * math.sqrt(2e-6))
+    assert report["move_correlation"] == pytest.approx(-1)
+
+    # xpd is half a mirror cell, against the eight cells of the high range
+    total, report = modelbench.trim_moves(move_stats(c=one), DEVICES)
+    assert total == pytest.approx((2 + 1 / 8) * np.array(one))
+
+
+def test_trim_moves_of_the_core_take_the_replica_pieces():
+    # with the same moves at both sizes everything is per instance: the replica's five
+    # pieces and the driver's 100 units
+    one = [[1e-6, -0.5e-6], [-0.5e-6, 0.25e-6]]
+    total, _ = modelbench.trim_moves(move_stats(p=one, u=one), DEVICES)
+    assert total == pytest.approx((1 / 5 + 1 / 100) * np.array(one))
+
+    # moves that follow the area law alone: the piece is 4.16 um2, the wide device 83.2 um2
+    # and a driver unit 10.4 um2
+    a2 = 4.16 * np.array(one)
+    total, _ = modelbench.trim_moves(move_stats(p=a2 / 4.16, u=a2 / 83.2), DEVICES)
+    assert total == pytest.approx(a2 / (4.16 * 5) + a2 / (10.4 * 100))
+
+
+def test_trim_moves_leave_the_cells_out_of_the_total():
+    mirror = [[1e-6, -0.5e-6], [-0.5e-6, 0.25e-6]]
+    total, report = modelbench.trim_moves(move_stats(n=mirror, t=[[24e-6, 0], [0, 39e-6]]), DEVICES)
+    assert total == pytest.approx(2 * np.array(mirror))
+    assert report["move_cells_c0_pct"] == pytest.approx(0.1)
+    assert report["move_cells_c15_pct"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("mirror", [[[1e-6, 2e-6], [2e-6, 1e-6]], np.zeros((2, 2))])
+def test_trim_moves_that_are_no_covariance_or_none_fail(mirror):
+    with pytest.raises(MeasureError):
+        modelbench.trim_moves(move_stats(n=mirror), DEVICES)
+
+
+def test_pair_statistics_give_the_moves_of_each_device():
+    generator = np.random.default_rng(4)
+    currents = {bias: {} for bias in modelbench.PAIR_BIASES}
+    for kind in modelbench.PAIR_KINDS:
+        for n in range(modelbench.PAIRS):
+            offset = generator.standard_normal(2) * 0.01
+            for bias, weight in (("hi", 1.0), ("lo", 1.5), ("c0", 1.1), ("c15", 0.93)):
+                for side, error in zip("ab", offset):
+                    currents[bias][f"i(v{kind}{side}_{n})"] = 1e-4 * (1 + weight * error)
+    stats = modelbench.pair_statistics(currents)
+    moves = stats["n"]["moves"]
+    assert moves.shape == (2, 2)
+    assert moves[0, 0] == pytest.approx(0.1 ** 2 * stats["n"]["var_hi"], rel=0.01)
+    assert moves[1, 1] == pytest.approx(0.07 ** 2 * stats["n"]["var_hi"], rel=0.01)
+    assert moves[0, 1] / math.sqrt(moves[0, 0] * moves[1, 1]) == pytest.approx(-1, abs=1e-6)
+
+
+def test_pair_deck_takes_the_trim_codes():
+    text = (ROOT / "benches" / "pair.sp").read_text()
+    values = {f"{name}_{code}": 0.4 for name in ("vg", "vsgu", "vnd", "vne")
+              for code in modelbench.TRIM_CODES}
+    set_params(text, values)
+    for code in modelbench.TRIM_CODES:
+        assert f"write pair_{code}.raw" in text
 
 
 def test_scale_deck_keeps_its_default_bias():
@@ -231,3 +379,24 @@ def test_trim_run_missing_a_code_fails(runner, tmp_path, monkeypatch):
     monkeypatch.setenv("STUB_LOG", str(tmp_path / "stub.log"))
     with pytest.raises(MeasureError, match="idrv_hi_c15_ma"):
         runner.trim_circuit()
+
+
+BIAS_LOG = "".join(f"vnd{code} = {0.36 + code / 300}\nvne{code} = {0.33 + code / 1000}\n"
+                   f"vsg{code} = {0.41 + code / 500}\ngain{code} = {(24 + code) / 32}\n"
+                   for code in (0, 8, 15))
+
+
+def test_trim_bias_run_read_from_its_log(runner, tmp_path, monkeypatch):
+    (tmp_path / "stub.log").write_text(BIAS_LOG)
+    monkeypatch.setenv("STUB_LOG", str(tmp_path / "stub.log"))
+    bias = runner.trim_bias(58e-6)
+    assert bias[0]["gain"] == pytest.approx(0.75) and bias[15]["vnd"] == pytest.approx(0.41)
+    assert bias[8]["vsg"] == pytest.approx(0.426)
+    assert "\n.param iref=5.8e-05\n" in (tmp_path / "trim_bias.sp").read_text()
+
+
+def test_trim_bias_run_missing_a_code_fails(runner, tmp_path, monkeypatch):
+    (tmp_path / "stub.log").write_text(BIAS_LOG.replace("vne15", "vnx15"))
+    monkeypatch.setenv("STUB_LOG", str(tmp_path / "stub.log"))
+    with pytest.raises(MeasureError, match="vne15"):
+        runner.trim_bias(60e-6)

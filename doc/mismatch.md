@@ -103,18 +103,64 @@ Run: `signoff sim signoff/trim.toml codes --corner CORNER --samples 100 --schema
 Samples with a step outside 3.125% +/- 0.5 LSB (a step down among them): tt: 0 of 100; slow: 0 of 100; fast: 0 of 100.
 <!-- END trim -->
 
-Against the model's Monte Carlo (model bench of the clean-clone CI run of commit b67777a,
-100,000 samples a corner), the transistors spread wider. The sigma of code 0's share of code 8
-is 0.148, 0.206 and 0.116 points at tt, slow and fast on transistors against 0.096, 0.131 and
-0.075 in the model, about 1.55 times; code 15's is 1.46 to 1.54 times. The lowest step of the
-100 transistor samples (2.899%, 2.855% and 2.944%) lies below the lowest of the model's 100,000
-(2.941%, 2.872% and 2.980%) at every corner. The model's step figures take the trim cells'
-mismatch alone (sigma 1.24% a cell at tt from the pair run) and treat everything after the trim
-stage as one gain for all codes. A likely further term is the error of the devices after vp2
-(the unit, replica and driver gate-voltage offsets), whose weight changes with the current and so
-with the code; it was not split out. The transistor steps still stay within 2.855% to 3.210%
-against the 1.5625% to 4.6875% of the rows, so the model rows understate the spread and are
-kept, with this run as their check.
+The model's Monte Carlo first took the trim cells' mismatch alone and treated everything after the
+trim stage as one gain for every code. Against the 100 transistor samples above it gave about two
+thirds of their sigma for code 0's and code 15's share of code 8 (model bench at commit 4f5bf1f,
+100,000 samples a corner). What it left out are the errors whose weight follows the code. A
+threshold offset moves a current by gm/Id times the offset, and gm/Id of every device after the
+cells changes with the current that the code sets. At tt the driver unit's gm/Id is 15.9, 14.4 and
+13.5 /V at codes 0, 8 and 15.
+
+The model bench now finds these terms by block runs. benches/trim_bias.sp gives nd, ne and vp2 of
+the trim stage alone at codes 0 and 15, two more unit runs give the replica's gate voltage at those
+currents, and the pair deck (benches/pair.sp) runs every pair again at those biases. Each device's
+move from code 8 to code 0 and to code 15 then has a covariance, which the bench sums over the
+devices of each group by their drawn sizes and instance counts. caurb/model.py carries the sum to
+every code, quadratic in the log of the code's current and zero at code 8, and multiplies each
+code's current by it. The relative sigma of each group's move, in % of the code's current, from
+the model bench after the change:
+
+| Group | Devices | tt, code 0 | tt, code 15 | slow, code 0 | slow, code 15 | fast, code 0 | fast, code 15 |
+|---|---|---|---|---|---|---|---|
+| Core | driver against replica (5 pieces, 100 units) | 0.130 | 0.084 | 0.182 | 0.119 | 0.101 | 0.065 |
+| Trim mirror | xnm against xnd | 0.071 | 0.046 | 0.099 | 0.064 | 0.055 | 0.036 |
+| Range units | 8 mirror cells against xpd | 0.040 | 0.027 | 0.053 | 0.036 | 0.033 | 0.022 |
+| Sum in the model | | 0.154 | 0.099 | 0.214 | 0.139 | 0.120 | 0.078 |
+| Trim cells' drain (left out) | each cell in nd, at nd of the code | 0.00001 | 0.00001 | 0.00002 | 0.00001 | 0.00001 | 0.00001 |
+
+The moves to code 0 and to code 15 are correlated at -0.9999 at every corner, as a threshold
+offset gives. Three more terms were checked and left out:
+- The cascodes xndc and xnc. In a scratch run at tt (400 copies of the cascoded mirror at nd
+  and vp2 of codes 0, 8 and 15, on the mismatch library), the mirror's move to code 0 had a sigma
+  of 0.0703% with the cascodes' mismatch and 0.0706% with it switched off (mm_ok=0), against
+  0.071% from the pair run.
+- The OTA offset. Its error at code 8 has a sigma of 0.013% at tt (model bench figures: slope
+  0.027, gm/Id 14.4 /V, gds/Id 0.49 /V, sigma(v_os) 1.38 mV), so its change with the code is far
+  below the table's terms.
+- R1a against R_s in the feed. Its error at code 8 has a sigma of 0.077% at tt, and it moves with
+  the code only as gm/Id and the driver's drain do (about 10% and 7% to code 0), which adds less
+  than 1% to the sigma of the share.
+
+The sigma of the share of code 8, in points, on transistors (the table above) and in the model
+before and after:
+
+| Corner | Code | Transistors | Model, before | Model, after | After over transistors |
+|---|---|---|---|---|---|
+| tt | 0 | 0.148 | 0.096 | 0.151 | 1.02 |
+| tt | 15 | 0.167 | 0.114 | 0.166 | 1.00 |
+| slow | 0 | 0.206 | 0.131 | 0.208 | 1.01 |
+| slow | 15 | 0.235 | 0.157 | 0.231 | 0.98 |
+| fast | 0 | 0.116 | 0.075 | 0.118 | 1.01 |
+| fast | 15 | 0.138 | 0.090 | 0.131 | 0.95 |
+
+Before and after are both `signoff sim signoff/caurb.toml model --corner CORNER` at each corner, at
+commit 4f5bf1f and with this change on top of it: the model, on block runs of the extracted leaves.
+Note that a sigma from 100 samples is itself uncertain by about 7%. The smallest step of the
+model's 100,000 samples is now 2.926%, 2.849% and 2.968% at tt, slow and fast, and the largest
+3.346%, 3.428% and 3.298%. The transistors' lowest step (2.899%, 2.855% and 2.944%) still lies
+below the model's at tt and fast, because the model's steps are centred on 3.125% while the
+nominal transistor steps at tt are 3.02% to 3.04%. The model rows keep their limits and stay well
+inside them.
 
 ## Model Monte Carlo against the transistors
 
