@@ -197,7 +197,8 @@ the same figures (`.ci/run`, every configuration SIGNOFF PASS), with every leaf 
   (high range) and -7.88% to +9.43% (low range, slow) at mean +/- 3 sigma. The trim stage draws
   66.8 uA at tt (budget 100 uA). Under mismatch, 100 samples a corner of all 16 codes on the
   leaves' schematics (`make trim-mismatch`, commit b67777a, doc/mismatch.md) gave steps of
-  2.855% to 3.210%, every sample monotonic; that spread is about 1.5 times the model's.
+  2.855% to 3.210%, every sample monotonic. The model's sigma of the code 0 and code 15 shares
+  is 0.95 to 1.02 times theirs (model bench, doc/mismatch.md).
 - **Register** (signoff/register.toml): no failure in the self-checking testbench and no unknown
   output in the reset test; through the stock flow no route violation, and setup and hold slack
   of 4.64 ns and 0.61 ns at slow, 4.80 ns and 0.20 ns at fast with a 5% derate.

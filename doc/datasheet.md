@@ -224,14 +224,13 @@ Run: the clean-clone CI run of commit 82ce9a3, `signoff run signoff/trim.toml` (
 ![Trim steps](trim.png)
 
 The steps come out 3% to 3.1% against the ideal 3.125%, because the trim stage's gain falls
-slightly with current. The model's Monte Carlo of the cells' and the mirror's mismatch
-(100,000 samples a corner) keeps every step within 0.5 LSB and every sample monotonic; see the
-model rows of the table above. On transistors, 100 fixed-seed samples a corner of a DC sweep
-over the 16 codes (`make trim-mismatch`, the leaves' schematics, doc/mismatch.md) gave steps of
-2.855% (slow) to 3.210% (slow) at worst, every sample monotonic and every step within 0.5 LSB.
-That spread is about 1.5 times the model's: the transistors' lowest step in 100 samples lies
-below the model's lowest in 100,000 at every corner, so the model's step rows understate the
-spread (doc/mismatch.md).
+slightly with current. The model's Monte Carlo (100,000 samples a corner) of the cells' mismatch
+and of the errors after the cells whose weight follows the code keeps every step within 0.5 LSB
+and every sample monotonic; see the model rows of the table above. On transistors, 100
+fixed-seed samples a corner of a DC sweep over the 16 codes (`make trim-mismatch`, the leaves'
+schematics, doc/mismatch.md) gave steps of 2.855% (slow) to 3.210% (slow) at worst, every sample
+monotonic and every step within 0.5 LSB. The model's sigma of the code 0 and code 15 shares of
+code 8 is 0.95 to 1.02 times the transistors' at every corner (model bench, doc/mismatch.md).
 
 ## Performance plots
 

@@ -592,3 +592,18 @@ Fix: the bench still prints that distance (glitch_down_pct, glitch_up_pct), and 
 the current outside the span from the old to the new level (beyond_max_pct) against 0.5 LSB.
 At slow the thermometer word does glitch (th14 reached 0.73 V for about 0.15 ns on the load
 from 8 to 7), and the current moved at most 0.0006% outside the span.
+
+## The trim model's spread
+
+The model's Monte Carlo gave about two thirds of the transistors' sigma for the share of code 0
+and code 15 in code 8 (0.096 against 0.148 points at tt), and its lowest step in 100,000 samples
+lay above the transistors' lowest in 100 at every corner.
+
+Cause: it took the trim cells' mismatch alone and treated everything after the cells as one
+gain for every code. A threshold offset after the cells (driver against replica, the trim
+mirror, the range units against xpd) moves a current by gm/Id times the offset, and gm/Id
+changes with the code.
+
+Fix: the model bench runs every pair again at the biases of codes 0 and 15 (benches/trim_bias.sp
+gives them) and carries each group's move into the Monte Carlo. The model's sigma is now 0.95 to
+1.02 times the transistors' at every corner and both codes (doc/mismatch.md).

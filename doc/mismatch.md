@@ -68,9 +68,9 @@ Run: `signoff sim signoff/crossings.toml dc --corner CORNER --samples 100` for e
 The trim code moves the replica's density, so tracking and the range ratio are run at codes 0
 and 15 as well, with 30 fixed-seed samples at each corner in CI (signoff/trim.toml, rows
 track_hi_c0 to track_lo_c15). The step size and monotonicity under mismatch come from the
-model: 100,000 samples a corner of the 39 cells' and the mirror's Pelgrom terms, which the model
-bench's pair runs give (rows model_step_min, model_step_max and model_monotonic of
-signoff/caurb.toml).
+model: 100,000 samples a corner of the 39 cells' Pelgrom terms and of the errors after the cells
+whose weight follows the code (below), which the model bench's pair runs give (rows
+model_step_min, model_step_max and model_monotonic of signoff/caurb.toml).
 
 On transistors, `make trim-mismatch` (not part of CI) takes 100 fixed-seed samples a corner of
 benches/trim_codes.sp: a DC sweep over the 16 codes in the high range, with sources through
@@ -154,7 +154,8 @@ before and after:
 | fast | 15 | 0.138 | 0.090 | 0.131 | 0.95 |
 
 Before and after are both `signoff sim signoff/caurb.toml model --corner CORNER` at each corner, at
-commit 4f5bf1f and with this change on top of it: the model, on block runs of the extracted leaves.
+commit 4f5bf1f with the feed as drawn before its threshold term, without and with these terms: the
+model, on block runs of the extracted leaves.
 Note that a sigma from 100 samples is itself uncertain by about 7%. The smallest step of the
 model's 100,000 samples is now 2.926%, 2.849% and 2.968% at tt, slow and fast, and the largest
 3.346%, 3.428% and 3.298%. The transistors' lowest step (2.899%, 2.855% and 2.944%) still lies
