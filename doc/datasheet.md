@@ -236,9 +236,8 @@ code 8 is 0.95 to 1.02 times the transistors' at every corner (model bench, doc/
 
 All plots are made by `make plots` (`make tracking-plot` for the histograms) from the benches'
 own output. The toggle, power-up, loop and temperature plots were drawn again with the feed's
-threshold term, and they and the trim plot are from the IP with every leaf extracted. The trim
-plot predates the threshold term, which moves the steps by far less than the plot resolves.
-Each names its run at its foot.
+threshold term, and they and the trim plot are from the IP with every leaf extracted. Each
+names its run at its foot.
 
 ![Range toggle](toggle.png)
 
