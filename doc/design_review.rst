@@ -6,7 +6,7 @@ concrete cases by hand and reported only faults that they could show. A second s
 also found by reading the plan, was added later (S1 to S3). The first cut as built was then
 read, run at held-out cases and reviewed again (B1 to B6), and so was the signed-off design
 (C1 to C3) with the plan for the trimmed range (D1 to D4), and the trimmed range with CI's time
-(E1, E2 and F1 to F5). The table keeps each case, its severity, the fix or the reason for none,
+(E1 to E5 and F1 to F5). The table keeps each case, its severity, the fix or the reason for none,
 and the test or run that covers it.
 
 .. list-table::
@@ -246,6 +246,41 @@ and the test or run that covers it.
        cold start of the whole IP is what fails (doc/failures.md). The number of cold starts
        was cut instead.
      - the logs of the dc, trimdc, noise and ref runs; signoff/pending row operating-points.
+   * - E3
+     - The README said that the register holds the thermometer word in flip-flops so that a
+       load never glitches, while the RTL holds four flip-flops and decodes after them.
+     - minor
+     - The README says what the RTL does. benches/trim_glitch.sp loads code 8 to 7 and 7 to 8
+       through the extracted register. Within 50 ns of a load the current is still at the old
+       code's level, so its distance from the final value is the step (3.13% and 3.03% at slow,
+       3.16% and 3.06% at fast). The current outside the span from the old to the new level is at
+       most 0.0006% in the first runs, against 0.5 LSB.
+     - row load_glitch of signoff/trim.toml at slow and fast; the datasheet's trim table.
+   * - E4
+     - Across 100 samples a corner the transistors spread the share of codes 0 and 15 about 1.5
+       times as widely as the model.
+     - minor
+     - Block runs at the biases of codes 0 and 15 give the moves whose weight follows the code
+       (driver against replica, the trim mirror, the range units against xpd), and the model
+       carries them to every code. Its sigma of the two shares is now 0.95 to 1.02 times the
+       transistors' at every corner.
+     - the model bench's trim figures; the comparison in doc/mismatch.md.
+   * - E5
+     - The low range sat off centre at the process corners (+1.04% at slow, -1.06% at fast on the
+       extracted IP), which took most of the margin under mismatch.
+     - serious
+     - The level sinks follow the constant-gm current, lowest at ss, where the unit needs the
+       most offset. A 450 kohm rppd from vt to ground adds a term that follows the driver's gate
+       voltage, and the level sinks, R_s and the supply term were fitted with it. The low range
+       at code 8 is now +0.01% at slow, +0.45% at tt and -0.48% at fast, and over codes 0, 8 and
+       15 at the corners and crossings the tracking is within -0.95% to +0.82%, against an aim
+       of +/-0.5% (three attempts, doc/failures.md). Under mismatch the low range at slow is
+       +0.14% +/- 3 x 2.99% in 500 samples (9.12%) and at ss, 1.32 V, -40 C 9.16% in 100,
+       against the aim of 8.5%: the mean is centred, and the sigma is above the 2.83% that the aim
+       allows.
+     - the dc and trimdc rows; `make mismatch` at slow and `make crossings-mismatch` at ss,
+       1.32 V, -40 C on the extracted IP (doc/mismatch.md); signoff/pending rows
+       tracking-centre and tracking-margin.
    * - F1
      - The cascode driver repeats every locked row and doubles the rectification bench, so
        the plain IP, the clamp and the cascode driver do not fit the budget.

@@ -2,65 +2,58 @@
 
 The main figure is how closely the driver current tracks 50 times the replica current, untrimmed,
 under mismatch. The replica is 10 of the driver's 500 fingers (8 um, l = 0.26 um), drawn as five
-separately placed pieces of two fingers against 100 driver units of five. The 500-sample table
-is from the drawn core as extracted (capacitance only) with the other blocks as schematics; the
-sigma sources below are from the schematic. Every run uses signoff's fixed seeds.
+separately placed pieces of two fingers against 100 driver units of five. The tables below are
+from the IP with every leaf extracted (capacitance only) and the feed's threshold term; the sigma
+sources further down are from the schematic. Every run uses signoff's fixed seeds.
 
 ## 500-sample runs
 
 <!-- BEGIN table: written by `make mismatch` (python3 -m caurb.mismatch table) -->
-Run: `signoff sim signoff/caurb.toml dc --corner CORNER --samples 500` for each corner, fixed seeds. The other four blocks are schematics.
+Run: `signoff sim signoff/caurb.toml dc --corner CORNER --samples 500` for each corner, fixed seeds. The netlist column says whether the five leaves (IP) or caurb_core alone (core) were extracted.
 
-| Corner | Figure | caurb_core | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+| Corner | Figure | Extracted | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|---|---|
-| tt | track_hi_pct (%) | extracted | 0.69 | 1.33 | -3.31 | 4.69 |
-| tt | track_lo_pct (%) | extracted | 0.89 | 2.12 | -5.47 | 7.24 |
-| tt | ratio | extracted | 0.2505 | 0.0020 | 0.2443 | 0.2566 |
-| slow | track_hi_pct (%) | extracted | -0.18 | 1.89 | -5.84 | 5.48 |
-| slow | track_lo_pct (%) | extracted | 0.04 | 2.91 | -8.69 | 8.76 |
-| slow | ratio | extracted | 0.2505 | 0.0027 | 0.2425 | 0.2585 |
-| fast | track_hi_pct (%) | extracted | 0.77 | 1.01 | -2.25 | 3.79 |
-| fast | track_lo_pct (%) | extracted | 0.91 | 1.64 | -4.00 | 5.82 |
-| fast | ratio | extracted | 0.2503 | 0.0016 | 0.2454 | 0.2553 |
+| slow | track_hi_pct (%) | IP | 0.14 | 1.92 | -5.62 | 5.90 |
+| slow | track_lo_pct (%) | IP | 0.14 | 2.99 | -8.84 | 9.12 |
+| slow | ratio | IP | 0.2499 | 0.0028 | 0.2416 | 0.2583 |
 <!-- END table -->
 
-The low range at slow is the worst case: mean + 3 sigma is 8.76%, which leaves 1.24% under the
-specification's 10%. The ratio under mismatch (the stretch row ratio_mismatch) holds at tt and
-fast and misses at slow, 0.2425 to 0.2585 against 0.2425 to 0.2575, with its mean at 0.2505.
-Before the low range got its level sink (doc/failures.md) the low range at slow reached 8.74%
-and the ratio there 0.2394 to 0.2553.
+The low range at slow is the worst case. With the feed's threshold term its mean is +0.14%,
+against +0.80% in 200 samples before (design review, E5), but its sigma of 2.99% sets
+|mean| + 3 sigma at 9.12%, against the aim of 8.5% (signoff/pending, tracking-margin) and the
+specification's 10%. The first 30 samples, paired with the same samples of the CI run of commit
+7e440f4, moved by -1.11% on average with a sigma of 0.44% and kept their spread (2.78% against
+2.73%), so the feed's change moved the centre and not the sigma. The ratio under mismatch (the
+stretch row ratio_mismatch) reaches 0.2416 to 0.2583 at slow, against 0.2425 to 0.2575.
 
-On the extracted IP (all five leaves extracted, the supply term in the gate offset) the 500
-samples were run again at tt only (`signoff sim signoff/caurb.toml dc --corner tt --samples
-500`, commit 6230017): track_hi_pct -3.61% to +4.47% (sigma 1.35%), track_lo_pct -6.00% to
-+6.97% (sigma 2.16%) and the ratio 0.2438 to 0.2564 at mean +/- 3 sigma. The runs at slow and
-fast were not repeated on the extracted IP for lack of time; in CI their 30-sample rows give
-track_lo -7.05% to +9.42% at slow.
+The runs at tt and fast were not repeated with the threshold term (each takes about 6
+CPU-hours). Before it, on the extracted core with the other blocks as schematics, they gave
+track_lo_pct -5.47% to +7.24% at tt and -4.00% to +5.82% at fast at mean +/- 3 sigma, and on the
+extracted IP at tt (commit 6230017) -6.00% to +6.97%.
 
 ## Supply-temperature crossings
 
-The four crossings of supply and temperature run 100 fixed-seed samples each, with the supply
-term in the gate offset (doc/failures.md). Every crossing holds the main figure within 10% at
-mean +/- 3 sigma. These runs took the core extracted and the other four blocks as schematics,
-before those were drawn, and were not repeated on the extracted IP.
+The four crossings of supply and temperature run 100 fixed-seed samples each on the extracted
+IP. Every crossing holds the main figure within 10% at mean +/- 3 sigma. The low range at ss,
+1.32 V, -40 C reaches 9.16%, over the aim of 8.5%, and the other three stay within 7.85%.
 
 <!-- BEGIN crossings: written by `make crossings-mismatch` (python3 -m caurb.mismatch crossings) -->
 Run: `signoff sim signoff/crossings.toml dc --corner CORNER --samples 100` for each crossing, fixed seeds.
 
 | Crossing | Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Lowest | Highest |
 |---|---|---|---|---|---|---|---|
-| ss_highv_cold | track_hi_pct (%) | -1.09 | 1.72 | -6.27 | 4.08 | -4.91 | 3.07 |
-| ss_highv_cold | track_lo_pct (%) | -0.05 | 2.81 | -8.48 | 8.37 | -6.06 | 6.62 |
-| ss_highv_cold | ratio | 0.2526 | 0.0029 | 0.2440 | 0.2612 | 0.2462 | 0.2600 |
-| ff_highv_cold | track_hi_pct (%) | -1.12 | 1.47 | -5.54 | 3.30 | -4.41 | 2.46 |
-| ff_highv_cold | track_lo_pct (%) | -0.81 | 2.42 | -8.08 | 6.46 | -6.03 | 5.19 |
-| ff_highv_cold | ratio | 0.2508 | 0.0025 | 0.2432 | 0.2584 | 0.2450 | 0.2576 |
-| ss_lowv_hot | track_hi_pct (%) | 0.96 | 1.14 | -2.46 | 4.38 | -1.51 | 3.81 |
-| ss_lowv_hot | track_lo_pct (%) | 0.83 | 1.85 | -4.71 | 6.38 | -3.04 | 5.31 |
-| ss_lowv_hot | ratio | 0.2497 | 0.0019 | 0.2441 | 0.2553 | 0.2453 | 0.2543 |
-| ff_lowv_hot | track_hi_pct (%) | -0.41 | 0.97 | -3.33 | 2.51 | -2.57 | 2.17 |
-| ff_lowv_hot | track_lo_pct (%) | -0.94 | 1.59 | -5.70 | 3.81 | -4.28 | 3.08 |
-| ff_lowv_hot | ratio | 0.2487 | 0.0016 | 0.2437 | 0.2536 | 0.2448 | 0.2528 |
+| ss_highv_cold | track_hi_pct (%) | -0.46 | 1.77 | -5.78 | 4.87 | -4.47 | 3.81 |
+| ss_highv_cold | track_lo_pct (%) | -0.43 | 2.91 | -9.16 | 8.31 | -7.22 | 6.66 |
+| ss_highv_cold | ratio | 0.2501 | 0.0030 | 0.2411 | 0.2590 | 0.2427 | 0.2578 |
+| ff_highv_cold | track_hi_pct (%) | -0.23 | 1.50 | -4.74 | 4.28 | -3.73 | 3.39 |
+| ff_highv_cold | track_lo_pct (%) | -0.33 | 2.51 | -7.85 | 7.19 | -6.33 | 5.62 |
+| ff_highv_cold | ratio | 0.2498 | 0.0026 | 0.2419 | 0.2576 | 0.2432 | 0.2564 |
+| ss_lowv_hot | track_hi_pct (%) | 0.58 | 1.21 | -3.05 | 4.20 | -2.42 | 3.62 |
+| ss_lowv_hot | track_lo_pct (%) | 0.44 | 1.94 | -5.39 | 6.26 | -4.33 | 5.16 |
+| ss_lowv_hot | ratio | 0.2497 | 0.0019 | 0.2439 | 0.2554 | 0.2451 | 0.2546 |
+| ff_lowv_hot | track_hi_pct (%) | -0.67 | 1.03 | -3.75 | 2.40 | -3.25 | 1.95 |
+| ff_lowv_hot | track_lo_pct (%) | -0.82 | 1.67 | -5.82 | 4.19 | -4.98 | 3.29 |
+| ff_lowv_hot | ratio | 0.2497 | 0.0017 | 0.2445 | 0.2548 | 0.2455 | 0.2539 |
 <!-- END crossings -->
 
 ## Trimmed range
