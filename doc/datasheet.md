@@ -148,37 +148,39 @@ three corners is 1.38 dB. The high range at tt is held to 21.6 mA to 26.4 mA
 
 ## Mismatch
 
-The main figure is the tracking under mismatch, untrimmed. The table gives 500 fixed-seed
-samples of the dc bench at each corner (`make mismatch`, on the extracted core with the other
-blocks as schematics and before the gate offset had its supply term) and 100,000
-samples of the model's Monte Carlo (`make model`), both from doc/mismatch.md.
+The main figure is the tracking under mismatch, untrimmed. On the IP with every leaf extracted
+and the feed's threshold term, 500 fixed-seed samples of the dc bench at slow (`make mismatch`)
+and 100 at each supply-temperature crossing (`make crossings-mismatch`) give, from
+doc/mismatch.md:
 
-| Corner | Figure | Transistors, 500 samples, mean +/- 3 sigma | Model, 100,000 samples, mean +/- 3 sigma | Limit |
-|---|---|---|---|---|
-| tt | track_hi_pct (%) | -3.31 to 4.69 | -3.23 to 4.41 | -10 to 10 |
-| tt | track_lo_pct (%) | -5.47 to 7.24 | -5.09 to 6.86 | -10 to 10 |
-| tt | ratio | 0.2443 to 0.2566 | 0.2452 to 0.2563 | 0.2425 to 0.2575 (stretch) |
-| slow | track_hi_pct (%) | -5.84 to 5.48 | -5.60 to 5.07 | -10 to 10 |
-| slow | track_lo_pct (%) | -8.69 to 8.76 | -8.12 to 8.21 | -10 to 10 |
-| slow | ratio | 0.2425 to 0.2585 | 0.2434 to 0.2581 | 0.2425 to 0.2575 (stretch) |
-| fast | track_hi_pct (%) | -2.25 to 3.79 | -2.27 to 3.55 | -10 to 10 |
-| fast | track_lo_pct (%) | -4.00 to 5.82 | -3.93 to 5.34 | -10 to 10 |
-| fast | ratio | 0.2454 to 0.2553 | 0.2456 to 0.2547 | 0.2425 to 0.2575 (stretch) |
+| Corner | Figure | Mean | Sigma | Mean +/- 3 sigma | Limit |
+|---|---|---|---|---|---|
+| slow, 500 samples | track_hi_pct (%) | 0.14 | 1.92 | -5.62 to 5.90 | -10 to 10 |
+| slow, 500 samples | track_lo_pct (%) | 0.14 | 2.99 | -8.84 to 9.12 | -10 to 10 |
+| slow, 500 samples | ratio | 0.2499 | 0.0028 | 0.2416 to 0.2583 | 0.2425 to 0.2575 (stretch) |
+| ss, 1.32 V, -40 C, 100 samples | track_lo_pct (%) | -0.43 | 2.91 | -9.16 to 8.31 | -10 to 10 |
+| ff, 1.32 V, -40 C, 100 samples | track_lo_pct (%) | -0.33 | 2.51 | -7.85 to 7.19 | -10 to 10 |
+| ss, 1.08 V, 85 C, 100 samples | track_lo_pct (%) | 0.44 | 1.94 | -5.39 to 6.26 | -10 to 10 |
+| ff, 1.08 V, 85 C, 100 samples | track_lo_pct (%) | -0.82 | 1.67 | -5.82 to 4.19 | -10 to 10 |
+
+The 500-sample runs at tt and fast were not repeated with the threshold term. Before it, on the
+extracted core with the other blocks as schematics, they gave track_lo_pct -5.47% to +7.24% at
+tt and -4.00% to +5.82% at fast, and the model's Monte Carlo (`make model`, 100,000 samples)
+gave a sigma 0.91 to 0.96 times the transistors' at every corner. The histograms below are from
+those earlier runs.
 
 ![Tracking histograms, transistors against the model](tracking.png)
 
 The worst case is the low range at the slow corner, where the constant-gm current is about 0.6
 of its typical value and the replica runs in weak inversion. The replica's threshold mismatch
-sets nearly all of the sigma there (doc/mismatch.md splits it). The model's sigma is 0.91 to 0.96
-of the transistors'. The sources that the model leaves out and the sampling errors of 500 samples
-and of its pair runs (3.2% and 3.5% of a sigma) account for most of the gap.
+sets nearly all of the sigma there (doc/mismatch.md splits it). Its mean is now centred, and the
+sigma leaves |mean| + 3 sigma at 9.12%, within the specification's 10% and over the aim of 8.5%.
 
-The ratio under mismatch (row ratio_mismatch, a stretch row) is met at tt and fast and missed at
-slow, where 500 samples reach 0.2585. The replica's mismatch reaches both ranges with different
-weights, because its gm/Id differs between the ranges, and it sets the ratio's sigma. Centred at
-0.2505, the slow corner would need a sigma under 0.0023 against the 0.0027 that the transistors
-give, and no lever of a 1:50 replica at the driver's length was found that gives it
-(doc/mismatch.md).
+The ratio under mismatch (row ratio_mismatch, a stretch row) is missed at slow, where 500 samples
+reach 0.2416 to 0.2583. The replica's mismatch reaches both ranges with different weights,
+because its gm/Id differs between the ranges, and it sets the ratio's sigma. Centred at 0.2500,
+the slow corner would need a sigma under 0.0025 against the 0.0028 that the transistors give,
+and no lever of a 1:50 replica at the driver's length was found that gives it (doc/mismatch.md).
 
 ## Trimmed range
 
