@@ -73,9 +73,11 @@ code.
 
 The register (rtl/caurb_trim.sv) holds the 4-bit code in four flip-flops, which rst_n sets
 to code 8, and a decoder after them makes the 15-bit thermometer word for the trim stage. A
-load can therefore glitch a few of the decoder's outputs for tens of picoseconds. The trim
-stage's cells stay on and vp2 carries 5 pF, so such a glitch moves far less charge than one
-step. Fifteen flip-flops would avoid the glitch, but they would double the register's
+load can therefore glitch a few of the decoder's outputs for a fraction of a nanosecond (th14
+reached 0.73 V for about 0.15 ns on a load from 8 to 7 at slow). The trim stage's cells stay on
+and vp2 carries 5 pF, so such a glitch moves far less charge than one step: within 50 ns of a
+load from 8 to 7 or 7 to 8 the driver current lies at most 0.0005% outside the span from the old
+to the new level (benches/trim_glitch.sp, row load_glitch, CI run of commit e5f68c7). Fifteen flip-flops would avoid the glitch, but they would double the register's
 transistors, which every simulation of the IP carries. The register goes through the kit's
 stock OpenROAD flow (flow/trim) and is placed in the top as its routed layout. In every
 simulation it runs as the kit's standard cells.
@@ -160,45 +162,51 @@ contributions of the gate noise by block, as an estimate.
 ## Results
 
 doc/datasheet.md gives every figure per corner and range, with its source and run, and the plots.
-The figures below are from the clean-clone CI runs of commits 82ce9a3 and 7e440f4, which gave
-the same figures (`.ci/run`, every configuration SIGNOFF PASS), with every leaf extracted
-(capacitance only) in every full-circuit row, unless a line names another run.
+The figures below are from the clean-clone CI run of commit e5f68c7 (`.ci/run`, every
+configuration SIGNOFF PASS), with every leaf extracted (capacitance only) in every full-circuit
+row, unless a line names another run.
 
 - **Tracking under mismatch**, the main figure (30 fixed-seed samples at each corner): mean
-  +/- 3 sigma within -4.89% to +5.65% in the high range and -6.96% to +9.42% in the low range.
-  The worst case is the low range at slow, +9.42%, which leaves 0.58% under the specification's
-  10%. The 500-sample tables of doc/mismatch.md are older runs, each labelled with its netlist.
+  +/- 3 sigma within -5.20% to +5.45% in the high range and -8.20% to +8.45% in the low range,
+  the worst the low range at slow. In 500 samples at slow (`make mismatch`, doc/mismatch.md) the
+  low range gives -8.84% to +9.12% (mean +0.14%, sigma 2.99%), within the specification's 10%
+  and over the aim of 8.5% (signoff/pending). The 500-sample runs at tt and fast predate the
+  feed's threshold term.
+- **Nominal tracking**: +0.53%, +0.08% and -0.22% (high range) and +0.45%, +0.01% and -0.48%
+  (low range) at tt, slow and fast, and within -0.95% to +0.82% over codes 0, 8 and 15 at the
+  corners and the four supply-temperature crossings (aim +/-0.5%, signoff/pending).
 - **Supply-temperature crossings** (`make crossings-mismatch`, 100 samples, doc/mismatch.md):
-  every crossing within 10% at mean +/- 3 sigma, the worst -8.48% in the low range at ss,
-  1.32 V, -40 C. Those runs took the core extracted and the other four blocks as schematics,
-  before the trim stage, and were not made again.
+  every crossing within 10% at mean +/- 3 sigma, the worst -9.16% in the low range at ss,
+  1.32 V, -40 C.
 - **Model**: within 0.11% of the transistors on driver current at every corner and range, and
-  within 0.27% at trim codes 0 and 15.
-- **Range ratio**: 0.2483 to 0.2518 nominal at tt, slow and fast. Under mismatch (stretch row
-  ratio_mismatch) it is missed at slow, 0.2439 to 0.2599 in 30 samples (doc/failures.md).
-- **Driver current** at tt, high range: 23.79 mA (idrv_typ, 21.6 mA to 26.4 mA). Over the
-  corners it follows the constant-gm reference, 14.71 mA (slow) to 35.90 mA (fast),
+  within 0.23% at trim codes 0 and 15.
+- **Range ratio**: 0.2494 to 0.2498 nominal at tt, slow and fast. Under mismatch (stretch row
+  ratio_mismatch) it is missed at slow, 0.2421 to 0.2580 in 30 samples (doc/failures.md).
+- **Driver current** at tt, high range: 23.82 mA (idrv_typ, 21.6 mA to 26.4 mA). Over the
+  corners it follows the constant-gm reference, 14.68 mA (slow) to 35.96 mA (fast),
   the trade for a flat S21 (5.30 dB to 6.51 dB, spread 1.21 dB).
-- **Stability and settling**: phase margin at least 76.9 deg, range toggles within 1.33 us,
-  power-up within 10.77 us of the ramp start, Rollett factor at least 1.39 from 0.1 GHz to
+- **Stability and settling**: phase margin at least 77.8 deg, range toggles within 1.34 us,
+  power-up within 10.72 us of the ramp start, Rollett factor at least 1.39 from 0.1 GHz to
   20 GHz.
-- **Rectification** at most 0.014 mV against 3 mV, **bias current** 0.813 mA at tt,
-  **gate noise** at 1 MHz at most 13.7 nV/rtHz (stretch row, 15 nV/rtHz).
-- **Crossings without mismatch** (signoff/crossings.toml): nominal tracking within -2.20% to
-  +1.69% and the ratio within 0.2467 to 0.2534 over the supply, temperature, passive, PA-supply
-  and choke cases; phase margin at least 76.1 deg, settling within 1.50 us, Rollett factor at
+- **Rectification** at most 0.015 mV against 3 mV, **bias current** 0.816 mA at tt,
+  **gate noise** at 1 MHz at most 13.6 nV/rtHz (stretch row, 15 nV/rtHz).
+- **Crossings without mismatch** (signoff/crossings.toml): nominal tracking within -2.72% to
+  +0.63% and the ratio within 0.2483 to 0.2531 over the supply, temperature, passive, PA-supply
+  and choke cases; phase margin at least 76.7 deg, settling within 1.49 us, Rollett factor at
   least 1.33.
-- **Trimmed range** (signoff/trim.toml): steps of 3.02% to 3.11% between adjacent codes at tt,
-  slow and fast against 3.125% +/- 1.5625%, each load settled to 2% within 1.03 us, code 0 at
-  75.6% to 75.7% and code 15 at 121.2% to 121.6% of code 8, all through the register with every
-  leaf extracted. At codes 0 and 15 (sources in place of the register, every other leaf
-  extracted) the nominal tracking stays within -1.41% to +1.38% in both ranges at the three
-  corners, the ratio within 0.2475 to 0.2522, and 30 samples a corner give -5.90% to +5.80%
-  (high range) and -7.88% to +9.43% (low range, slow) at mean +/- 3 sigma. The trim stage draws
-  66.8 uA at tt (budget 100 uA). Under mismatch, 100 samples a corner of all 16 codes on the
-  leaves' schematics (`make trim-mismatch`, commit b67777a, doc/mismatch.md) gave steps of
-  2.855% to 3.210%, every sample monotonic. The model's sigma of the code 0 and code 15 shares
-  is 0.95 to 1.02 times theirs (model bench, doc/mismatch.md).
+- **Trimmed range** (signoff/trim.toml): steps of 3.00% to 3.09% between adjacent codes at tt,
+  slow and fast against 3.125% +/- 1.5625%, each load settled to 2% within 1.04 us, code 0 at
+  75.7% to 75.8% and code 15 at 121.0% to 121.5% of code 8, all through the register with every
+  leaf extracted. A load from code 8 to 7 or 7 to 8 moves the current at most 0.0005% outside the
+  span from the old to the new level within 50 ns (row load_glitch). At codes 0 and 15 (sources
+  in place of the register, every other leaf extracted) the nominal tracking stays within
+  -0.73% to +0.74% in both ranges at the three corners, the ratio within 0.2483 to 0.2508, and
+  30 samples a corner give -6.14% to +5.71% (high range) and -9.12% to +8.44% (low range, slow)
+  at mean +/- 3 sigma. The trim stage draws 66.8 uA at tt (budget 100 uA). Under mismatch, 100
+  samples a corner of all 16 codes on the leaves' schematics (`make trim-mismatch`, commit
+  b67777a, before the threshold term, doc/mismatch.md) gave steps of 2.855% to 3.210%, every
+  sample monotonic. The model's sigma of the code 0 and code 15 shares is 0.95 to 1.02 times
+  theirs (model bench, doc/mismatch.md).
 - **Register** (signoff/register.toml): no failure in the self-checking testbench and no unknown
   output in the reset test; through the stock flow no route violation, and setup and hold slack
   of 4.64 ns and 0.61 ns at slow, 4.80 ns and 0.20 ns at fast with a 5% derate.
@@ -257,60 +265,64 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 
 ### CI time
 
-`.ci/run` on a clean clone with an empty HOME took 41 min 20 s on 8 cores and 287.3 CPU-minutes
-(user 285.5, system 1.8; commit 7e440f4), and ended with SIGNOFF PASS for all eleven
-configurations. The same code in the run of commit 82ce9a3 took 45 min 48 s and 320.1
-CPU-minutes, with the same figures in every row, so these figures vary by about 10% from run to
-run. Both aims are missed: 30 min on 8 cores and 150 CPU-minutes, which a 2-core machine needs
-to finish within CI's 120 min with margin (signoff/pending). Before the changes of this series the
-run took 58 min 48 s and 369 CPU-minutes (commit 8bb911e). No row, sample count, corner or fault
-was dropped, and every drawn leaf and the register stay extracted in every full-circuit
-configuration.
+`.ci/run` on a clean clone with an empty HOME took 45 min 35 s on 8 cores and 314.5 CPU-minutes
+(user 312.6, system 1.9; commit e5f68c7), and ended with SIGNOFF PASS for all eleven
+configurations and 262 tests passed. Before the feed's threshold term, the trim model's new block
+runs and the load-glitch bench, the same run took 41 min 20 s and 287.3 CPU-minutes (commit
+7e440f4) and 45 min 48 s and 320.1 CPU-minutes for the same code (commit 82ce9a3), so these
+figures vary by about 10% from run to run and the new parts add a few CPU-minutes (the glitch
+bench 2.3, the model's extra runs about 1). Both aims are missed: 30 min on 8 cores and 150
+CPU-minutes, which a 2-core machine needs to finish within CI's 120 min with margin
+(signoff/pending). The run before this series took 58 min 48 s and 369 CPU-minutes (commit
+8bb911e). No row, sample count, corner or fault was dropped, and every drawn leaf and the
+register stay extracted in every full-circuit configuration.
 
 `make signoff` runs signoff/caurb.toml in one lane and the other ten configurations in turn in
-the other, each lane on half of the cores. In the run of commit 7e440f4 the lanes ended 64 s
+the other, each lane on half of the cores. In the run of commit e5f68c7 the lanes ended 87 s
 apart.
 
 | Configuration | Wall (s), 4 cores | CPU (min) |
 |---|---|---|
-| signoff/caurb.toml | 2,365 | 159.5 |
-| signoff/trim.toml | 1,208 | 66.6 |
-| signoff/crossings.toml | 777 | 47.5 |
-| signoff/core.toml | 207 | 7.4 |
-| signoff/top.toml | 53 | 1.8 |
-| ref, ota, switch, feed, scale, register | 3 to 13 each | 2.7 together |
+| signoff/caurb.toml | 2,538 | 169.9 |
+| signoff/trim.toml | 1,386 | 78.5 |
+| signoff/crossings.toml | 844 | 49.2 |
+| signoff/core.toml | 288 | 10.7 |
+| signoff/top.toml | 58 | 1.8 |
+| ref, ota, switch, feed, scale, register | 4 to 11 each | 2.4 together |
 | pytest, the GDS, the register's flow and the LEF | about 110 | 2.0 |
 
 Each run prints its own CPU time as cpu_s (caurb/cpu.py for a deck, the children's time for a
-command bench). By bench, summed over every configuration of the run of commit 7e440f4 (the
+command bench). By bench, summed over every configuration of the run of commit e5f68c7 (the
 faults' reruns, DRC, LVS and extraction make up the rest):
 
 | Bench | Runs | CPU (min) | CPU a run (s) |
 |---|---|---|---|
-| rect | 3 | 61.1 | 1,223 |
-| dc | 108 | 67.2 | 33.7 to 37.6 |
-| trimdc | 93 | 52.5 | 33.9 |
-| burst | 9 | 24.5 | 158 to 174 |
-| step | 3 | 13.4 | 269 |
-| sp | 13 | 10.2 | 45 to 47 |
-| toggle | 9 | 10.6 | 67 to 72 |
-| stb | 9 | 10.6 | 64 to 74 |
-| model | 3 | 6.9 | 121 to 160 |
-| ramp | 3 | 6.8 | 137 |
-| core | 3 | 5.9 | 119 |
-| noise | 3 | 1.2 | 21 to 25 |
-| ref, gain, offset, scale, drop | 21 | 0.9 | 0.5 to 3.8 |
+| dc | 108 | 67.7 | 36 to 38 |
+| rect | 3 | 66.3 | 1,313 to 1,334 |
+| trimdc | 93 | 60.5 | 39.1 |
+| burst | 9 | 25.8 | 168 to 181 |
+| step | 3 | 15.0 | 300 |
+| sp | 13 | 11.7 | 53 to 55 |
+| toggle | 9 | 10.6 | 69 to 75 |
+| stb | 9 | 10.5 | 68 to 73 |
+| core | 3 | 9.3 | 187 |
+| model | 3 | 8.7 | 173 |
+| ramp | 3 | 7.4 | 149 |
+| glitch | 2 | 2.3 | 68 |
+| noise | 3 | 1.2 | 25 |
+| ref, gain, offset, scale, drop | 21 | 0.8 | 0.4 to 3.4 |
 
 The noise and model benches fell from about 62 CPU-minutes together (design review, F3) to
-about 8, because the noise bench no longer solves its operating point on the sparse solver.
-The rectification bench took 1,223 CPU-s a corner against an aim of 1200 (1,483 in the run of
-commit 82ce9a3). A run's CPU time also depends on what runs beside it: the dc bench took
+about 10, because the noise bench no longer solves its operating point on the sparse solver.
+The rectification bench took 1,313 to 1,334 CPU-s a corner against an aim of 1200 (1,223 in the
+run of commit 7e440f4). A run's CPU time also depends on what runs beside it: the dc bench took
 34.5 CPU-s at tt on an idle machine and 36.8 CPU-s beside five long runs, and the rectification
 bench at 40 ps took 2708 CPU-s at tt beside other runs against 1742 to 1812 a corner in CI
 (doc/failures.md). Most of every dc and trimdc run is its cold operating points, each solved by
 gmin stepping.
 
-**Budget ahead.** From the run of commit 7e440f4, the plain IP takes 287 CPU-minutes. The
+**Budget ahead.** From the run of commit 7e440f4, the plain IP takes 287 CPU-minutes (315 at
+commit e5f68c7). The
 RC-triggered clamp would add about 19: a discharge bench on the top extracted with wire
 resistance at three corners (about 10, an estimate of 200 s a corner for a larger netlist), the
 supply-ripple bench at three corners with and without PA-supply ripple (about 6, at 60 s a run
@@ -320,14 +332,14 @@ rectification bench's worth for its doubled fingers (61), its crossings (48) and
 configuration (7). The three together come to about 580 CPU-minutes, more than twice the 220
 allowed, so they do not fit with the operating points as they are.
 
-The planted faults are caught (the four of the analog blocks and the register's in the runs of
-commits 82ce9a3 and 7e440f4). Three are slips drawn in both the schematic and the layout, so
+The planted faults are caught (the four of the analog blocks and the register's in the run of
+commit e5f68c7). Three are slips drawn in both the schematic and the layout, so
 LVS still matches and the extracted netlist carries them: the beta multiplier's rppd at half its width
-drops the driver current at tt to 10.67 mA (idrv_typ; in the run of commit 6230017, before the
+drops the driver current at tt to 10.73 mA (idrv_typ; in the run of commit 6230017, before the
 trim stage, it was 10.31 mA, and the model bench on a patched copy, `signoff sim
 signoff/caurb.toml model --corner tt`, predicted 10.30 mA), the Miller capacitor at a tenth
-drops pm_lo to 38.1 deg to 41.0 deg, and the swapped range decoder moves the ratio to 4.05 to
-4.23. The fourth, sr strapped to s inside the drawn core, fails LVS of caurb_core ("the ports s
+drops pm_lo to 39.8 deg to 42.5 deg, and the swapped range decoder moves the ratio to 4.02 to
+4.19. The fourth, sr strapped to s inside the drawn core, fails LVS of caurb_core ("the ports s
 and sr are shorted"). The register's, a reset value of code 7
 (tests/faults/trim_reset_code.patch), fails its self-checking testbench (2159 failures).
 

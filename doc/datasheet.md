@@ -16,7 +16,7 @@ from 75% to 121.9% in steps of 3.125%.
   transconductance, and with it S21, moves little over the corners.
 - The gate offset between replica and driver follows the sensed driver drain, so the driver's
   drain-voltage sensitivity is cancelled for any PA supply and choke within the limits below.
-- 0.74 mA of bias current at the typical corner, sg13_lv devices only.
+- 0.816 mA of bias current at the typical corner, sg13_lv devices only.
 
 ## Block diagram
 
@@ -96,54 +96,54 @@ Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs
 its first line.
 
 <!-- BEGIN electrical: written by `make datasheet` (python3 -m caurb.datasheet) -->
-Run: the clean-clone CI run of commit 82ce9a3, `signoff run signoff/caurb.toml` (make signoff). Every figure is from the transistors, as the source column names them (extracted IP: every leaf extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
+Run: the clean-clone CI run of commit e5f68c7, `signoff run signoff/caurb.toml` (make signoff). Every figure is from the transistors, as the source column names them (extracted IP: every leaf extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
 
 | Parameter | Range | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| Driver current | high | 23.79 | 14.71 | 35.90 | mA | extracted IP |
-| Driver current | low | 5.95 | 3.71 | 8.92 | mA | extracted IP |
-| Driver current, model | high | 23.76 | 14.70 | 35.89 | mA | model |
-| Driver current, model | low | 5.95 | 3.71 | 8.91 | mA | model |
+| Driver current | high | 23.82 | 14.68 | 35.96 | mA | extracted IP |
+| Driver current | low | 5.95 | 3.67 | 8.97 | mA | extracted IP |
+| Driver current, model | high | 23.79 | 14.67 | 35.95 | mA | model |
+| Driver current, model | low | 5.95 | 3.67 | 8.96 | mA | model |
 | Model against transistors | high | -0.11 | -0.09 | -0.03 | % | model and extracted IP |
-| Model against transistors | low | 0.01 | 0.03 | -0.06 | % | model and extracted IP |
-| Tracking, driver against 50 replicas | high | 0.40 | 0.31 | -0.39 | % | extracted IP |
-| Tracking, driver against 50 replicas | low | 0.42 | 1.04 | -1.06 | % | extracted IP |
-| Tracking, model | high | 0.32 | 0.25 | -0.52 | % | model |
-| Tracking, model | low | 0.46 | 1.10 | -1.21 | % | model |
-| Low to high range ratio |  | 0.2501 | 0.2518 | 0.2483 |  | extracted IP |
-| Gate offset, replica gate to driver gate | high | 5.73 | 5.13 | 6.29 | mV | extracted IP |
-| Gate offset, replica gate to driver gate | low | 5.75 | 4.41 | 7.29 | mV | extracted IP |
+| Model against transistors | low | 0.01 | 0.05 | -0.08 | % | model and extracted IP |
+| Tracking, driver against 50 replicas | high | 0.53 | 0.08 | -0.22 | % | extracted IP |
+| Tracking, driver against 50 replicas | low | 0.45 | 0.01 | -0.48 | % | extracted IP |
+| Tracking, model | high | 0.44 | 0.02 | -0.35 | % | model |
+| Tracking, model | low | 0.48 | 0.09 | -0.65 | % | model |
+| Low to high range ratio |  | 0.2498 | 0.2498 | 0.2494 |  | extracted IP |
+| Gate offset, replica gate to driver gate | high | 5.64 | 5.24 | 6.13 | mV | extracted IP |
+| Gate offset, replica gate to driver gate | low | 5.74 | 4.74 | 6.96 | mV | extracted IP |
 | Replica current | high | 473.8 | 293.4 | 720.8 | uA | extracted IP |
 | Replica current | low | 118.5 | 73.3 | 180.2 | uA | extracted IP |
-| Driver gate current |  | -0.15 | 0.13 | -4.74 | nA | extracted IP |
-| S21 at 2.4 GHz |  | 6.03 | 5.30 | 6.51 | dB | extracted IP |
+| Driver gate current |  | -0.15 | 0.13 | -4.73 | nA | extracted IP |
+| S21 at 2.4 GHz |  | 6.04 | 5.30 | 6.51 | dB | extracted IP |
 | Lowest Rollett factor, 0.1 GHz to 20 GHz | high | 1.49 | 1.51 | 1.50 |  | extracted IP |
 | Lowest Rollett factor, 0.1 GHz to 20 GHz | low | 1.42 | 1.49 | 1.39 |  | extracted IP |
-| Replica loop phase margin | high | 80.7 | 82.3 | 78.9 | deg | extracted IP |
-| Replica loop phase margin | low | 78.3 | 79.8 | 76.9 | deg | extracted IP |
-| Replica loop unity-gain frequency | high | 0.43 | 0.30 | 0.61 | MHz | extracted IP |
-| Replica loop unity-gain frequency | low | 0.59 | 0.42 | 0.83 | MHz | extracted IP |
-| Settling to 2% from the start of a 10 us supply ramp | high | 10.51 | 10.60 | 10.35 | us | extracted IP |
-| Settling to 2% from the start of a 10 us supply ramp | low | 10.64 | 10.77 | 10.47 | us | extracted IP |
-| Settling to 2% after the range pin falls |  | 1.12 | 1.32 | 0.97 | us | extracted IP |
-| Settling to 2% after the range pin rises |  | 1.16 | 1.33 | 1.02 | us | extracted IP |
-| Settling to 2% after five toggles 2 us apart |  | 1.16 | 1.33 | 1.02 | us | extracted IP |
-| Replica gate shift under -5 dBm at 2.4 GHz | high | 0.001 | 0.007 | 0.004 | mV | extracted IP |
-| Replica gate shift under -5 dBm at 2.4 GHz | low | 0.000 | 0.014 | 0.007 | mV | extracted IP |
-| Bias current excluding the driver |  | 0.813 | 0.505 | 1.231 | mA | extracted IP |
-| Gate noise at 1 MHz, from .noise |  | 11.4 | 9.7 | 13.7 | nV/rtHz | extracted IP |
+| Replica loop phase margin | high | 80.2 | 81.9 | 78.3 | deg | extracted IP |
+| Replica loop phase margin | low | 79.2 | 80.7 | 77.8 | deg | extracted IP |
+| Replica loop unity-gain frequency | high | 0.44 | 0.31 | 0.63 | MHz | extracted IP |
+| Replica loop unity-gain frequency | low | 0.56 | 0.40 | 0.80 | MHz | extracted IP |
+| Settling to 2% from the start of a 10 us supply ramp | high | 10.53 | 10.61 | 10.37 | us | extracted IP |
+| Settling to 2% from the start of a 10 us supply ramp | low | 10.62 | 10.72 | 10.46 | us | extracted IP |
+| Settling to 2% after the range pin falls |  | 1.14 | 1.34 | 0.98 | us | extracted IP |
+| Settling to 2% after the range pin rises |  | 1.15 | 1.33 | 1.02 | us | extracted IP |
+| Settling to 2% after five toggles 2 us apart |  | 1.15 | 1.34 | 1.02 | us | extracted IP |
+| Replica gate shift under -5 dBm at 2.4 GHz | high | 0.001 | 0.006 | 0.005 | mV | extracted IP |
+| Replica gate shift under -5 dBm at 2.4 GHz | low | 0.001 | 0.015 | 0.007 | mV | extracted IP |
+| Bias current excluding the driver |  | 0.816 | 0.507 | 1.234 | mA | extracted IP |
+| Gate noise at 1 MHz, from .noise |  | 11.3 | 9.6 | 13.6 | nV/rtHz | extracted IP |
 | of it the feed's R1a, R1b and R2 |  | 7.1 | 6.1 | 8.0 | nV/rtHz | model |
-| of it the reference and mirror |  | 6.3 | 5.6 | 8.0 | nV/rtHz | model |
-| of it the trim stage |  | 5.3 | 4.5 | 6.4 | nV/rtHz | model |
-| Driver current at trim code 0, model against transistors |  | -0.01 | 0.27 | -0.07 | % | model and extracted IP |
-| Driver current at trim code 15, model against transistors |  | -0.06 | -0.22 | 0.08 | % | model and extracted IP |
-| Smallest trim step in 100,000 samples |  | 2.941 | 2.872 | 2.980 | % | model |
-| Largest trim step in 100,000 samples |  | 3.327 | 3.402 | 3.284 | % | model |
+| of it the reference and mirror |  | 6.1 | 5.4 | 7.9 | nV/rtHz | model |
+| of it the trim stage |  | 5.2 | 4.4 | 6.3 | nV/rtHz | model |
+| Driver current at trim code 0, model against transistors |  | -0.15 | 0.19 | -0.23 | % | model and extracted IP |
+| Driver current at trim code 15, model against transistors |  | 0.04 | -0.15 | 0.19 | % | model and extracted IP |
+| Smallest trim step in 100,000 samples |  | 2.926 | 2.849 | 2.968 | % | model |
+| Largest trim step in 100,000 samples |  | 3.346 | 3.428 | 3.298 | % | model |
 <!-- END electrical -->
 
-The driver current follows the constant-gm reference, so it moves from 14.29 mA (slow) to
-36.26 mA (fast) in the high range. That is the price of a flat S21, whose spread over the
-three corners is 1.38 dB. The high range at tt is held to 21.6 mA to 26.4 mA
+The driver current follows the constant-gm reference, so it moves from 14.68 mA (slow) to
+35.96 mA (fast) in the high range. That is the price of a flat S21, whose spread over the
+three corners is 1.21 dB. The high range at tt is held to 21.6 mA to 26.4 mA
 (row idrv_typ).
 
 ## Mismatch
@@ -199,27 +199,41 @@ trimmed line vp2. The OTA and the feed keep the reference's vp.
 | 9 to 14 | 103.125% to 118.750% |
 | 15 | 121.875% |
 
-A load takes effect within one ld period. The register meets timing with the kit's slow
+A load takes effect within one ld period. The decoder after the flip-flops can glitch the
+thermometer word for a fraction of a nanosecond (th14 reached 0.73 V for about 0.15 ns at slow),
+which the trim stage's 5 pF on vp2 and the feed's filter absorb. benches/trim_glitch.sp loads
+code 8 to 7 and 7 to 8 through the extracted register (row load_glitch, clean-clone CI run of
+commit e5f68c7):
+
+| Within 50 ns of a load | slow | fast | Unit |
+|---|---|---|---|
+| Largest distance from the final current, 8 to 7 | 3.120 | 3.141 | % of final |
+| Largest distance from the final current, 7 to 8 | 3.025 | 3.045 | % of final |
+| Current outside the span from the old to the new level, worst | 0.0005 | 0.00002 | % of final |
+
+Within 50 ns the current is still at the old code's level, so its distance from the final value
+is the step itself. The row takes the current outside the span, at most 0.5 LSB.
+ The register meets timing with the kit's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty at a 20 ns ld period with a 5% derate
 (signoff/register.toml, `make trim-flow`).
 
 <!-- BEGIN trim: written by `make datasheet` (python3 -m caurb.datasheet) -->
-Run: the clean-clone CI run of commit 82ce9a3, `signoff run signoff/trim.toml` (make signoff). Every figure is from the transistors, as the source column names them (extracted IP: every leaf extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
+Run: the clean-clone CI run of commit e5f68c7, `signoff run signoff/trim.toml` (make signoff). Every figure is from the transistors, as the source column names them (extracted IP: every leaf extracted), except the model's rows, which caurb/model.py computes from block runs at the same corner (model bench).
 
 | Parameter | Range | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| Smallest step between adjacent codes, share of code 8 |  | 3.023 | 3.025 | 3.047 | % | extracted IP |
-| Largest step between adjacent codes, share of code 8 |  | 3.043 | 3.054 | 3.114 | % | extracted IP |
-| Settling to 2% after a load, worst of 16 |  | 0.90 | 1.03 | 0.76 | us | extracted IP |
-| Driver current at code 0, share of code 8 |  | 75.73 | 75.65 | 75.58 | % | extracted IP |
-| Driver current at code 15, share of code 8 |  | 121.17 | 121.20 | 121.62 | % | extracted IP |
-| Driver current at code 8 |  | 23.79 | 14.71 | 35.90 | mA | extracted IP |
-| Tracking at code 0 | high | 0.25 | -0.11 | -0.41 | % | extracted IP, sources for the register |
-| Tracking at code 0 | low | -0.05 | 0.56 | -1.41 | % | extracted IP, sources for the register |
-| Tracking at code 15 | high | 0.40 | 0.49 | -0.45 | % | extracted IP, sources for the register |
-| Tracking at code 15 | low | 0.74 | 1.38 | -0.81 | % | extracted IP, sources for the register |
-| Low to high range ratio at code 0 |  | 0.2492 | 0.2517 | 0.2475 |  | extracted IP, sources for the register |
-| Low to high range ratio at code 15 |  | 0.2508 | 0.2522 | 0.2491 |  | extracted IP, sources for the register |
+| Smallest step between adjacent codes, share of code 8 |  | 3.005 | 3.014 | 3.033 | % | extracted IP |
+| Largest step between adjacent codes, share of code 8 |  | 3.031 | 3.047 | 3.092 | % | extracted IP |
+| Settling to 2% after a load, worst of 16 |  | 0.90 | 1.04 | 0.75 | us | extracted IP |
+| Driver current at code 0, share of code 8 |  | 75.84 | 75.71 | 75.70 | % | extracted IP |
+| Driver current at code 15, share of code 8 |  | 121.05 | 121.13 | 121.48 | % | extracted IP |
+| Driver current at code 8 |  | 23.82 | 14.68 | 35.96 | mA | extracted IP |
+| Tracking at code 0 | high | 0.51 | -0.27 | -0.07 | % | extracted IP, sources for the register |
+| Tracking at code 0 | low | 0.03 | -0.47 | -0.73 | % | extracted IP, sources for the register |
+| Tracking at code 15 | high | 0.43 | 0.19 | -0.39 | % | extracted IP, sources for the register |
+| Tracking at code 15 | low | 0.74 | 0.36 | -0.29 | % | extracted IP, sources for the register |
+| Low to high range ratio at code 0 |  | 0.2488 | 0.2495 | 0.2483 |  | extracted IP, sources for the register |
+| Low to high range ratio at code 15 |  | 0.2508 | 0.2504 | 0.2503 |  | extracted IP, sources for the register |
 | Supply current of the trim stage at code 8 |  | 66.8 | 42.2 | 99.5 | uA | extracted IP, sources for the register |
 <!-- END trim -->
 
@@ -281,12 +295,12 @@ operating point.
   lowers its current, about 2.4% for each 0.1 ohm at 24 mA.
 - **PA supply and choke.** The gate offset follows the sensed drain, so the PA supply may sit
   50 mV above or below vdd and the choke may have up to 10 ohm of DC resistance. A supply term
-  in the offset holds the supply-temperature crossings too. Over all of those cases the nominal
-  tracking stays within -2.20% to +1.64% and the ratio within 0.2467 to 0.2534, and at the three
-  corners and the four crossings within -1.06% to +1.01% (signoff/crossings.toml and
-  signoff/caurb.toml, dc bench without mismatch, extracted core with the other blocks as
-  schematics). Under mismatch every crossing holds 10% at mean +/- 3 sigma in 100 samples, the
-  worst -8.48% in the low range at ss, 1.32 V, -40 C (`make crossings-mismatch`, doc/mismatch.md).
+  in the offset and its threshold term hold the supply-temperature crossings too. Over all of
+  those cases the nominal tracking stays within -2.72% to +0.63% and the ratio within 0.2483 to
+  0.2531, and at the three corners and the four crossings within -0.73% to +0.63% (dc bench
+  without mismatch, extracted IP, clean-clone CI run of commit e5f68c7). Under mismatch every
+  crossing holds 10% at mean +/- 3 sigma in 100 samples, the worst -9.16% in the low range at
+  ss, 1.32 V, -40 C (`make crossings-mismatch`, doc/mismatch.md).
 - **Output match.** The drawn drain carries about 1.2 pF of wiring. The specified output match
   is tuned to it (C_out 7.8 pF, L_out 1.3 nH), which matches both ports at tt (S11 -21 dB, S22
   -18 dB) and gives S21 of 6.04 dB at tt, 5.27 dB to 6.52 dB over the corners (`signoff sim
@@ -307,9 +321,12 @@ operating point.
 
 ## Open items
 
-Every open item is in signoff/pending, which CI prints. At the time of writing there is one:
+Every open item is in signoff/pending, which CI prints. Among them:
 
-- S21 at 2.4 GHz is 6.03 dB at tt on the drawn IP, against an aim of 7 dB. The output match is
+- The nominal tracking is within -0.95% to +0.82% over codes 0, 8 and 15 at the corners and
+  crossings, against an aim of +/-0.5%, and the low range's |mean| + 3 sigma is 9.12% at slow
+  and 9.16% at ss, 1.32 V, -40 C against an aim of 8.5% (within the specification's 10%).
+- S21 at 2.4 GHz is 6.04 dB at tt on the drawn IP, against an aim of 7 dB. The output match is
   retuned to the drawn drain and both ports are matched, so the loss is the drain's 1.2 pF of
   wiring (doc/failures.md).
 
