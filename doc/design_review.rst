@@ -254,7 +254,7 @@ and the test or run that covers it.
        through the extracted register. Within 50 ns of a load the current is still at the old
        code's level, so its distance from the final value is the step (3.13% and 3.03% at slow,
        3.16% and 3.06% at fast). The current outside the span from the old to the new level is at
-       most 0.0006% in the first runs, against 0.5 LSB.
+       most 0.0005% (clean-clone CI run of commit e5f68c7), against 0.5 LSB.
      - row load_glitch of signoff/trim.toml at slow and fast; the datasheet's trim table.
    * - E4
      - Across 100 samples a corner the transistors spread the share of codes 0 and 15 about 1.5
