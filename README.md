@@ -267,7 +267,9 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 
 `.ci/run` on a clean clone with an empty HOME took 45 min 35 s on 8 cores and 314.5 CPU-minutes
 (user 312.6, system 1.9; commit e5f68c7), and ended with SIGNOFF PASS for all eleven
-configurations and 262 tests passed. Before the feed's threshold term, the trim model's new block
+configurations and 262 tests passed. The run of commit f9e24f7, which changes only documents,
+took 49 min 10 s and 346.9 CPU-minutes (user 344.9, system 2.0) with the same verdicts. Before the
+feed's threshold term, the trim model's new block
 runs and the load-glitch bench, the same run took 41 min 20 s and 287.3 CPU-minutes (commit
 7e440f4) and 45 min 48 s and 320.1 CPU-minutes for the same code (commit 82ce9a3), so these
 figures vary by about 10% from run to run and the new parts add a few CPU-minutes (the glitch
