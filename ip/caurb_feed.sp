@@ -26,8 +26,8 @@ xr2 vf g vss rppd w=1u l=19u b=0
 * it at fast, because the low range needs an offset that grows with the
 * constant-gm current. The low range therefore also sinks a copy of the bias at
 * vt (LEVEL), rs_lo is long enough to hand that level back at tt, and rs_hi is
-* cut so the high range sits with the low one. On the dc bench R1a/R_s is then
-* near 1/38 and 1/65.
+* cut so the high range sits with the low one. The gain bench gives R1a/R_s near
+* 1/42 and 1/62 at tt.
 * The unit's drain sensitivity falls as the supply rises, most at cold, while
 * v(d) - v(vrd) grows as 0.208 vdd. With the slope alone the tracking ran from
 * +2.9% at 1.08 V and 85 C to -3.0% at 1.32 V and -40 C. xrv takes a current
@@ -59,11 +59,11 @@ xncas ncas ncas vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u p
 * The pair's 1/gm is near half of the high range's R_s and falls as the
 * constant-gm bias rises, so the offset is about 10% smaller at slow and larger
 * at fast, where the driver runs at lower and higher density and needs it so.
-xsense_d vdd ds sx vss sg13_lv_nmos w=10.4u l=4u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u $ long against DIBL, since the two sides run 0.3 V apart in drain voltage
+xsense_d vdd ds sx vss sg13_lv_nmos w=10.4u l=4u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u $ long against DIBL, since the two sides run 0.3 V apart in drain voltage; width from the fit with the threshold term
 xsense_rd pb vrd sy vss sg13_lv_nmos w=10.4u l=4u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u $ as xsense_d
-xrs_hi sx sm vss rppd w=1u l=83.2u b=0
-xrs_lo sm sy vss rppd w=1u l=65.3u b=0
-xrs_sw sm rng sy vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ under 0.4 kohm at slow, against 24.5 kohm
+xrs_hi sx sm vss rppd w=1u l=83.2u b=0 $ 21.8 kohm, R_s of about 38 kohm at tt with the pair's 1/gm
+xrs_lo sm sy vss rppd w=1u l=65.3u b=0 $ 17.1 kohm more in the low range, about 56 kohm at tt
+xrs_sw sm rng sy vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ under 0.4 kohm at slow, against 17.1 kohm
 xtail_d tx nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink
 xtail_dc sx ncas tx vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink cascode
 xtail_rd ty nb vss vss sg13_lv_nmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as the sink
@@ -88,11 +88,11 @@ xsink_c vt ncas tv vss sg13_lv_nmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150
 * keeps its ports.
 xinv_n rngb rng vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the range decoder's first stage
 xinv_p rngb rng vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the range decoder's first stage
-xlev lx nb vss vss sg13_lv_nmos w=14.1u l=4u ng=2 as=4.794p ad=2.679p ps=29.56u pd=14.86u $ two fingers of 7.05 um
+xlev lx nb vss vss sg13_lv_nmos w=14.1u l=4u ng=2 as=4.794p ad=2.679p ps=29.56u pd=14.86u $ two fingers of 7.05 um, 1.6 uA at tt
 xlev_sw lc rngb lx vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, about 1 V of gate drive at lx
 xlev_c vt ncas lc vss sg13_lv_nmos w=14.1u l=1u ng=2 as=4.794p ad=2.679p ps=29.56u pd=14.86u $ the density of xsink_c
 * always on, both ranges
-xlev_all la nb vss vss sg13_lv_nmos w=30.6u l=4u ng=4 as=8.109p ad=5.814p ps=48.02u pd=32.12u $ four fingers of 7.65 um
+xlev_all la nb vss vss sg13_lv_nmos w=30.6u l=4u ng=4 as=8.109p ad=5.814p ps=48.02u pd=32.12u $ four fingers of 7.65 um, 3.6 uA at tt
 xlev_all_c vt ncas la vss sg13_lv_nmos w=30.6u l=1u ng=4 as=8.109p ad=5.814p ps=48.02u pd=32.12u $ the density of xsink_c
 
 * SUPPLY TERM

@@ -607,3 +607,15 @@ changes with the code.
 Fix: the model bench runs every pair again at the biases of codes 0 and 15 (benches/trim_bias.sp
 gives them) and carries each group's move into the Monte Carlo. The model's sigma is now 0.95 to
 1.02 times the transistors' at every corner and both codes (doc/mismatch.md).
+
+## Low-range margin at slow under mismatch
+
+With the mean centred by the threshold term, 500 samples at slow on the extracted IP still gave
+the low range |mean| + 3 sigma of 9.12% (mean +0.14%, sigma 2.99%), and 100 samples at ss, 1.32 V,
+-40 C gave 9.16%, against the aim of 8.5% (`make mismatch`, `make crossings-mismatch`).
+
+Cause: the sigma is set by the replica's threshold mismatch in weak inversion, and 8.5% needs it
+under 2.83% even with a zero mean. A paired check of the first 30 samples against the CI run of
+commit 7e440f4 showed that the feed's change moved the centre and kept the spread.
+
+Fix: none yet. The aim stays in signoff/pending (tracking-margin).
