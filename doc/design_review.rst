@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases by hand and reported only faults that they could show. A second set of cases,
 also found by reading the plan, was added later (S1 to S3). The first cut as built was then
-read, run at held-out cases and reviewed again (B1 to B6), and so was the signed-off design
-(C1 to C3) with the plan for the trimmed range (D1 to D4), and the trimmed range with CI's time
-(E1 to E5 and F1 to F5). The table keeps each case, its severity, the fix or the reason for none,
-and the test or run that covers it.
+read, run at held-out cases and reviewed again (B1 to B6), and so was the signed-off design (C1
+to C3) with the plan for the trimmed range (D1 to D4), and the trimmed range with CI's time (E1
+to E5 and F1 to F5), and then the documents (G1). The table keeps each case, its severity, the
+fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -316,6 +316,12 @@ and the test or run that covers it.
      - Every deck prints its ngspice process's CPU time (caurb/cpu.py), and every command bench
        its simulations'. The README ranks the benches by CPU.
      - the cpu_s figure of every run; the README's breakdown.
+   * - G1
+     - The documents gave the tracking band for the PA supply and choke together, and the S21
+       spread over all corners, from fewer cases.
+     - minor
+     - Each now names the cases run.
+     - signoff/crossings.toml, dc and sp.
 
 Drain-voltage sensitivity of the driver unit
 --------------------------------------------

@@ -15,7 +15,9 @@ finger length (l = 0.26 um), so it holds the driver's transconductance, not its 
 constant over process and temperature. The driver is 4 mm wide (100 units of five 8 um fingers),
 a width set by the replica's threshold mismatch in the low range at the slow corner. Its
 high-range density (6 uA/um at tt) is therefore below that of the reference pair (15 uA/um), and
-the S21 spread over the corners (1.4 dB on the extracted core) shows that the trade still holds.
+the S21 spread shows that the trade still holds: 1.21 dB over tt, slow and fast, and 2.27 dB
+with the four supply-temperature crossings, against 3 dB (extracted IP, clean-clone CI run of
+commit 5dd1c74).
 
 ## Block diagram
 
@@ -97,10 +99,13 @@ coil is an L in series with R = 2 pi 2.4 GHz L / 10 (Q = 10 at 2.4 GHz).
 | ports | 50 ohm |
 
 The PA supply that feeds the choke may sit from 50 mV below to 50 mV above vdd, and the
-choke's DC resistance may be anything from 0 ohm to 10 ohm. Both are rows of
-signoff/crossings.toml at the slow and fast corners, with the supply, temperature and passive
-crossings, where the dc bench gave nominal tracking within -2.96% to +2.93% and a ratio of
-0.2484 to 0.2519 (extracted core, `signoff run signoff/crossings.toml`, commit 69e189f).
+choke's DC resistance may be anything from 0 ohm to 10 ohm. signoff/crossings.toml runs each
+of them alone at its ends at the slow and fast corners, besides the supply-temperature and
+passive crossings; Results below gives the tracking and the ratio there. The two together at
+their low ends (PA supply 50 mV below vdd and a 10 ohm choke) are not among those cases: the
+gate offset is linear in the sensed drain difference, while the driver's drain sensitivity grows
+as its drain falls, so there the offset under-corrects. Worst with fast transistors at 1.08 V and
+85 C, the tracking falls well below the band in Results and the ratio rises above it.
 
 ## How it works
 
@@ -184,16 +189,19 @@ row, unless a line names another run.
   ratio_mismatch) it is missed at slow, 0.2421 to 0.2580 in 30 samples (doc/failures.md).
 - **Driver current** at tt, high range: 23.82 mA (idrv_typ, 21.6 mA to 26.4 mA). Over the
   corners it follows the constant-gm reference, 14.68 mA (slow) to 35.96 mA (fast),
-  the trade for a flat S21 (5.30 dB to 6.51 dB, spread 1.21 dB).
+  the trade for a flat S21: 5.30 dB to 6.51 dB at tt, slow and fast (spread 1.21 dB), and
+  4.82 dB (ss, 1.08 V, 85 C) to 7.09 dB (ff, 1.32 V, -40 C) with the four supply-temperature
+  crossings (spread 2.27 dB; the sp runs of signoff/crossings.toml in the clean-clone CI run of
+  commit 5dd1c74, which gave the same 5.30 dB to 6.51 dB).
 - **Stability and settling**: phase margin at least 77.8 deg, range toggles within 1.34 us,
   power-up within 10.72 us of the ramp start, Rollett factor at least 1.39 from 0.1 GHz to
   20 GHz.
 - **Rectification** at most 0.015 mV against 3 mV, **bias current** 0.816 mA at tt,
   **gate noise** at 1 MHz at most 13.6 nV/rtHz (stretch row, 15 nV/rtHz).
 - **Crossings without mismatch** (signoff/crossings.toml): nominal tracking within -2.72% to
-  +0.63% and the ratio within 0.2483 to 0.2531 over the supply, temperature, passive, PA-supply
-  and choke cases; phase margin at least 76.7 deg, settling within 1.49 us, Rollett factor at
-  least 1.33.
+  +0.63% and the ratio within 0.2483 to 0.2531 over the supply, temperature and passive
+  crossings and the PA-supply and choke cases, each moved alone at slow and fast; phase margin
+  at least 76.7 deg, settling within 1.49 us, Rollett factor at least 1.33.
 - **Trimmed range** (signoff/trim.toml): steps of 3.00% to 3.09% between adjacent codes at tt,
   slow and fast against 3.125% +/- 1.5625%, each load settled to 2% within 1.04 us, code 0 at
   75.7% to 75.8% and code 15 at 121.0% to 121.5% of code 8, all through the register with every
@@ -267,17 +275,18 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 
 `.ci/run` on a clean clone with an empty HOME took 45 min 35 s on 8 cores and 314.5 CPU-minutes
 (user 312.6, system 1.9; commit e5f68c7), and ended with SIGNOFF PASS for all eleven
-configurations and 262 tests passed. The run of commit f9e24f7, which changes only documents,
-took 49 min 10 s and 346.9 CPU-minutes (user 344.9, system 2.0) with the same verdicts. Before the
-feed's threshold term, the trim model's new block
-runs and the load-glitch bench, the same run took 41 min 20 s and 287.3 CPU-minutes (commit
-7e440f4) and 45 min 48 s and 320.1 CPU-minutes for the same code (commit 82ce9a3), so these
-figures vary by about 10% from run to run and the new parts add a few CPU-minutes (the glitch
-bench 2.3, the model's extra runs about 1). Both aims are missed: 30 min on 8 cores and 150
-CPU-minutes, which a 2-core machine needs to finish within CI's 120 min with margin
-(signoff/pending). The run before this series took 58 min 48 s and 369 CPU-minutes (commit
-8bb911e). No row, sample count, corner or fault was dropped, and every drawn leaf and the
-register stay extracted in every full-circuit configuration.
+configurations and 262 tests passed. The runs of commits f9e24f7 and 5dd1c74, which change only
+documents and comments, took 49 min 10 s and 346.9 CPU-minutes (user 344.9, system 2.0) and 39 min
+38 s and 278.8 CPU-minutes (user 276.2, system 2.5), with the same verdicts, so one code has taken
+278.8 to 346.9 CPU-minutes. Before the feed's threshold term, the trim model's new block runs and
+the load-glitch bench, the same run took 41 min 20 s and 287.3 CPU-minutes (commit 7e440f4) and 45
+min 48 s and 320.1 CPU-minutes for the same code (commit 82ce9a3). These figures vary by up to a
+quarter from run to run, and the new parts add a few CPU-minutes (the glitch bench 2.3, the
+model's extra runs about 1). Both aims are missed: 30 min on 8 cores and 150 CPU-minutes, which a
+2-core machine needs to finish within CI's 120 min with margin (signoff/pending). The run before
+this series took 58 min 48 s and 369 CPU-minutes (commit 8bb911e). No row, sample count, corner or
+fault was dropped, and every drawn leaf and the register stay extracted in every full-circuit
+configuration.
 
 `make signoff` runs signoff/caurb.toml in one lane and the other ten configurations in turn in
 the other, each lane on half of the cores. In the run of commit e5f68c7 the lanes ended 87 s

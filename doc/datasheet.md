@@ -14,8 +14,8 @@ from 75% to 121.9% in steps of 3.125%.
 - Two ranges, 4:1, switched by current steering, settled to 2% within 1.4 us.
 - The constant-gm reference is drawn from the driver's own finger (l = 0.26 um), so the driver's
   transconductance, and with it S21, moves little over the corners.
-- The gate offset between replica and driver follows the sensed driver drain, so the driver's
-  drain-voltage sensitivity is cancelled for any PA supply and choke within the limits below.
+- The gate offset between replica and driver follows the sensed driver drain, so it cancels
+  most of the driver's drain-voltage sensitivity over the PA supply and choke range below.
 - 0.816 mA of bias current at the typical corner, sg13_lv devices only.
 
 ## Block diagram
@@ -142,9 +142,11 @@ Run: the clean-clone CI run of commit e5f68c7, `signoff run signoff/caurb.toml` 
 <!-- END electrical -->
 
 The driver current follows the constant-gm reference, so it moves from 14.68 mA (slow) to
-35.96 mA (fast) in the high range. That is the price of a flat S21, whose spread over the
-three corners is 1.21 dB. The high range at tt is held to 21.6 mA to 26.4 mA
-(row idrv_typ).
+35.96 mA (fast) in the high range. That is the price of a flat S21, whose spread is 1.21 dB
+over tt, slow and fast. The supply-temperature crossings widen it to 2.27 dB, from 4.82 dB at
+ss, 1.08 V, 85 C to 7.09 dB at ff, 1.32 V, -40 C (the sp runs of signoff/crossings.toml,
+extracted IP, clean-clone CI run of commit 5dd1c74). The high range at tt is held to 21.6 mA
+to 26.4 mA (row idrv_typ).
 
 ## Mismatch
 
@@ -295,16 +297,21 @@ operating point.
   lowers its current, about 2.4% for each 0.1 ohm at 24 mA.
 - **PA supply and choke.** The gate offset follows the sensed drain, so the PA supply may sit
   50 mV above or below vdd and the choke may have up to 10 ohm of DC resistance. A supply term
-  in the offset and its threshold term hold the supply-temperature crossings too. Over all of
-  those cases the nominal tracking stays within -2.72% to +0.63% and the ratio within 0.2483 to
-  0.2531, and at the three corners and the four crossings within -0.73% to +0.63% (dc bench
-  without mismatch, extracted IP, clean-clone CI run of commit e5f68c7). Under mismatch every
-  crossing holds 10% at mean +/- 3 sigma in 100 samples, the worst -9.16% in the low range at
-  ss, 1.32 V, -40 C (`make crossings-mismatch`, doc/mismatch.md).
+  in the offset and its threshold term hold the supply-temperature crossings too. With the PA
+  supply or the choke moved alone at the slow and fast corners, and at the supply, temperature
+  and passive crossings, the nominal tracking stays within -2.72% to +0.63% and the ratio within
+  0.2483 to 0.2531, and at the three corners and the four crossings within -0.73% to +0.63% (dc
+  bench without mismatch, extracted IP, clean-clone CI run of commit e5f68c7). With the PA
+  supply low and a 10 ohm choke together, worst with fast transistors at 1.08 V and 85 C, the
+  tracking falls well below that band and the ratio rises above it: the offset is linear in the
+  sensed drain difference, while the driver's drain sensitivity grows as its drain falls. CI
+  does not run the two together. Under mismatch every crossing holds 10% at mean +/- 3 sigma in
+  100 samples, the worst -9.16% in the low range at ss, 1.32 V, -40 C (`make
+  crossings-mismatch`, doc/mismatch.md).
 - **Output match.** The drawn drain carries about 1.2 pF of wiring. The specified output match
   is tuned to it (C_out 7.8 pF, L_out 1.3 nH), which matches both ports at tt (S11 -21 dB, S22
-  -18 dB) and gives S21 of 6.04 dB at tt, 5.27 dB to 6.52 dB over the corners (`signoff sim
-  signoff/caurb.toml sp`, extracted core). The aim of 7 dB is not met (doc/failures.md).
+  -18 dB) and gives S21 of 6.04 dB at tt; its spread over the corners and crossings is given
+  under the electrical characteristics. The aim of 7 dB is not met (doc/failures.md).
 - **Stability.** The driver has a 306 ohm rppd in each unit's gate. With the Q = 10 coils of the
   specified load the Rollett factor stays above 1 from 0.1 GHz to 20 GHz; without the coils' loss
   the driver is only conditionally stable (K of 0.70 to 0.87 at 2.4 GHz).
