@@ -273,20 +273,23 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 
 ### CI time
 
-`.ci/run` on a clean clone with an empty HOME took 45 min 35 s on 8 cores and 314.5 CPU-minutes
-(user 312.6, system 1.9; commit e5f68c7), and ended with SIGNOFF PASS for all eleven
-configurations and 262 tests passed. The runs of commits f9e24f7 and 5dd1c74, which change only
-documents and comments, took 49 min 10 s and 346.9 CPU-minutes (user 344.9, system 2.0) and 39 min
-38 s and 278.8 CPU-minutes (user 276.2, system 2.5), with the same verdicts, so one code has taken
-278.8 to 346.9 CPU-minutes. Before the feed's threshold term, the trim model's new block runs and
-the load-glitch bench, the same run took 41 min 20 s and 287.3 CPU-minutes (commit 7e440f4) and 45
-min 48 s and 320.1 CPU-minutes for the same code (commit 82ce9a3). These figures vary by up to a
-quarter from run to run, and the new parts add a few CPU-minutes (the glitch bench 2.3, the
-model's extra runs about 1). Both aims are missed: 30 min on 8 cores and 150 CPU-minutes, which a
-2-core machine needs to finish within CI's 120 min with margin (signoff/pending). The run before
-this series took 58 min 48 s and 369 CPU-minutes (commit 8bb911e). No row, sample count, corner or
-fault was dropped, and every drawn leaf and the register stay extracted in every full-circuit
-configuration.
+`.ci/run` on a clean clone (`time bash .ci/run`, commit 92e1f3e) took 39 min 37 s on 8 cores and
+281.0 CPU-minutes (user 278.5, system 2.5), and ended with SIGNOFF PASS for all eleven
+configurations and 262 tests passed. No copy of the specification's lock sat beside that clone, so
+its lock checks were not applicable; the run of the same commit with the lock beside it and an
+empty HOME took 41 min 9 s and 291.5 CPU-minutes (user 289.0, system 2.5) with the lock checks
+passed. On 2 cores that is about 281.0 / 2 = 140 min of CPU a core, over CI's 120 min, so CI does
+not yet land there (signoff/pending, ci-cpu). Earlier runs of the same circuits: 45 min 35 s and
+314.5 CPU-minutes (commit e5f68c7), 49 min 10 s and 346.9 (commit f9e24f7) and 39 min 38 s and
+278.8 (commit 5dd1c74), so one code has taken 278.8 to 346.9 CPU-minutes and these figures vary by
+up to a quarter from run to run. Before the feed's threshold term, the trim model's new block runs
+and the load-glitch bench, the run took 41 min 20 s and 287.3 CPU-minutes (commit 7e440f4) and 45
+min 48 s and 320.1 CPU-minutes for the same code (commit 82ce9a3); the new parts add a few
+CPU-minutes (the glitch bench 2.3, the model's extra runs about 1). Both aims are missed: 30 min
+on 8 cores and 150 CPU-minutes, which a 2-core machine needs to finish within CI's 120 min with
+margin. The run before this series took 58 min 48 s and 369 CPU-minutes (commit 8bb911e). No row,
+sample count, corner or fault was dropped, and every drawn leaf and the register stay extracted in
+every full-circuit configuration.
 
 `make signoff` runs signoff/caurb.toml in one lane and the other ten configurations in turn in
 the other, each lane on half of the cores. In the run of commit e5f68c7 the lanes ended 87 s
