@@ -10,6 +10,8 @@ OUT = globals().get("out", "build/gds/caurb_feed.gds")
 layout, top = new_layout("caurb_feed")
 TOP_METAL = {"topvia1": (125, 0), "topmetal1": (126, 0)}
 SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21}
+# the kit's wider space beside a line wider than WIDE[metal][0] over a run of more than 1 um
+WIDE = {"m1": (0.3, 0.22), "m2": (0.39, 0.24), "m3": (0.39, 0.24)}
 drawn = {"m1": [], "m2": [], "m3": []}
 
 
@@ -235,12 +237,15 @@ join("rv2", heads[2][0], heads[3][0])
 join("rv1", heads[3][1], heads[4][1])
 join("sy", heads[4][0], heads[5][0])
 
-# sy, sx and sm leave upwards beside the field's rows
-wire("m1", "sy", XL - 1.5, row_y(5) - 1.0, XL - 0.13, row_y(5))
-cuts("sy", XL - 1.5, row_y(5) - 1.0, XL - 0.7, row_y(5))
-riser("sy", XL - 1.5, row_y(5) - 1.0, XL - 0.7, D["sy"].y2)
-D["sy"].riser(XL - 1.5, XL - 0.7)
+# sy, sx and sm leave upwards beside the field's rows. The sy and sx risers, 0.8 um wide,
+# run side by side for 17 um: 0.27 um apart, over the 0.24 um that the kit asks beside a
+# line wider than 0.39 um
+SY_X = (XL - 1.6, XL - 0.8)
 SX_X = (XL - 0.47, XL + 0.33)
+wire("m1", "sy", SY_X[0], row_y(5) - 1.0, XL - 0.13, row_y(5))
+cuts("sy", SY_X[0], row_y(5) - 1.0, SY_X[1], row_y(5))
+riser("sy", SY_X[0], row_y(5) - 1.0, SY_X[1], D["sy"].y2)
+D["sy"].riser(*SY_X)
 wire("m1", "sx", SX_X[0], heads[6][0][1], SX_X[1], row_y(6) + 1.75)
 cuts("sx", SX_X[0], row_y(6) + 0.4, SX_X[1], row_y(6) + 1.75)
 riser("sx", SX_X[0], row_y(6) + 0.4, SX_X[1], D["sx"].y2)
@@ -597,6 +602,13 @@ def gap(a, b):
     return max(dx, dy)
 
 
+def space(metal, a, b):
+    width, wide_space = WIDE[metal]
+    wide = max(min(c[2] - c[0], c[3] - c[1]) for c in (a, b)) > width + 1e-6
+    run = max(min(a[2], b[2]) - max(a[0], b[0]), min(a[3], b[3]) - max(a[1], b[1]))
+    return wide_space if wide and run > 1.0 + 1e-6 else SPACE[metal]
+
+
 problems = 0
 for metal, shapes in drawn.items():
     shapes.sort()
@@ -604,7 +616,7 @@ for metal, shapes in drawn.items():
         for b in shapes[i + 1:]:
             if b[0] > a[2] + 1.0:
                 break
-            if a[4] != b[4] and gap(a, b) < SPACE[metal] - 1e-6:
+            if a[4] != b[4] and gap(a, b) < space(metal, a, b) - 1e-6:
                 problems += 1
                 if problems <= 40:
                     print("conflict %s %s %s %s" % (metal, a[4], b[4], [round(v, 3) for v in a[:4] + b[:4]]))

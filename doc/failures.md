@@ -619,3 +619,11 @@ under 2.83% even with a zero mean. A paired check of the first 30 samples agains
 commit 7e440f4 showed that the feed's change moved the centre and kept the spread.
 
 Fix: none yet. The aim stays in signoff/pending (tracking-margin).
+
+## Feed risers too close for the wide-line space
+
+A DRC run outside signoff on the layout of commit 907ccef found one Metal3 space of 0.23 um in caurb_feed, between the sy and sx risers beside the resistor field (both 0.8 um wide, side by side for 17.2 um), and the same place in the top. The kit asks 0.24 um beside a line wider than 0.39 um over a run of more than 1 um. signoff's DRC did not report it.
+
+Cause: layout/feed.py checked its routing only against the plain space of each metal (0.21 um on Metal3).
+
+Fix: the sy riser, its cuts and its Metal1 jog moved 0.1 um left, so the risers are 0.27 um apart. The script's own report now takes the wider space beside a line wider than 0.39 um (0.3 um on Metal1) over a run of more than 1 um; on the old drawing it reports this pair, on the new none.

@@ -115,7 +115,10 @@ and benches/switch_drop.sp), and the reference's row reads its current through a
   cascodes alike. The PMOS load and copy, their cascodes and the two followers are drawn A B B A.
   The schematic's 53 devices (23 rppd, 25 MOS and 5 MIM) come out of Magic as 218, one for each
   finger and dummy, and netgen matches 44 after it merges series resistors and parallel fingers
-  (`signoff run signoff/feed.toml`).
+  (`signoff run signoff/feed.toml`). layout/feed.py prints each pair of its routing shapes of two
+  nets that come closer than the kit's space on their metal, the wider space beside a line wider
+  than 0.39 um (0.3 um on Metal1) over a run of more than 1 um included; it prints none. The sy
+  and sx risers beside the field's rows, both 0.8 um wide, are 0.27 um apart for that rule.
 
 ## Core
 
