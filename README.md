@@ -282,7 +282,8 @@ circuits, with the feed's sy riser 0.1 um nearer its sx riser: 39 min 37 s and 2
 CPU-minutes (commit 92e1f3e, no lock beside it), 41 min 9 s and 291.5 (the same commit with the
 lock and an empty HOME), 45 min 35 s and 314.5 (commit e5f68c7), 49 min 10 s and 346.9 (commit
 f9e24f7) and 39 min 38 s and 278.8 (commit 5dd1c74), so these circuits have taken 278.8 to 346.9
-CPU-minutes and these figures vary by up to a quarter from run to run. Before the feed's threshold term, the trim model's new block runs
+CPU-minutes and these figures vary by up to a quarter from run to run. Before the feed's
+threshold term, the trim model's new block runs
 and the load-glitch bench, the run took 41 min 20 s and 287.3 CPU-minutes (commit 7e440f4) and 45
 min 48 s and 320.1 CPU-minutes for the same code (commit 82ce9a3); the new parts add a few
 CPU-minutes (the glitch bench 2.3, the model's extra runs about 1). Both aims are missed: 30 min
