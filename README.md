@@ -273,24 +273,25 @@ at least 7 dB at tt on the drawn IP is missed (6.03 dB) and listed in signoff/pe
 
 ### CI time
 
-`.ci/run` on a clean clone (`time bash .ci/run`, commit 9367bd8, with the specification's lock
-beside the clone and an empty HOME) took 43 min 10 s on 8 cores and 300.1 CPU-minutes (user
-297.4, system 2.8), and ended with SIGNOFF PASS for all eleven configurations, the lock checks
-passed and 262 tests passed. On 2 cores that is about 300.1 / 2 = 150 min of CPU a core, over
-CI's 120 min, so CI does not yet land there (signoff/pending, ci-cpu). Earlier runs of the same
-circuits, with the feed's sy riser 0.1 um nearer its sx riser: 39 min 37 s and 281.0
+`.ci/run` on a clean clone (`time bash .ci/run`, commit 69ca456) took 44 min 1 s on 8 cores and
+310.7 CPU-minutes (user 307.9, system 2.8), and ended with SIGNOFF PASS for all eleven
+configurations and 262 tests passed. No copy of the specification's lock sat beside that clone, so
+its lock checks were not applicable; the run of commit 9367bd8 (the same circuits and benches) with
+the lock beside it and an empty HOME took 43 min 10 s and 300.1 CPU-minutes (user 297.4, system
+2.8) with the lock checks passed. On 2 cores 310.7 CPU-minutes is about 310.7 / 2 = 155 min of CPU
+a core, over CI's 120 min, so CI does not yet land there (signoff/pending, ci-cpu). Earlier runs of
+the same circuits, with the feed's sy riser 0.1 um nearer its sx riser: 39 min 37 s and 281.0
 CPU-minutes (commit 92e1f3e, no lock beside it), 41 min 9 s and 291.5 (the same commit with the
 lock and an empty HOME), 45 min 35 s and 314.5 (commit e5f68c7), 49 min 10 s and 346.9 (commit
 f9e24f7) and 39 min 38 s and 278.8 (commit 5dd1c74), so these circuits have taken 278.8 to 346.9
-CPU-minutes and these figures vary by up to a quarter from run to run. Before the feed's
-threshold term, the trim model's new block runs
-and the load-glitch bench, the run took 41 min 20 s and 287.3 CPU-minutes (commit 7e440f4) and 45
-min 48 s and 320.1 CPU-minutes for the same code (commit 82ce9a3); the new parts add a few
-CPU-minutes (the glitch bench 2.3, the model's extra runs about 1). Both aims are missed: 30 min
-on 8 cores and 150 CPU-minutes, which a 2-core machine needs to finish within CI's 120 min with
-margin. The run before this series took 58 min 48 s and 369 CPU-minutes (commit 8bb911e). No row,
-sample count, corner or fault was dropped, and every drawn leaf and the register stay extracted in
-every full-circuit configuration.
+CPU-minutes and these figures vary by up to a quarter from run to run. Before the feed's threshold
+term, the trim model's new block runs and the load-glitch bench, the run took 41 min 20 s and 287.3
+CPU-minutes (commit 7e440f4) and 45 min 48 s and 320.1 CPU-minutes for the same code (commit
+82ce9a3); the new parts add a few CPU-minutes (the glitch bench 2.3, the model's extra runs about
+1). Both aims are missed: 30 min on 8 cores and 150 CPU-minutes, which a 2-core machine needs to
+finish within CI's 120 min with margin. The run before this series took 58 min 48 s and 369
+CPU-minutes (commit 8bb911e). No row, sample count, corner or fault was dropped, and every drawn
+leaf and the register stay extracted in every full-circuit configuration.
 
 `make signoff` runs signoff/caurb.toml in one lane and the other ten configurations in turn in
 the other, each lane on half of the cores. In the run of commit e5f68c7 the lanes ended 87 s
